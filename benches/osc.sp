@@ -1,0 +1,49 @@
+westwind-iq osc: wake with the sequencer at one vtune, pd falling at 1 us
+
+.include circuits/westwind_iq.spice
+
+.param vtune=0.55 clock_cycles=260
+
+xdut vdda 0 vddd 0 vtune_in vref_in pd_in clk_in outi outq ready westwind_iq
+
+* supplies and bench reference
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vref vref_src 0 1.0
+rref vref_src vref_in 100
+
+* vtune through 10 kohm
+vvtune vtune_src 0 {vtune}
+rvtune vtune_src vtune_in 10k
+
+* pd falls at 1 us
+vpd pd_src 0 pwl(0 {vddd} 1u {vddd} 1.002u 0)
+rpd pd_src pd_in 1k
+
+* 10 MHz clock
+* it stops after clock_cycles, 6 us after ready is due, because every clock edge costs about 85 time points and the
+* sequencer holds its state without it
+vclk clk_src 0 pulse(0 {vddd} 50n 1n 1n 49n 100n {clock_cycles})
+rclk clk_src clk_in 50
+
+* loads
+cloadi outi 0 1p
+cloadq outq 0 1p
+cready ready 0 1p
+
+.option method=gear reltol=1e-4
+
+.control
+save v(outi) v(outq) v(ready) v(xdut.clamp_a) i(vdda)
+tran 5n 46u
+meas tran vmid avg v(outi) from=8u to=12u
+meas tran tfirst when v(outi)=$&vmid rise=1 from=8u
+meas tran tlast when v(outi)=$&vmid rise=4 from=8u
+let fsearch = 3/(tlast - tfirst)/1e6
+echo "search_mhz $&fsearch"
+let clamp = v(xdut.clamp_a)
+set wr_singlescale
+set wr_vecnames
+wrdata osc.dat v(outi) v(outq) v(ready) clamp i(vdda)
+.endc
+.end

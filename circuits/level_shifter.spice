@@ -1,0 +1,20 @@
+.subckt level_shifter vdda vssa vddd vssd in out outb
+
+* input inverter on vddd
+xin inb in vssd vssd sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ small, low leakage
+xip inb in vddd vddd sg13_lv_pmos w=0.8u l=0.3u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ L = 0.3 um leaks an eighth of L = 0.13 um
+
+* cross-coupled latch
+* The pull-downs must win against the pull-ups with vddd at 1.08 V and vdda at 1.32 V.
+xn1 a in vssa vssa sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ strong pull-down
+xn2 b inb vssa vssa sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ strong pull-down
+xp1 a b vdda vdda sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-up
+xp2 b a vdda vdda sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-up
+
+* output inverters
+xon out a vssa vssa sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ 30 fF in about 1 ns
+xop out a vdda vdda sg13_lv_pmos w=0.8u l=0.3u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ 30 fF in about 1 ns, L for leakage
+xobn outb b vssa vssa sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ as xon
+xobp outb b vdda vdda sg13_lv_pmos w=0.8u l=0.3u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ as xop
+
+.ends level_shifter

@@ -1,0 +1,35 @@
+.include circuits/wake_sequencer_cosim.spice
+
+.subckt westwind_iq vdda vssa vddd vssd vtune vref pd clk outi outq ready
+
+* digital boundary
+xpd_buf pd_d pd vddd vssd sg13g2_buf_1
+xpd_shift vdda vssa vddd vssd pd_d pd_a pdb_a level_shifter
+xseq vddd vssd clk pd bias_ok clamp_d ready wake_sequencer_cosim
+xclamp_shift vdda vssa vddd vssd clamp_d clamp_a clampb_a level_shifter
+
+* analog blocks
+xbias vdda vssa pd_a pdb_a ib_tune ib_amp bias_ok bias_reference
+xtune vdda vssa vtune vref pd_a pdb_a ib_tune itune_i itune_q iregen_i iregen_q tune_converter
+xint vdda vssa outi outq gi gq grefi grefq vcm vatt vclampi itune_i itune_q pd_a clamp_a clampb_a integrators
+xreg vdda vssa outi outq gi gq grefi grefq iregen_i iregen_q vagc vagcref pd_a clamp_a clampb_a regenerative_pair
+xamp vdda vssa vref outi outq ib_amp pd_a pdb_a clamp_a clampb_a vcm vclampi vatt vagc vagcref amplitude_control
+
+* estimated wire loads between blocks
+xw_pd pd_a vssa cparasitic c=40f
+xw_pdb pdb_a vssa cparasitic c=40f
+xw_clamp clamp_a vssa cparasitic c=40f
+xw_clampb clampb_a vssa cparasitic c=40f
+xw_gi gi vssa cparasitic c=20f
+xw_gq gq vssa cparasitic c=20f
+xw_grefi grefi vssa cparasitic c=20f
+xw_grefq grefq vssa cparasitic c=20f
+xw_vagc vagc vssa cparasitic c=20f
+xw_vcm vcm vssa cparasitic c=30f
+xw_outi outi vssa cparasitic c=60f
+xw_outq outq vssa cparasitic c=60f
+xw_itune_i itune_i vssa cparasitic c=20f
+xw_itune_q itune_q vssa cparasitic c=20f
+xw_iregen_i iregen_i vssa cparasitic c=20f
+xw_iregen_q iregen_q vssa cparasitic c=20f
+.ends westwind_iq

@@ -1,0 +1,344 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from westwind import post
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+VCM = 0.55
+F0 = 2e6
+T0 = 1 / F0
+W0 = 2 * np.pi * F0
+RELEASE = 4.2e-6
+READY = 19e-6
+
+
+def grid(stop, step=4e-9, seed=3):
+    steps = step * np.random.default_rng(seed).uniform(0.3, 1.7, int(1.2 * stop / step))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+def write(path, columns):
+    names = list(columns)
+    with open(path, "w") as stream:
+        stream.write(" ".join(f"{name:<18}" for name in names) + "\n")
+        np.savetxt(stream, np.column_stack([columns[name] for name in names]), fmt="% .10e")
+    return path
+
+
+def figures(text):
+    lines = [line.split(" = ") for line in text.strip().splitlines()]
+    return {name: float(value) for name, value in lines}
+
+
+def run(capsys, argv):
+    code = post.main(argv)
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+# osc waveforms
+
+def wake_envelope(time, amplitude, excess, tau):
+    return amplitude * (1 + excess * np.exp(-np.clip(time - RELEASE, 0, None) / tau))
+
+
+def osc_columns(stop=45e-6, i=(0.20, 0.4, 2e-6, 0.01), q=(0.19, 0.3, 4e-6, 0.0), phase_deg=1.0):
+    time = grid(stop)
+    x = W0 * (time - RELEASE)
+    running = time >= RELEASE
+
+    amplitude_i, excess_i, tau_i, second_i = i
+    envelope_i = wake_envelope(time, amplitude_i, excess_i, tau_i)
+    outi = VCM + envelope_i * (np.cos(x) + second_i * np.cos(2 * x))
+    outi[~running] = VCM + envelope_i[~running] * (1 + second_i)
+
+    amplitude_q, excess_q, tau_q, second_q = q
+    envelope_q = wake_envelope(time, amplitude_q, excess_q, tau_q)
+    theta = x + np.radians(90 + phase_deg)
+    outq = np.where(running, VCM + envelope_q * (np.cos(theta) + second_q * np.cos(2 * theta)), VCM)
+
+    clamp = 1.2 * np.clip((RELEASE - time) / 5e-9, 0, 1)
+    ready = 1.2 * np.clip((time - READY) / 20e-9, 0, 1)
+    current = -(300e-6 + 20e-6 * np.sin(2 * W0 * time))
+    return {"time": time, "v(outi)": outi, "v(outq)": outq, "v(ready)": ready, "v(clamp)": clamp, "i(vdda)": current}
+
+
+def first_peak(amplitude, excess, tau, high, low):
+    return (wake_envelope(RELEASE + high, amplitude, excess, tau) + wake_envelope(RELEASE + low, amplitude, excess, tau)) / 2
+
+
+def wake_time(amplitude, excess, tau, offset):
+    midpoints = RELEASE + offset + T0 * np.arange(100)
+    return midpoints[np.argmax(excess * np.exp(-(midpoints - RELEASE) / tau) <= 0.1)]
+
+
+def test_osc_figures(tmp_path, capsys):
+    path = write(tmp_path / "osc.dat", osc_columns())
+    code, out, err = run(capsys, ["osc", str(path)])
+    assert code == 0, err
+    result = figures(out)
+
+    assert result["f_mhz"] == pytest.approx(2.000, abs=5e-4)
+    assert result["amp_i_mv"] == pytest.approx(200.0, abs=0.5)
+    assert result["amp_q_mv"] == pytest.approx(190.0, abs=0.5)
+    assert result["amp_min_mv"] == pytest.approx(190.0, abs=0.5)
+    assert result["amp_max_mv"] == pytest.approx(200.0, abs=0.5)
+    assert result["thd_i_pct"] == pytest.approx(1.00, abs=0.02)
+    assert result["thd_q_pct"] < 0.02
+    assert result["thd_max_pct"] == result["thd_i_pct"]
+    assert result["phase_err_deg"] == pytest.approx(1.0, abs=0.05)
+    assert result["idd_ua"] == pytest.approx(300.0, abs=0.1)
+    assert result["t_ready_us"] == pytest.approx(19.010, abs=1e-4)
+    assert result["release_diff_mv"] == pytest.approx(200 * 1.4 * 1.01, abs=0.01)
+
+    wake_q = wake_time(0.19, 0.3, 4e-6, T0)
+    assert wake_time(0.20, 0.4, 2e-6, 1.25 * T0) < wake_q - 1e-6
+    assert result["t_wake_us"] == pytest.approx(wake_q / 1e-6, abs=0.01)
+    assert result["ready_margin_us"] == pytest.approx(result["t_ready_us"] - result["t_wake_us"], abs=1e-4)
+
+    peak_i = first_peak(0.20, 0.4, 2e-6, T0, 1.5 * T0)
+    assert peak_i > first_peak(0.19, 0.3, 4e-6, 0.75 * T0, 1.25 * T0) + 0.01
+    assert result["peak_wake_mv"] == pytest.approx(peak_i / 1e-3, abs=1.0)
+
+
+def test_osc_worst_of_either_output(tmp_path, capsys):
+    columns = osc_columns(i=(0.19, 0.3, 4e-6, 0.0), q=(0.20, 0.4, 2e-6, 0.012), phase_deg=-1.5)
+    code, out, err = run(capsys, ["osc", str(write(tmp_path / "osc.dat", columns))])
+    assert code == 0, err
+    result = figures(out)
+
+    assert result["amp_i_mv"] == pytest.approx(190.0, abs=0.5)
+    assert result["amp_q_mv"] == pytest.approx(200.0, abs=0.5)
+    assert result["amp_min_mv"] == pytest.approx(190.0, abs=0.5)
+    assert result["amp_max_mv"] == pytest.approx(200.0, abs=0.5)
+    assert result["thd_q_pct"] == pytest.approx(1.20, abs=0.02)
+    assert result["thd_max_pct"] == result["thd_q_pct"]
+    assert result["phase_err_deg"] == pytest.approx(-1.5, abs=0.05)
+    assert result["t_wake_us"] == pytest.approx(wake_time(0.19, 0.3, 4e-6, 1.25 * T0) / 1e-6, abs=0.01)
+    peak_q = first_peak(0.20, 0.4, 2e-6, 0.75 * T0, 1.25 * T0)
+    assert result["peak_wake_mv"] == pytest.approx(peak_q / 1e-3, abs=1.0)
+    assert result["release_diff_mv"] == pytest.approx(190 * 1.3, abs=0.01)
+
+
+def test_osc_single_cycle_extremes(tmp_path, capsys):
+    for low, high in ((0.17, 0.23), (0.23, 0.17)):
+        columns = osc_columns()
+        time = columns["time"]
+        edges = (("v(outi)", RELEASE + 61.75 * T0, low), ("v(outq)", RELEASE + (67.5 - 1 / 360) * T0, high))
+        for name, moment, value in edges:
+            cycle = (time >= moment) & (time < moment + T0)
+            columns[name][cycle] = VCM + (columns[name][cycle] - VCM) * value / (0.2 if name == "v(outi)" else 0.19)
+        code, out, err = run(capsys, ["osc", str(write(tmp_path / "osc.dat", columns))])
+        assert code == 0, err
+        result = figures(out)
+        assert result["amp_min_mv"] == pytest.approx(min(low, high) / 1e-3, abs=0.5)
+        assert result["amp_max_mv"] == pytest.approx(max(low, high) / 1e-3, abs=0.5)
+
+
+def test_osc_start_argument(tmp_path, capsys):
+    columns = osc_columns(stop=47e-6)
+    path = write(tmp_path / "osc.dat", columns)
+    _, out, _ = run(capsys, ["osc", str(path)])
+    _, shifted, _ = run(capsys, ["osc", str(path), "--start-us", "2"])
+    assert figures(shifted)["t_wake_us"] == pytest.approx(figures(out)["t_wake_us"] - 2, abs=1e-3)
+    assert figures(shifted)["t_ready_us"] == pytest.approx(17.010, abs=1e-4)
+
+
+def test_osc_reads_signoff_dir(tmp_path):
+    write(tmp_path / "osc.dat", osc_columns())
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    done = subprocess.run([sys.executable, "-m", "westwind.post", "osc"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["f_mhz"] == pytest.approx(2.0, abs=5e-4)
+
+
+# osc failures
+
+def test_osc_fails_on_short_data(tmp_path, capsys):
+    code, out, err = run(capsys, ["osc", str(write(tmp_path / "osc.dat", osc_columns(stop=38e-6)))])
+    assert code != 0 and out == "" and "data ends" in err
+
+
+def test_osc_fails_without_oscillation(tmp_path, capsys):
+    columns = osc_columns()
+    columns["v(outq)"] = np.full(columns["time"].size, VCM)
+    code, out, err = run(capsys, ["osc", str(write(tmp_path / "osc.dat", columns))])
+    assert code != 0 and out == "" and "no oscillation" in err
+
+
+def test_osc_fails_on_missing_column(tmp_path, capsys):
+    columns = osc_columns()
+    del columns["v(ready)"]
+    code, out, err = run(capsys, ["osc", str(write(tmp_path / "osc.dat", columns))])
+    assert code != 0 and out == "" and "v(ready)" in err
+
+
+def test_osc_fails_when_ready_never_rises(tmp_path, capsys):
+    columns = osc_columns()
+    columns["v(ready)"][:] = 0.0
+    code, out, err = run(capsys, ["osc", str(write(tmp_path / "osc.dat", columns))])
+    assert code != 0 and out == ""
+
+
+def test_osc_fails_on_nan(tmp_path, capsys):
+    columns = osc_columns()
+    columns["i(vdda)"][500] = np.nan
+    code, out, err = run(capsys, ["osc", str(write(tmp_path / "osc.dat", columns))])
+    assert code != 0 and out == "" and "non-finite" in err
+
+
+@pytest.mark.parametrize("case", ["garbled.dat", "columns.dat", "header.dat", "empty.dat", "backwards.dat"])
+def test_osc_fails_on_bad_file(capsys, case):
+    code, out, err = run(capsys, ["osc", str(CASES / case)])
+    assert code != 0 and out == "" and err
+
+
+def test_osc_fails_on_missing_file(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    done = subprocess.run([sys.executable, "-m", "westwind.post", "osc"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and done.stdout == "" and "no such file" in done.stderr
+
+
+def test_fails_without_signoff_dir(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    code, out, err = run(capsys, ["osc"])
+    assert code != 0 and out == "" and "SIGNOFF_DIR" in err
+
+
+def test_column_names():
+    table = {"time": 1, "outi": 2, "vdda#branch": 3}
+    assert post.column(table, "v(outi)") == 2
+    assert post.column(table, "i(vdda)") == 3
+    with pytest.raises(post.PostError):
+        post.column(table, "v(outq)")
+
+
+def test_repeated_time_point_is_dropped(tmp_path):
+    path = tmp_path / "osc.dat"
+    path.write_text("time v(outi)\n0 0.5\n1e-9 0.6\n1e-9 0.7\n2e-9 0.8\n3e-9 0.9\n")
+    table = post.read_waveforms(path)
+    assert table["time"].tolist() == [0, 1e-9, 2e-9, 3e-9]
+    assert table["v(outi)"].tolist() == [0.5, 0.7, 0.8, 0.9]
+
+
+# agc
+
+def agc_columns(step, before, after, zeta=0.5, natural=2 * np.pi * 150e3, stop=50e-6):
+    time = grid(stop)
+    x = np.clip(time - step, 0, None)
+    damped = natural * np.sqrt(1 - zeta ** 2)
+    response = 1 - np.exp(-zeta * natural * x) * (np.cos(damped * x) + zeta / np.sqrt(1 - zeta ** 2) * np.sin(damped * x))
+    envelope = before + (after - before) * response
+    return {"time": time, "v(outi)": VCM + envelope * np.cos(W0 * time), "v(outq)": VCM - envelope * np.sin(W0 * time)}
+
+
+@pytest.mark.parametrize("before, after", [(0.20, 0.22), (0.22, 0.20)])
+def test_agc_overshoot(tmp_path, capsys, before, after):
+    path = write(tmp_path / "agc.dat", agc_columns(30e-6, before, after))
+    code, out, err = run(capsys, ["agc", str(path)])
+    assert code == 0, err
+    result = figures(out)
+    assert result["overshoot_pct"] == pytest.approx(100 * np.exp(-np.pi * 0.5 / np.sqrt(0.75)), abs=1.0)
+    assert result["amp_before_mv"] == pytest.approx(before / 1e-3, abs=0.5)
+    assert result["amp_after_mv"] == pytest.approx(after / 1e-3, abs=0.5)
+
+
+def test_agc_step_time_and_damping(tmp_path, capsys):
+    path = write(tmp_path / "agc.dat", agc_columns(25e-6, 0.20, 0.22, zeta=0.8))
+    code, out, err = run(capsys, ["agc", str(path), "--step-us", "25"])
+    assert code == 0, err
+    assert figures(out)["overshoot_pct"] == pytest.approx(100 * np.exp(-np.pi * 0.8 / 0.6), abs=0.5)
+
+
+def test_agc_fails_on_short_data(tmp_path, capsys):
+    path = write(tmp_path / "agc.dat", agc_columns(30e-6, 0.20, 0.22, stop=38e-6))
+    code, out, err = run(capsys, ["agc", str(path)])
+    assert code != 0 and out == ""
+
+
+def test_agc_fails_without_step(tmp_path, capsys):
+    path = write(tmp_path / "agc.dat", agc_columns(30e-6, 0.20, 0.20))
+    code, out, err = run(capsys, ["agc", str(path)])
+    assert code != 0 and out == "" and "no step" in err
+
+
+# tune
+
+def tune_columns(frequency, amplitude_i, amplitude_q, stop=14e-6):
+    time = grid(stop)
+    w = 2 * np.pi * frequency
+    return {"time": time, "v(outi)": VCM + amplitude_i * np.cos(w * time),
+            "v(outq)": VCM - amplitude_q * np.sin(w * time)}
+
+
+def test_tune_two_sets(tmp_path):
+    write(tmp_path / "tune_low.dat", tune_columns(0.8e6, 0.18, 0.185))
+    write(tmp_path / "tune_high.dat", tune_columns(4.2e6, 0.21, 0.205))
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    done = subprocess.run([sys.executable, "-m", "westwind.post", "tune", "--prefix", "low", "--prefix", "high"],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+
+    assert result["f_low_mhz"] == pytest.approx(0.800, abs=5e-4)
+    assert result["f_high_mhz"] == pytest.approx(4.200, abs=5e-4)
+    assert result["amp_low_i_mv"] == pytest.approx(180.0, abs=0.5)
+    assert result["amp_low_q_mv"] == pytest.approx(185.0, abs=0.5)
+    assert result["amp_low_min_mv"] == pytest.approx(180.0, abs=0.5)
+    assert result["amp_low_max_mv"] == pytest.approx(185.0, abs=0.5)
+    assert result["amp_high_min_mv"] == pytest.approx(205.0, abs=0.5)
+    assert result["amp_high_max_mv"] == pytest.approx(210.0, abs=0.5)
+
+
+def test_tune_without_prefix(tmp_path, capsys):
+    path = write(tmp_path / "run.dat", tune_columns(2e6, 0.2, 0.2))
+    code, out, err = run(capsys, ["tune", str(path)])
+    assert code == 0, err
+    assert set(figures(out)) == {"amp_i_mv", "amp_q_mv", "amp_min_mv", "amp_max_mv", "f_mhz"}
+    assert figures(out)["f_mhz"] == pytest.approx(2.0, abs=5e-4)
+
+
+def test_tune_keeps_good_set_and_fails(tmp_path, capsys):
+    write(tmp_path / "tune_low.dat", tune_columns(0.8e6, 0.18, 0.185, stop=8e-6))
+    write(tmp_path / "tune_high.dat", tune_columns(4.2e6, 0.21, 0.205))
+    paths = [str(tmp_path / "tune_low.dat"), str(tmp_path / "tune_high.dat")]
+    code, out, err = run(capsys, ["tune", *paths, "--prefix", "low", "--prefix", "high"])
+    assert code != 0 and "tune_low.dat" in err
+    assert set(figures(out)) == {"amp_high_i_mv", "amp_high_q_mv", "amp_high_min_mv", "amp_high_max_mv", "f_high_mhz"}
+
+
+def test_tune_fails_on_unpaired_files(tmp_path, capsys):
+    path = write(tmp_path / "run.dat", tune_columns(2e6, 0.2, 0.2))
+    code, out, err = run(capsys, ["tune", str(path), "--prefix", "low", "--prefix", "high"])
+    assert code != 0 and out == ""
+
+
+def test_tune_split_one_file(tmp_path, capsys):
+    low = tune_columns(0.8e6, 0.18, 0.185, stop=20e-6)
+    high = tune_columns(4.2e6, 0.21, 0.205, stop=20e-6)
+    joined = {name: np.concatenate((low[name], high[name] + (20e-6 + 1e-9 if name == "time" else 0)))
+              for name in low}
+    path = write(tmp_path / "tune.dat", joined)
+    code, out, err = run(capsys, ["tune", str(path), "--split-us", "20"])
+    assert code == 0, err
+    result = figures(out)
+    assert result["f_low_mhz"] == pytest.approx(0.800, abs=5e-4)
+    assert result["f_high_mhz"] == pytest.approx(4.200, abs=5e-4)
+    assert result["amp_low_min_mv"] == pytest.approx(180.0, abs=0.5)
+    assert result["amp_high_max_mv"] == pytest.approx(210.0, abs=0.5)
+
+
+def test_tune_split_outside_data_fails(tmp_path, capsys):
+    path = write(tmp_path / "tune.dat", tune_columns(2e6, 0.2, 0.2, stop=20e-6))
+    code, out, err = run(capsys, ["tune", str(path), "--split-us", "30"])
+    assert code != 0 and out == ""

@@ -1,0 +1,131 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from westwind import measure, post
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "osc.sp"
+TOP = ROOT / "circuits" / "westwind_iq.spice"
+COSIM = ROOT / "circuits" / "wake_sequencer_cosim.spice"
+VVP = ROOT / "build" / "rtl" / "wake_sequencer.vvp"
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+TARGET_MHZ = 2.0
+VTUNE_START = 0.55
+VTUNE_RANGE = (0.2, 0.9)
+SLOPE_START = 10.0
+SEARCH_RUNS = 3
+SEARCH_STOP = "12u"
+SEARCH_CYCLES = 70
+FINAL_CYCLES = 260
+CLOSE_ENOUGH = 0.005
+MINUTES = 20
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def prepare(folder):
+    pdk = Path(environment("PDK_ROOT")) / "ihp-sg13g2"
+    osdi = "\n".join(f"osdi {pdk / 'libs.tech' / 'ngspice' / 'osdi' / name}" for name in OSDI)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\n{osdi}\n")
+
+    # vvp lowers the case of its path and opens it from the run folder, so the vvp is linked in
+    if not VVP.is_file():
+        raise BenchError(f"{VVP} is missing: run make rtl")
+    link = folder / "wake_sequencer.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(VVP)
+
+    cosim = COSIM.read_text().replace("$ROOT/build/rtl/wake_sequencer.vvp", "./wake_sequencer.vvp")
+    top = TOP.read_text()
+    include = ".include circuits/wake_sequencer_cosim.spice"
+    if include not in top:
+        raise BenchError(f"{TOP} no longer includes the sequencer as expected")
+    (folder / "top.spice").write_text(top.replace(include, cosim))
+
+
+def deck(folder, vtune, stop, cycles):
+    text = DECK.read_text()
+    header = "\n".join([
+        f".include {environment('SIGNOFF_HEADER')}",
+        f".include {environment('SIGNOFF_NETLIST')}",
+        f".include {os.path.expandvars(STDCELLS)}",
+        ".include top.spice",
+    ])
+    replacements = [
+        (r"^\.include circuits/westwind_iq\.spice$", header),
+        (r"^\.param vtune=\S+ clock_cycles=\S+$", f".param vtune={vtune:.6f} clock_cycles={cycles}"),
+        (r"^tran 5n 46u$", f"tran 5n {stop}"),
+    ]
+    for pattern, value in replacements:
+        text, count = re.subn(pattern, lambda match: value, text, flags=re.M)
+        if count != 1:
+            raise BenchError(f"{DECK}: expected one line matching {pattern}")
+    path = folder / f"osc_{stop}_{vtune:.4f}.sp"
+    path.write_text(text)
+    return path
+
+
+def simulate(folder, vtune, stop, cycles):
+    path = deck(folder, vtune, stop, cycles)
+    log = path.with_suffix(".log")
+    with log.open("w") as stream:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT, timeout=MINUTES * 60)
+    text = log.read_text()
+    if result.returncode != 0 or re.search(r"^\s*error", text, re.M | re.I):
+        raise BenchError(f"ngspice failed on {path.name}, see {log}")
+    found = re.findall(r"^search_mhz\s+(\S+)$", text, re.M)
+    try:
+        return float(found[-1])
+    except (IndexError, ValueError):
+        raise BenchError(f"{log}: no search frequency") from None
+
+
+def search(folder):
+    vtune, slope = VTUNE_START, SLOPE_START
+    last = None
+    for _ in range(SEARCH_RUNS):
+        # the clock runs only until the clamps open, which is all that frequency needs
+        frequency = simulate(folder, vtune, SEARCH_STOP, SEARCH_CYCLES)
+        print(f"search: vtune {vtune:.4f} V gives {frequency:.4f} MHz", file=sys.stderr)
+        if last and abs(vtune - last[0]) > 1e-4:
+            slope = max((frequency - last[1]) / (vtune - last[0]), 1.0)
+        last = (vtune, frequency)
+        vtune = min(max(vtune + (TARGET_MHZ - frequency) / slope, VTUNE_RANGE[0]), VTUNE_RANGE[1])
+        if abs(frequency / TARGET_MHZ - 1) < CLOSE_ENOUGH:
+            return last[0]
+    return vtune
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        prepare(folder)
+        vtune = search(folder)
+        simulate(folder, vtune, "46u", FINAL_CYCLES)
+        figures = post.osc_figures(post.read_waveforms(folder / "osc.dat"), 1e-6)
+        figures["vtune_v"] = vtune
+        post.emit(figures)
+    except (BenchError, post.PostError, measure.MeasureError, subprocess.TimeoutExpired, OSError) as error:
+        print(f"osc: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

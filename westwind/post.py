@@ -1,0 +1,240 @@
+import argparse
+import os
+import sys
+import warnings
+from pathlib import Path
+
+import numpy as np
+
+from westwind import measure
+
+US = 1e-6
+MV = 1e-3
+MHZ = 1e6
+UA = 1e-6
+
+# hysteresis on the output crossings, so that a dead oscillator shows no cycles
+NOISE_BAND = 5e-3
+LOGIC_SWING = 0.5
+
+SETTLED_FROM = 30 * US
+SETTLED_LENGTH = 10 * US
+TUNE_WINDOW = 10 * US
+WAKE_BAND = 0.1
+
+
+class PostError(Exception):
+    pass
+
+
+def read_waveforms(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PostError(f"{path}: no such file")
+    with path.open() as stream:
+        names = [name.lower() for name in stream.readline().split()]
+        try:
+            with warnings.catch_warnings():
+                warnings.simplefilter("ignore")
+                data = np.loadtxt(stream, ndmin=2)
+        except ValueError as error:
+            raise PostError(f"{path}: garbled data ({error})") from None
+
+    if not names or names[0] != "time":
+        raise PostError(f"{path}: the first column must be time")
+    if data.shape[0] < 4:
+        raise PostError(f"{path}: too few rows")
+    if data.shape[1] != len(names):
+        raise PostError(f"{path}: {len(names)} names but {data.shape[1]} columns")
+    if not np.all(np.isfinite(data)):
+        raise PostError(f"{path}: non-finite value in the data")
+
+    # a repeated time point would break the spline, so the later row is kept
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise PostError(f"{path}: time runs backwards (more than one run in the file?)")
+    data = data[np.append(steps > 0, True)]
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def column(table, name):
+    inner = name[2:-1] if name[1:2] == "(" and name.endswith(")") else name
+    for key in (name, inner, inner + "#branch"):
+        if key in table:
+            return table[key]
+    raise PostError(f"missing column {name}")
+
+
+def default_path(bench):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise PostError("SIGNOFF_DIR is not set and no file was given")
+    return Path(folder) / f"{bench}.dat"
+
+
+def osc_figures(table, start):
+    time = column(table, "time")
+    outputs = {"i": column(table, "v(outi)"), "q": column(table, "v(outq)")}
+    ready = column(table, "v(ready)")
+    clamp = column(table, "v(clamp)")
+    current = column(table, "i(vdda)")
+
+    settled = start + SETTLED_FROM
+    if time[-1] - settled < SETTLED_LENGTH:
+        raise PostError(f"data ends at {time[-1] / US:.4g} us, {(settled + SETTLED_LENGTH) / US:.4g} us needed")
+    stop = time[-1]
+    figures = {}
+
+    # settled oscillation
+    _, edges = measure.whole_cycles(time, outputs["i"], settled, stop, NOISE_BAND)
+    figures["f_mhz"] = (edges.size - 1) / (edges[-1] - edges[0]) / MHZ
+    peaks = {name: measure.cycle_peaks(time, signal, start, stop, NOISE_BAND) for name, signal in outputs.items()}
+    final = {name: peak[times >= settled] for name, (times, peak) in peaks.items()}
+    for name in outputs:
+        if final[name].size < measure.MIN_CYCLES:
+            raise PostError(f"too few settled cycles on out{name}")
+        figures[f"amp_{name}_mv"] = np.mean(final[name]) / MV
+    figures["amp_min_mv"] = min(np.min(final[name]) for name in outputs) / MV
+    figures["amp_max_mv"] = max(np.max(final[name]) for name in outputs) / MV
+
+    # spectrum and quadrature
+    for name, signal in outputs.items():
+        figures[f"thd_{name}_pct"] = measure.thd(time, signal, settled, stop, NOISE_BAND)
+    figures["thd_max_pct"] = max(figures["thd_i_pct"], figures["thd_q_pct"])
+    figures["phase_err_deg"] = measure.quadrature_error(time, outputs["i"], outputs["q"], settled, stop, NOISE_BAND)
+
+    # ngspice reports i(vdda) negative while the supply delivers current, so the figure is -i(vdda)
+    figures["idd_ua"] = measure.cycle_mean(time, -current, edges) / UA
+
+    # wake and release
+    wake = [measure.envelope_settling(times, peak, start, settled, WAKE_BAND)[1] for times, peak in peaks.values()]
+    figures["t_wake_us"] = max(wake) / US
+    release = measure.logic_edge(time, clamp, False, LOGIC_SWING, start)
+    figures["peak_wake_mv"] = max(measure.highest_peak(times, peak, release) for times, peak in peaks.values()) / MV
+    figures["t_ready_us"] = (measure.logic_edge(time, ready, True, LOGIC_SWING, start) - start) / US
+    figures["release_diff_mv"] = measure.value_before(time, outputs["i"] - outputs["q"], release) / MV
+    figures["ready_margin_us"] = figures["t_ready_us"] - figures["t_wake_us"]
+    return figures
+
+
+def agc_figures(table, step, settle):
+    time = column(table, "time")
+    outi = column(table, "v(outi)")
+    outq = column(table, "v(outq)")
+    if time[0] > step - settle or time[-1] < step + 2 * settle:
+        raise PostError(f"data must span {(step - settle) / US:.4g} to {(step + 2 * settle) / US:.4g} us")
+
+    # envelope as the mean of both outputs, cycle by cycle on the outi cycle times
+    times_i, peaks_i = measure.cycle_peaks(time, outi, hysteresis=NOISE_BAND)
+    times_q, peaks_q = measure.cycle_peaks(time, outq, hysteresis=NOISE_BAND)
+    inside = (times_i >= times_q[0]) & (times_i <= times_q[-1])
+    times = times_i[inside]
+    envelope = (peaks_i[inside] + np.interp(times, times_q, peaks_q)) / 2
+
+    before, after, overshoot = measure.step_overshoot(times, envelope, step, settle)
+    return {"overshoot_pct": overshoot, "amp_before_mv": before / MV, "amp_after_mv": after / MV}
+
+
+def tune_figures(table, prefix):
+    time = column(table, "time")
+    outputs = {"i": column(table, "v(outi)"), "q": column(table, "v(outq)")}
+    stop = time[-1]
+    start = stop - TUNE_WINDOW
+    if time[0] > start:
+        raise PostError(f"data must span at least {TUNE_WINDOW / US:.4g} us")
+
+    tag = f"_{prefix}" if prefix else ""
+    figures = {}
+    peaks = {name: measure.cycle_peaks(time, signal, start, stop, NOISE_BAND)[1] for name, signal in outputs.items()}
+    for name in outputs:
+        figures[f"amp{tag}_{name}_mv"] = np.mean(peaks[name]) / MV
+    figures[f"amp{tag}_min_mv"] = min(np.min(peak) for peak in peaks.values()) / MV
+    figures[f"amp{tag}_max_mv"] = max(np.max(peak) for peak in peaks.values()) / MV
+    figures[f"f{tag}_mhz"] = measure.frequency(time, outputs["i"], start, stop, NOISE_BAND) / MHZ
+    return figures
+
+
+def emit(figures):
+    bad = [name for name, value in figures.items() if not np.isfinite(value)]
+    if bad:
+        raise PostError(f"non-finite figure {', '.join(bad)}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def run_osc(arguments):
+    path = arguments.path or default_path("osc")
+    emit(osc_figures(read_waveforms(path), arguments.start_us * US))
+
+
+def run_agc(arguments):
+    path = arguments.path or default_path("agc")
+    emit(agc_figures(read_waveforms(path), arguments.step_us * US, arguments.settle_us * US))
+
+
+def split_table(table, moment):
+    time = column(table, "time")
+    before = time <= moment
+    if np.count_nonzero(before) < 4 or np.count_nonzero(~before) < 4:
+        raise PostError(f"no data on both sides of {moment / US:.4g} us")
+    return ({name: values[before] for name, values in table.items()},
+            {name: values[~before] for name, values in table.items()})
+
+
+def run_tune(arguments):
+    if arguments.split_us is not None:
+        path = arguments.paths[0] if arguments.paths else default_path("tune")
+        low, high = split_table(read_waveforms(path), arguments.split_us * US)
+        emit({**tune_figures(low, "low"), **tune_figures(high, "high")})
+        return
+    prefixes = arguments.prefix or [""]
+    if arguments.paths and len(arguments.paths) != len(prefixes):
+        raise PostError(f"{len(prefixes)} prefixes but {len(arguments.paths)} files")
+    paths = arguments.paths or [default_path(f"tune_{prefix}" if prefix else "tune") for prefix in prefixes]
+
+    # each set stands alone, so a failed run does not hide the figures of the other
+    failed = []
+    for prefix, path in zip(prefixes, paths):
+        try:
+            emit(tune_figures(read_waveforms(path), prefix))
+        except (PostError, measure.MeasureError) as error:
+            failed.append(f"{path}: {error}")
+    if failed:
+        raise PostError("; ".join(failed))
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python3 -m westwind.post")
+    benches = top.add_subparsers(dest="bench", required=True)
+
+    osc = benches.add_parser("osc")
+    osc.add_argument("path", nargs="?")
+    osc.add_argument("--start-us", "--start", dest="start_us", type=float, default=0.0)
+    osc.set_defaults(run=run_osc)
+
+    agc = benches.add_parser("agc")
+    agc.add_argument("path", nargs="?")
+    agc.add_argument("--step-us", type=float, default=30.0)
+    agc.add_argument("--settle-us", type=float, default=5.0)
+    agc.set_defaults(run=run_agc)
+
+    tune = benches.add_parser("tune")
+    tune.add_argument("paths", nargs="*")
+    tune.add_argument("--prefix", action="append")
+    tune.add_argument("--split-us", type=float, help="one file, vtune stepped at this time")
+    tune.set_defaults(run=run_tune)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except (PostError, measure.MeasureError, OSError) as error:
+        print(f"post {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
