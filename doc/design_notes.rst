@@ -1,0 +1,39 @@
+Design notes
+============
+
+Each entry is a failure met during design, with its cause and the fix.
+
+Detector hold capacitor charging from ground
+--------------------------------------------
+
+The first macro run woke, oscillated for 2 us and died. The trough detector's hold capacitor (4 pF) starts from ground after power-down, and its 0.1 uA bleed needs about 25 us to bring it to the trough level. Until then the detector reads a far larger amplitude than the replica, and the AGC removed all regeneration. A 1 uA precharge source, gated by clamp and by PD, now charges the hold node while the clamps are closed, and the replica capacitor was cut to 0.25 pF so that it settles from ground before release.
+
+Wake overshoot from a slow detector release
+-------------------------------------------
+
+With the precharge in place the envelope overshot to about 340 mV and took 10 us to come back. A trough detector follows a falling amplitude only at the bleed slew (25 mV/us at 0.1 uA into 4 pF), so the AGC kept reducing regeneration long after the amplitude had fallen. The bleed was doubled to 0.2 uA (12 mV of droop between troughs), the AGC integrator current was cut to about 45 nA so that the loop crosses near 90 kHz, and the vagc preset was moved from 150 mV to 100 mV above vagcref, near its settled value at 2 MHz.
+
+Integrator output conductance
+-----------------------------
+
+The symmetrical OTA with L = 0.5 um output devices has about 9.6 uS of output conductance at 25 uA of tail current, 13% of its Gm. The attenuator makes this worse by 1/alpha, because the output devices carry the full current while the pair sees only a quarter of the swing. The regenerative pair must cover it, so vagc settles about 100 mV above vagcref instead of near it. The loss follows the tail current, and the regenerative tails follow the same tuning current, so the ratio holds across the range.
+
+Systematic offset of the symmetrical OTA
+----------------------------------------
+
+With L = 0.5 um NMOS output mirrors the OTA sank 2.2 uA at zero input, because the mirror diode sat at 0.43 V against 0.55 V on the output. That offset moves the other output's mean by 29 mV, which the trough detector reads as amplitude. Longer NMOS mirrors (W = 4 um, L = 2 um) bring the diode near VCM at the 2 MHz current, and the offset to about 0.1 uA at tt.
+
+d_cosim serves one analysis a run
+---------------------------------
+
+A second tran in the same ngspice run leaves the d_cosim instance with no inputs or outputs ("mismatched XSPICE/co-simulator input counts: 3/0"), so the sequencer never releases the clamps. reset does not help. The VTUNE search of osc therefore runs each trial in its own ngspice process (westwind.osc, a command bench), and tune and pd put both of their cases into one transient (a VTUNE step at 36 us, a VDDD step at 6 us).
+
+Clock edges and CPU time
+------------------------
+
+Every clock edge costs about 40 time points, because the stdcell buffers and the adc_bridge break the step, and XSPICE forces trtol to 1 for the whole circuit. A 12 us run took 100 s with the clock running and a quarter of that without it. The bench clock stops 6 us after READY is due (260 cycles, 70 in the search runs), because the sequencer holds its state without it. Clock feedthrough is therefore not part of the settled window of osc.
+
+alterparam and reset
+--------------------
+
+A loop of alterparam and reset on a deck with the kit's PSP models took minutes per step, because every reset parses the model cards again. Block sweeps are written as one netlist with one instance per case.
