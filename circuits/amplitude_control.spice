@@ -48,13 +48,13 @@ xrb19 b5_vrep b6_vrep vssa rppd w=1u l=36u
 xrb20 b6_vrep sb_bot vssa rppd w=1u l=36u
 xsb_bot sb_bot pdb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u
 
-* string c: steering reference and wake preset 100 mV above it, near the settled vagc at 2 MHz
+* string c: steering reference and wake preset 50 mV above it, near the settled vagc at 2 MHz
 xsc_top vref pd sc_top vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u
 xrc1 sc_top c1_sc vssa rppd w=1u l=36u
 xrc2 c1_sc c2_sc vssa rppd w=1u l=36u
-xrc3 c2_sc vpreset vssa rppd w=1u l=36u
-xrc4 vpreset c1_vpreset vssa rppd w=1u l=36u
-xrc5 c1_vpreset vagcref vssa rppd w=1u l=36u
+xrc3 c2_sc c3_sc vssa rppd w=1u l=36u
+xrc4 c3_sc vpreset vssa rppd w=1u l=36u
+xrc5 vpreset vagcref vssa rppd w=1u l=36u
 xrc6 vagcref c1_vagcref vssa rppd w=1u l=36u
 xrc7 c1_vagcref c2_vagcref vssa rppd w=1u l=36u
 xrc8 c2_vagcref c3_vagcref vssa rppd w=1u l=36u
@@ -146,9 +146,11 @@ xpa2 vagc da1 vdda vdda sg13_lv_pmos w=2u l=4u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.7
 xpa1_off da1 clampb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u
 
 * pi network, zero near half the crossover
+* the capacitors return to vagcref, so that a step of vref moves vagc with its reference and leaves the
+* regeneration alone
 xrz vagc vint vssa rhigh w=0.5u l=110u
-xcagc vint vssa cap_cmim w=81.6u l=81.6u   ; 10 pF
-xcp vagc vssa cap_cmim w=18.3u l=18.3u     ; ripple filter
+xcagc vint vagcref cap_cmim w=81.6u l=81.6u   ; 10 pF
+xcp vagc vagcref cap_cmim w=18.3u l=18.3u     ; ripple filter
 
 * wake preset of the integrator state
 xsp_n vint clamp vpreset vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u

@@ -13,15 +13,21 @@ xsd sd pdb tap vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 
 * pedestal
 * Both sides are cascoded at equal current density because the kit's NMOS in weak inversion gains about 30% per volt of drain voltage.
-xnc ib_tune ib_tune nd vssa sg13_lv_nmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ wide cascode, leaves 0.1 V or more across xnd
-xnda nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one of six input units
+xnc ib_tune ib_tune nd vssa sg13_lv_nmos w=24u l=1u ng=2 as=4.08p ad=6.12p ps=25.36u pd=37.36u $ wide cascode, leaves 0.1 V or more across xnd
+xnda nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one of twelve input units, so the pedestal alone stays below 1 MHz
 xndb nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
 xndc nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
 xndd nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
 xnde nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
 xndf nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
-xnpc pg ib_tune np vssa sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ a sixth of xnc
-xnp np ib_tune ns vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit, 0.33 uA into the diode leg
+xndg nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
+xndh nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
+xndi nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
+xndj nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
+xndk nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
+xndl nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
+xnpc pg ib_tune np vssa sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ a twelfth of xnc
+xnp np ib_tune ns vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit, 0.17 uA into the diode leg
 xsp ns pdb vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ short switch
 
 * mirror diode

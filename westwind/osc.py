@@ -23,6 +23,8 @@ SEARCH_STOP = "12u"
 SEARCH_CYCLES = 70
 FINAL_CYCLES = 260
 CLOSE_ENOUGH = 0.005
+RETRIES = 2
+NUDGE = 0.0005
 MINUTES = 20
 
 
@@ -96,12 +98,24 @@ def simulate(folder, vtune, stop, cycles):
         raise BenchError(f"{log}: no search frequency") from None
 
 
+def simulate_nudged(folder, vtune, stop, cycles):
+    # the kit's models now and then fail the power-down operating point, and a 0.5 mV nudge of vtune
+    # gives the solver a different start
+    for attempt in range(RETRIES + 1):
+        try:
+            return simulate(folder, vtune + attempt * NUDGE, stop, cycles), vtune + attempt * NUDGE
+        except BenchError as error:
+            print(f"retry: {error}", file=sys.stderr)
+            failure = error
+    raise failure
+
+
 def search(folder):
     vtune, slope = VTUNE_START, SLOPE_START
     last = None
     for _ in range(SEARCH_RUNS):
         # the clock runs only until the clamps open, which is all that frequency needs
-        frequency = simulate(folder, vtune, SEARCH_STOP, SEARCH_CYCLES)
+        frequency, vtune = simulate_nudged(folder, vtune, SEARCH_STOP, SEARCH_CYCLES)
         print(f"search: vtune {vtune:.4f} V gives {frequency:.4f} MHz", file=sys.stderr)
         if last and abs(vtune - last[0]) > 1e-4:
             slope = max((frequency - last[1]) / (vtune - last[0]), 1.0)
@@ -117,7 +131,7 @@ def main():
         folder = Path(environment("SIGNOFF_DIR"))
         prepare(folder)
         vtune = search(folder)
-        simulate(folder, vtune, "46u", FINAL_CYCLES)
+        _, vtune = simulate_nudged(folder, vtune, "46u", FINAL_CYCLES)
         figures = post.osc_figures(post.read_waveforms(folder / "osc.dat"), 1e-6)
         figures["vtune_v"] = vtune
         post.emit(figures)
