@@ -38,8 +38,8 @@ save v(outi) v(outq) v(ready) v(xdut.clamp_a) i(vdda)
 tran 5n 46u
 meas tran vmid avg v(outi) from=8u to=12u
 meas tran tfirst when v(outi)=$&vmid rise=1 from=8u
-meas tran tlast when v(outi)=$&vmid rise=4 from=8u
-let fsearch = 3/(tlast - tfirst)/1e6
+meas tran tlast when v(outi)=$&vmid rise=3 from=8u
+let fsearch = 2/(tlast - tfirst)/1e6
 echo "search_mhz $&fsearch"
 let clamp = v(xdut.clamp_a)
 set wr_singlescale

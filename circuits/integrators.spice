@@ -3,7 +3,7 @@
 xm1 d1 inn s vssa sg13_lv_nmos w=10u l=4u ng=1 as=3.4e-12 ad=3.4e-12 ps=20.7u pd=20.7u   ; w*l 40 um2 for sigma vos near 1 mV
 xm2 d2 inp s vssa sg13_lv_nmos w=10u l=4u ng=1 as=3.4e-12 ad=3.4e-12 ps=20.7u pd=20.7u
 xmt s nbias t vssa sg13_lv_nmos w=20u l=1u ng=2 as=3.4e-12 ad=5.1e-12 ps=21.4u pd=31.4u    ; wide for headroom at full-scale tail
-xmt_sw t clampb vssa vssa sg13_lv_nmos w=20u l=0.13u ng=2 as=3.4e-12 ad=5.1e-12 ps=21.4u pd=31.4u   ; short switch, off while clamped
+xmt_sw t clampb vssa vssa sg13_lv_nmos w=12u l=0.13u ng=2 as=2.0e-12 ad=3.1e-12 ps=13.4u pd=19.4u   ; short switch, off while clamped, narrow for leakage
 
 * diode loads
 xp1 d1 d1 vdda vdda sg13_lv_pmos w=16u l=1u ng=2 as=2.7e-12 ad=4.1e-12 ps=17.4u pd=25.4u    ; l = 1 um halves the output conductance

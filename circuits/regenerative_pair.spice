@@ -22,8 +22,11 @@ xna na na vssa vssa sg13_lv_nmos w=8u l=2u ng=1 as=2.72e-12 ad=2.72e-12 ps=16.7u
 xnb nb nb vssa vssa sg13_lv_nmos w=8u l=2u ng=1 as=2.72e-12 ad=2.72e-12 ps=16.7u pd=16.7u
 xna_off na clamp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u
 xnb_off nb clamp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u
-xta tsa na vssa vssa sg13_lv_nmos w=8u l=2u ng=1 as=2.72e-12 ad=2.72e-12 ps=16.7u pd=16.7u
-xtb tsb nb vssa vssa sg13_lv_nmos w=8u l=2u ng=1 as=2.72e-12 ad=2.72e-12 ps=16.7u pd=16.7u
+xta tsa na ta vssa sg13_lv_nmos w=8u l=2u ng=1 as=2.72e-12 ad=2.72e-12 ps=16.7u pd=16.7u
+xtb tsb nb tb vssa sg13_lv_nmos w=8u l=2u ng=1 as=2.72e-12 ad=2.72e-12 ps=16.7u pd=16.7u
+* short switches under the tails, because a long nmos stack alone leaks about 60 nA at ff, 85 C
+xta_sw ta clampb vssa vssa sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72e-12 ad=2.72e-12 ps=16.7u pd=16.7u
+xtb_sw tb clampb vssa vssa sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72e-12 ad=2.72e-12 ps=16.7u pd=16.7u
 
 * pair a regenerates, pair b damps, drains crossed
 xma_in d2 in tsa vssa sg13_lv_nmos w=8u l=2u ng=1 as=2.72e-12 ad=2.72e-12 ps=16.7u pd=16.7u

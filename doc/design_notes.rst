@@ -37,3 +37,23 @@ alterparam and reset
 --------------------
 
 A loop of alterparam and reset on a deck with the kit's PSP models took minutes per step, because every reset parses the model cards again. Block sweeps are written as one netlist with one instance per case.
+
+Oscillation lost at full-scale tuning
+-------------------------------------
+
+At VTUNE = 0.9 V the oscillation died at release and did not restart within 25 us. Two causes were found. The regenerative OTA had been sized for 5 uA, so at 22 uA its tails and steering mirrors left saturation and its reach collapsed. The integrator output conductance grows with current faster than Gm does, so the loss that the regeneration must cover rose from 13% to about 30% of Gm. The regenerative devices were widened four times, the integrator tail doubled, and the integrator output mirrors were lengthened to L = 1 um, which halves their output conductance. The longer mirrors also add excess phase that grows with frequency and acts as negative damping near the top of the range. With these changes the macro oscillates at 4.3 MHz at VTUNE = 0.9 V at tt.
+
+Oscillation lost after a step of VREF
+-------------------------------------
+
+A 10% step of VREF stopped the oscillation in the agc bench. vagcref is a tap of a VREF string, so it stepped by 75 mV while vagc, held by the AGC capacitor to ground, stayed put. The steering pair then removed nearly all regeneration, and the AGC integrator needed 17 us to follow. The AGC capacitors now return to vagcref, so vagc moves with its reference and the step changes only the amplitude reference, as intended.
+
+Pedestal too high for the bottom of the range
+---------------------------------------------
+
+The first tune run gave 1.31 MHz at VTUNE = 0.2 V at tt against the 1.0 MHz limit, with the pedestal at 1.33 uA an output. The pedestal was halved by taking one of twelve diode units instead of one of six.
+
+Failed operating point in one mismatch sample
+---------------------------------------------
+
+One ss_cold mismatch sample stopped with "Transient op failed, timestep too small" in power-down, before any stimulus moved. The osc search retries such a run with VTUNE nudged by 0.5 mV, at most twice, which gives the solver another start without changing the figure beyond its resolution.

@@ -322,23 +322,3 @@ def test_tune_fails_on_unpaired_files(tmp_path, capsys):
     code, out, err = run(capsys, ["tune", str(path), "--prefix", "low", "--prefix", "high"])
     assert code != 0 and out == ""
 
-
-def test_tune_split_one_file(tmp_path, capsys):
-    low = tune_columns(0.8e6, 0.18, 0.185, stop=20e-6)
-    high = tune_columns(4.2e6, 0.21, 0.205, stop=20e-6)
-    joined = {name: np.concatenate((low[name], high[name] + (20e-6 + 1e-9 if name == "time" else 0)))
-              for name in low}
-    path = write(tmp_path / "tune.dat", joined)
-    code, out, err = run(capsys, ["tune", str(path), "--split-us", "20"])
-    assert code == 0, err
-    result = figures(out)
-    assert result["f_low_mhz"] == pytest.approx(0.800, abs=5e-4)
-    assert result["f_high_mhz"] == pytest.approx(4.200, abs=5e-4)
-    assert result["amp_low_min_mv"] == pytest.approx(180.0, abs=0.5)
-    assert result["amp_high_max_mv"] == pytest.approx(210.0, abs=0.5)
-
-
-def test_tune_split_outside_data_fails(tmp_path, capsys):
-    path = write(tmp_path / "tune.dat", tune_columns(2e6, 0.2, 0.2, stop=20e-6))
-    code, out, err = run(capsys, ["tune", str(path), "--split-us", "30"])
-    assert code != 0 and out == ""

@@ -23,7 +23,8 @@ SEARCH_STOP = "12u"
 SEARCH_CYCLES = 70
 FINAL_CYCLES = 260
 CLOSE_ENOUGH = 0.005
-RETRIES = 2
+TUNE_ENDS = (("low", 0.2), ("high", 0.9))
+TUNE_STOP = "36u"
 NUDGE = 0.0005
 MINUTES = 20
 
@@ -60,7 +61,7 @@ def prepare(folder):
     (folder / "top.spice").write_text(top.replace(include, cosim))
 
 
-def deck(folder, vtune, stop, cycles):
+def deck(folder, vtune, stop, cycles, shunt=False):
     text = DECK.read_text()
     header = "\n".join([
         f".include {environment('SIGNOFF_HEADER')}",
@@ -73,17 +74,19 @@ def deck(folder, vtune, stop, cycles):
         (r"^\.param vtune=\S+ clock_cycles=\S+$", f".param vtune={vtune:.6f} clock_cycles={cycles}"),
         (r"^tran 5n 46u$", f"tran 5n {stop}"),
     ]
+    if shunt:
+        replacements.append((r"^\.option method=gear reltol=1e-4$", ".option method=gear reltol=1e-4 rshunt=1e12"))
     for pattern, value in replacements:
         text, count = re.subn(pattern, lambda match: value, text, flags=re.M)
         if count != 1:
             raise BenchError(f"{DECK}: expected one line matching {pattern}")
-    path = folder / f"osc_{stop}_{vtune:.4f}.sp"
+    path = folder / f"osc_{stop}_{vtune:.4f}{'_shunt' if shunt else ''}.sp"
     path.write_text(text)
     return path
 
 
-def simulate(folder, vtune, stop, cycles):
-    path = deck(folder, vtune, stop, cycles)
+def simulate(folder, vtune, stop, cycles, shunt=False):
+    path = deck(folder, vtune, stop, cycles, shunt)
     log = path.with_suffix(".log")
     with log.open("w") as stream:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
@@ -99,11 +102,12 @@ def simulate(folder, vtune, stop, cycles):
 
 
 def simulate_nudged(folder, vtune, stop, cycles):
-    # the kit's models now and then fail the power-down operating point, and a 0.5 mV nudge of vtune
-    # gives the solver a different start
-    for attempt in range(RETRIES + 1):
+    # the kit's models now and then fail the power-down operating point; a 0.5 mV nudge of vtune, and
+    # then 1 Tohm shunts on every node (about 1 pA each), give the solver another start
+    attempts = [(vtune, False), (vtune + NUDGE, False), (vtune, True)]
+    for value, shunt in attempts:
         try:
-            return simulate(folder, vtune + attempt * NUDGE, stop, cycles), vtune + attempt * NUDGE
+            return simulate(folder, value, stop, cycles, shunt), value
         except BenchError as error:
             print(f"retry: {error}", file=sys.stderr)
             failure = error
@@ -126,17 +130,41 @@ def search(folder):
     return vtune
 
 
-def main():
+def wake_at_2mhz(folder):
+    vtune = search(folder)
+    _, vtune = simulate_nudged(folder, vtune, "46u", FINAL_CYCLES)
+    figures = post.osc_figures(post.read_waveforms(folder / "osc.dat"), 1e-6)
+    figures["vtune_v"] = vtune
+    post.emit(figures)
+
+
+def wake_at_ends(folder):
+    # one fresh wake at each end of the range, 35 us after pd falls, long enough to show decay or clipping
+    failed = []
+    for prefix, vtune in TUNE_ENDS:
+        try:
+            simulate_nudged(folder, vtune, TUNE_STOP, FINAL_CYCLES)
+            data = folder / f"tune_{prefix}.dat"
+            (folder / "osc.dat").replace(data)
+            post.emit(post.tune_figures(post.read_waveforms(data), prefix))
+        except (BenchError, post.PostError, measure.MeasureError) as error:
+            failed.append(f"vtune {vtune} V: {error}")
+    if failed:
+        raise BenchError("; ".join(failed))
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    runs = {"osc": wake_at_2mhz, "tune": wake_at_ends}
+    if len(argv) != 1 or argv[0] not in runs:
+        print(f"usage: python3 -m westwind.osc {{{','.join(runs)}}}", file=sys.stderr)
+        return 2
     try:
         folder = Path(environment("SIGNOFF_DIR"))
         prepare(folder)
-        vtune = search(folder)
-        _, vtune = simulate_nudged(folder, vtune, "46u", FINAL_CYCLES)
-        figures = post.osc_figures(post.read_waveforms(folder / "osc.dat"), 1e-6)
-        figures["vtune_v"] = vtune
-        post.emit(figures)
+        runs[argv[0]](folder)
     except (BenchError, post.PostError, measure.MeasureError, subprocess.TimeoutExpired, OSError) as error:
-        print(f"osc: {error}", file=sys.stderr)
+        print(f"{argv[0]}: {error}", file=sys.stderr)
         return 1
     return 0
 

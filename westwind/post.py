@@ -172,21 +172,7 @@ def run_agc(arguments):
     emit(agc_figures(read_waveforms(path), arguments.step_us * US, arguments.settle_us * US))
 
 
-def split_table(table, moment):
-    time = column(table, "time")
-    before = time <= moment
-    if np.count_nonzero(before) < 4 or np.count_nonzero(~before) < 4:
-        raise PostError(f"no data on both sides of {moment / US:.4g} us")
-    return ({name: values[before] for name, values in table.items()},
-            {name: values[~before] for name, values in table.items()})
-
-
 def run_tune(arguments):
-    if arguments.split_us is not None:
-        path = arguments.paths[0] if arguments.paths else default_path("tune")
-        low, high = split_table(read_waveforms(path), arguments.split_us * US)
-        emit({**tune_figures(low, "low"), **tune_figures(high, "high")})
-        return
     prefixes = arguments.prefix or [""]
     if arguments.paths and len(arguments.paths) != len(prefixes):
         raise PostError(f"{len(prefixes)} prefixes but {len(arguments.paths)} files")
@@ -221,7 +207,6 @@ def parser():
     tune = benches.add_parser("tune")
     tune.add_argument("paths", nargs="*")
     tune.add_argument("--prefix", action="append")
-    tune.add_argument("--split-us", type=float, help="one file, vtune stepped at this time")
     tune.set_defaults(run=run_tune)
     return top
 

@@ -1,35 +1,0 @@
-westwind-iq tune: frequency and settled amplitude at vtune 0.2 V, then 0.9 V in the same run
-
-.include circuits/westwind_iq.spice
-
-xdut vdda 0 vddd 0 vtune_in vref_in pd_in clk_in outi outq ready westwind_iq
-
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-vref vref_src 0 1.0
-rref vref_src vref_in 100
-* one wake at 0.2 V, then a step to 0.9 V at 36 us, because d_cosim serves one analysis a run
-vvtune vtune_src 0 pwl(0 0.2 36u 0.2 36.1u 0.9)
-rvtune vtune_src vtune_in 10k
-vpd pd_src 0 pwl(0 {vddd} 1u {vddd} 1.002u 0)
-rpd pd_src pd_in 1k
-* clock stops 6 us after ready is due, as in osc
-vclk clk_src 0 pulse(0 {vddd} 50n 1n 1n 49n 100n 260)
-rclk clk_src clk_in 50
-
-cloadi outi 0 1p
-cloadq outq 0 1p
-cready ready 0 1p
-
-.option method=gear reltol=1e-4
-
-.control
-save v(outi) v(outq)
-
-* 35 us at each end, long enough to show a decaying or clipping oscillation
-tran 5n 72u
-set wr_singlescale
-set wr_vecnames
-wrdata tune.dat v(outi) v(outq)
-.endc
-.end
