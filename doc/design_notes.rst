@@ -57,3 +57,13 @@ Failed operating point in one mismatch sample
 ---------------------------------------------
 
 One ss_cold mismatch sample stopped with "Transient op failed, timestep too small" in power-down, before any stimulus moved. The osc search retries such a run with VTUNE nudged by 0.5 mV, at most twice, which gives the solver another start without changing the figure beyond its resolution.
+
+Tune bench with a step of VTUNE
+-------------------------------
+
+The first tune bench woke at VTUNE = 0.2 V and stepped to 0.9 V at 36 us in one run, because d_cosim serves one analysis a run. The step stopped the oscillation at tt and at ff_hot, since the loss jumps with the tail current faster than the AGC integrator (about 5 mV/us on vagc) can follow, and the failed high end hid the low-end figures of the same run. The bench now wakes the macro afresh at each end in its own ngspice run (westwind.osc tune), which is the stimulus the tuning rows name. Recovery from a fast VTUNE step is a separate case that no row covers yet.
+
+Power-down leakage of the widened regenerative OTA
+--------------------------------------------------
+
+After the regenerative devices were widened for full-scale current, power-down current at ff_hot rose to 352 nA against the 250 nA limit. The regenerative pair alone drew 260 nA, through its long tail devices (W = 8 um, L = 2 um), which had no series switch and sat under pairs whose drains are pulled to VDDA in power-down. Short switches under both tails, and a narrower integrator tail switch, brought the macro to 125 nA.

@@ -43,9 +43,32 @@ The oscillator is the quadrature transconductance-amplifier-capacitor loop of Ro
 
 ## Results
 
-Every figure below comes from the schematic (transistors, estimated wire loads, the sequencer in Icarus through d_cosim). No layout has been drawn yet, so no figure is from an extracted layout, and none is from a model. The runs are named in the last column. The full table of every row at every corner is printed by the sign-off run in CI (build/signoff/westwind/ and the pending list).
+Every figure below comes from one run of `signoff run signoff/westwind.toml` on the schematic (transistors with junction areas and estimated wire loads, the sequencer in Icarus through d_cosim), at tt, ss_cold and ff_hot, with ten fixed-seed mismatch samples at ss_cold. No layout has been drawn yet, so no figure is from an extracted layout, and none is from a model, although the specification names the extracted integrators for the tuning and phase rows. The run writes every row at every corner to build/signoff/westwind/spec/table.md, and the rows still open stand in signoff/pending with their reasons.
 
-RESULTS_TABLE
+| Figure | Limit | Result | Corner | Status |
+|---|---|---|---|---|
+| Frequency at 2 MHz, tt (function_typ) | 1.9 to 2.1 MHz | 2.006 MHz | tt | met |
+| Frequency at 2 MHz (function) | 1.9 to 2.1 MHz | 2.002 to 2.017 MHz | all | met |
+| Frequency at VTUNE = 0.2 V (tune_low) | at most 1.0 MHz | 0.915 (tt), 0.768 (ss_cold), 1.10 (ff_hot) | all | pending |
+| Frequency at VTUNE = 0.9 V (tune_high) | at least 4.0 MHz | 4.18 (tt), 4.20 (ss_cold), no oscillation (ff_hot) | all | pending |
+| Amplitude of OUTI, OUTQ | 170 to 230 mV | 208.2 to 219.3 mV | all | met |
+| Amplitude, 10 mismatch samples | 160 to 240 mV | 195.6 to 226.7 mV | ss_cold | met |
+| THD of OUTI, OUTQ | at most 1% | 0.61 to 0.83% | all | met |
+| THD, stretch | at most 0.5% | 0.75% | tt | missed (stretch) |
+| I/Q phase error | within 3 deg | -0.25 to -0.34 deg | all | met |
+| Wake time | at most 30 us | 5.8 to 10.2 us | all | met |
+| Supply current at 2 MHz | at most 500 uA | 202 uA | tt | met |
+| Power-down current | at most 250 nA | 125 nA | ff_hot | met |
+| Power-down current, VDDD 1.08 V under VDDA 1.32 V | at most 250 nA | 124 nA | ff_hot | met |
+| AGC overshoot after a 10% VREF step | at most 25% | 54.5 to 191% | all | pending |
+| Reference start-up | at most 3 us | 0.26 to 0.29 us | all | met |
+| Detector against replica | within 5% | -3.4 to +2.0% | all | met |
+| OUTI - OUTQ at release | 190 to 210 mV | 192.2 to 193.6 mV | all | met |
+| READY after settling | at least 0 us | 9.0 to 13.4 us | all | met |
+| Settled amplitude at the ends of the range | 170 to 230 mV | 11 mV at 0.9 V (tt), none at ff_hot | all | pending |
+| Sequencer bench failures, unknown outputs | 0 | 0, 0 | Icarus | met |
+| Model against transistors | within 3% | no model yet | all | pending |
+| Sequencer flow: violations, slack | 0, at least 0 ns | no flow yet | - | pending |
 
 ## Use
 
