@@ -11,12 +11,12 @@ The first macro run woke, oscillated for 2 us and died. The trough detector's ho
 Wake overshoot from a slow detector release
 -------------------------------------------
 
-With the precharge in place the envelope overshot to about 340 mV and took 10 us to come back. A trough detector follows a falling amplitude only at the bleed slew (25 mV/us at 0.1 uA into 4 pF), so the AGC kept reducing regeneration long after the amplitude had fallen. The bleed was doubled to 0.2 uA (12 mV of droop between troughs), the AGC integrator current was cut to about 45 nA so that the loop crosses near 90 kHz, and the vagc preset was moved from 150 mV to 100 mV above vagcref, near its settled value at 2 MHz.
+With the precharge in place the envelope overshot to about 340 mV and took 10 us to come back. A trough detector follows a falling amplitude only at the bleed slew (25 mV/us at 0.1 uA into 4 pF), so the AGC kept reducing regeneration long after the amplitude had fallen. The bleed was doubled to 0.2 uA (12 mV of droop between troughs), the AGC integrator current was cut to about 45 nA so that the loop crosses near 90 kHz, and the vagc preset was moved from 150 mV to 100 mV above vagcref, and later to 50 mV once the integrator output conductance had been halved.
 
 Integrator output conductance
 -----------------------------
 
-The symmetrical OTA with L = 0.5 um output devices has about 9.6 uS of output conductance at 25 uA of tail current, 13% of its Gm. The attenuator makes this worse by 1/alpha, because the output devices carry the full current while the pair sees only a quarter of the swing. The regenerative pair must cover it, so vagc settles about 100 mV above vagcref instead of near it. The loss follows the tail current, and the regenerative tails follow the same tuning current, so the ratio holds across the range.
+The symmetrical OTA with L = 0.5 um output devices has about 9.6 uS of output conductance at 25 uA of tail current, 13% of its Gm. The attenuator makes this worse by 1/alpha, because the output devices carry the full current while the pair sees only a quarter of the swing. The regenerative pair must cover it, so vagc settled about 100 mV above vagcref instead of near it (before the mirrors were lengthened, see below). The loss follows the tail current, and the regenerative tails follow the same tuning current, so the ratio holds across the range.
 
 Systematic offset of the symmetrical OTA
 ----------------------------------------

@@ -50,7 +50,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 8
      - A release preset of b = +0.15 w0 is beyond the PI loop's proportional reach. The envelope overshoots and clips, and READY can come before settling.
      - medium
-     - OUTI is clamped at VCM + 200 mV and vagc is preset 100 mV above vagcref, near its settled value at 2 MHz.
+     - OUTI is clamped at VCM + 200 mV and vagc is preset 50 mV above vagcref, near its settled value at 2 MHz.
      - wake_time, ready_after_settling, osc prints peak_wake_mv
    * - 9
      - A transmission gate at 0.55 V has little overdrive at 1.08 V, ss, -40 C, so a clamp fights the OTA currents and a string tap moves.
