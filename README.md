@@ -43,7 +43,7 @@ The oscillator is the quadrature transconductance-amplifier-capacitor loop of Ro
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/westwind.toml` on the schematic (transistors with junction areas and estimated wire loads, the sequencer in Icarus through d_cosim), at tt, ss_cold and ff_hot, with ten fixed-seed mismatch samples at ss_cold. No layout has been drawn yet, so no figure is from an extracted layout, and none is from a model, although the specification names the extracted integrators for the tuning and phase rows. The run writes every row at every corner to build/signoff/westwind/spec/table.md, and the rows still open stand in signoff/pending with their reasons.
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of this revision (`signoff run signoff/westwind.toml`, 16.6 minutes on 8 cores, longest single run 11 minutes for tune at ff_hot), on the schematic (transistors with junction areas and estimated wire loads, the sequencer in Icarus through d_cosim), at tt, ss_cold and ff_hot, with ten fixed-seed mismatch samples at ss_cold. No layout has been drawn yet, so no figure is from an extracted layout, and none is from a model, although the specification names the extracted integrators for the tuning and phase rows. The run writes every row at every corner to build/signoff/westwind/spec/table.md, and the rows still open stand in signoff/pending with their reasons.
 
 | Figure | Limit | Result | Corner | Status |
 |---|---|---|---|---|
