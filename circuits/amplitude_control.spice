@@ -22,10 +22,10 @@ xra17 a7_vcm a8_vcm vssa rppd w=1u l=36u
 xra18 a8_vcm a9_vcm vssa rppd w=1u l=36u
 xra19 a9_vcm a10_vcm vssa rppd w=1u l=36u
 xra20 a10_vcm sa_bot vssa rppd w=1u l=36u
-xsa_bot sa_bot pdb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u
+xsa_bot sa_bot pdb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; opens the string in power-down
 
 * string b: attenuator bias and replica level
-xsb_top vref pd sb_top vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u
+xsb_top vref pd sb_top vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; as xsa_top
 xrb1 sb_top b1_sb vssa rppd w=1u l=36u
 xrb2 b1_sb b2_sb vssa rppd w=1u l=36u
 xrb3 b2_sb b3_sb vssa rppd w=1u l=36u
@@ -46,10 +46,10 @@ xrb17 b3_vrep b4_vrep vssa rppd w=1u l=36u
 xrb18 b4_vrep b5_vrep vssa rppd w=1u l=36u
 xrb19 b5_vrep b6_vrep vssa rppd w=1u l=36u
 xrb20 b6_vrep sb_bot vssa rppd w=1u l=36u
-xsb_bot sb_bot pdb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u
+xsb_bot sb_bot pdb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; as xsa_bot
 
 * string c: steering reference and wake preset 50 mV above it, near the settled vagc at 2 MHz
-xsc_top vref pd sc_top vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u
+xsc_top vref pd sc_top vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; as xsa_top
 xrc1 sc_top c1_sc vssa rppd w=1u l=36u
 xrc2 c1_sc c2_sc vssa rppd w=1u l=36u
 xrc3 c2_sc c3_sc vssa rppd w=1u l=36u
@@ -70,7 +70,7 @@ xrc17 c11_vagcref c12_vagcref vssa rppd w=1u l=36u
 xrc18 c12_vagcref c13_vagcref vssa rppd w=1u l=36u
 xrc19 c13_vagcref c14_vagcref vssa rppd w=1u l=36u
 xrc20 c14_vagcref sc_bot vssa rppd w=1u l=36u
-xsc_bot sc_bot pdb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u
+xsc_bot sc_bot pdb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; as xsa_bot
 
 * tap decoupling
 xcd_vclampi vclampi vssa cap_cmim w=25.8u l=25.8u
@@ -82,68 +82,68 @@ xcd_vpreset vpreset vssa cap_cmim w=25.8u l=25.8u
 
 * bias: ib_amp into a unit diode stack
 xmb0a nb0 nb0 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; five units take 2 uA
-xmb0b nb0 nb0 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u
-xmb0c nb0 nb0 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u
-xmb0d nb0 nb0 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u
-xmb0e nb0 nb0 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u
-xmb0_off nb0 pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u
+xmb0b nb0 nb0 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
+xmb0c nb0 nb0 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
+xmb0d nb0 nb0 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
+xmb0e nb0 nb0 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
+xmb0_off nb0 pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u   ; minimum, holds the gate at ground
 rb0 ib_amp nb0 1
 
 * bleed sources, 0.1 uA a unit
 xmb1 pb1 nb0 mb1s vssa sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u    ; one unit, 0.4 uA
-xmb1_sw mb1s pdb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u
-xpb1a pb1 pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u
-xpb1b pb1 pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u
-xpb1c pb1 pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u
-xpb1d pb1 pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u
-xpb1_off pb1 pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u
+xmb1_sw mb1s pdb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u   ; short switch in the branch
+xpb1a pb1 pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit, four take 0.4 uA
+xpb1b pb1 pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
+xpb1c pb1 pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
+xpb1d pb1 pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
+xpb1_off pb1 pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u   ; minimum, holds the diode off
 xpbl_det1 pdet pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; detector bleed, two units
-xpbl_det2 pdet pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u
+xpbl_det2 pdet pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
 xpbl_rep1 prep pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; replica bleed, the same two units
-xpbl_rep2 prep pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u
+xpbl_rep2 prep pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
 
 * trough detector on outi and outq, each device three replica units
 * body tied to source in its own well, so the conduction offset follows the replica exactly
-xmdi1 pdet outi vssa pdet sg13_lv_pmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u
-xmdi2 pdet outi vssa pdet sg13_lv_pmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u
-xmdi3 pdet outi vssa pdet sg13_lv_pmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u
-xmdq1 pdet outq vssa pdet sg13_lv_pmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u
-xmdq2 pdet outq vssa pdet sg13_lv_pmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u
-xmdq3 pdet outq vssa pdet sg13_lv_pmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u
+xmdi1 pdet outi vssa pdet sg13_lv_pmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; unit, 8 um2 for about 2 mV of mismatch
+xmdi2 pdet outi vssa pdet sg13_lv_pmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; unit
+xmdi3 pdet outi vssa pdet sg13_lv_pmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; unit
+xmdq1 pdet outq vssa pdet sg13_lv_pmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; unit
+xmdq2 pdet outq vssa pdet sg13_lv_pmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; unit
+xmdq3 pdet outq vssa pdet sg13_lv_pmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; unit
 xch pdet vssa cap_cmim w=51.6u l=51.6u    ; 4 pF hold, 12 mV droop between troughs at 0.2 uA
 * 1 uA precharge while clamped, because the bleed alone takes 25 us to charge the hold capacitor from
 * ground and the agc would read a huge amplitude at release
-xpre1 pre_det pd vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u
-xpre2 pre_src clampb pre_det vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u
-xpre_u1 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u
-xpre_u2 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u
-xpre_u3 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u
-xpre_u4 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u
-xpre_u5 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u
-xpre_u6 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u
-xpre_u7 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u
-xpre_u8 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u
-xpre_u9 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u
-xpre_u10 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u
-xmdet_off pdet pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u
+xpre1 pre_det pd vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u   ; short switch, off in power-down
+xpre2 pre_src clampb pre_det vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u   ; short switch, on while clamped
+xpre_u1 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
+xpre_u2 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
+xpre_u3 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
+xpre_u4 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
+xpre_u5 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
+xpre_u6 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
+xpre_u7 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
+xpre_u8 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
+xpre_u9 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
+xpre_u10 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
+xmdet_off pdet pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u   ; minimum, holds the node at ground
 
 * replica at vcm - 200 mV
 * six detector units against one replica unit match the crest conduction of a 200 mV sine (ln 6 against ln I0(a))
-xmrep prep vrep vssa prep sg13_lv_pmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u
+xmrep prep vrep vssa prep sg13_lv_pmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; one unit against six detector units
 xcr prep vssa cap_cmim w=12.9u l=12.9u   ; small, so that the replica settles from ground before release
-xmrep_off prep pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u
+xmrep_off prep pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u   ; minimum, holds the node at ground
 
 * agc integrator: detector against replica
-xma1 da1 pdet sagc vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u
-xma2 vagc prep sagc vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u
+xma1 da1 pdet sagc vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; w*l 8 um2 for about 2 mV of offset
+xma2 vagc prep sagc vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; as xma1
 * three stacked l = 12 um devices give about 45 nA, which sets the integrator gain
-xmat1 sagc nb0 sagc1 vssa sg13_lv_nmos w=1u l=12u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u
-xmat2 sagc1 nb0 sagc2 vssa sg13_lv_nmos w=1u l=12u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u
-xmat3 sagc2 nb0 sagct vssa sg13_lv_nmos w=1u l=12u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u
-xmat_sw sagct clampb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u
-xpa1 da1 da1 vdda vdda sg13_lv_pmos w=2u l=4u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.7u pd=4.7u
-xpa2 vagc da1 vdda vdda sg13_lv_pmos w=2u l=4u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.7u pd=4.7u
-xpa1_off da1 clampb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u
+xmat1 sagc nb0 sagc1 vssa sg13_lv_nmos w=1u l=12u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; stacked unit
+xmat2 sagc1 nb0 sagc2 vssa sg13_lv_nmos w=1u l=12u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; stacked unit
+xmat3 sagc2 nb0 sagct vssa sg13_lv_nmos w=1u l=12u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; stacked unit
+xmat_sw sagct clampb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u   ; short switch, off while clamped
+xpa1 da1 da1 vdda vdda sg13_lv_pmos w=2u l=4u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.7u pd=4.7u   ; long mirror load
+xpa2 vagc da1 vdda vdda sg13_lv_pmos w=2u l=4u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.7u pd=4.7u   ; as xpa1
+xpa1_off da1 clampb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u   ; minimum, holds the diode off
 
 * pi network, zero near half the crossover
 * the capacitors return to vagcref, so that a step of vref moves vagc with its reference and leaves the
@@ -153,8 +153,8 @@ xcagc vint vagcref cap_cmim w=81.6u l=81.6u   ; 10 pF
 xcp vagc vagcref cap_cmim w=18.3u l=18.3u     ; ripple filter
 
 * wake preset of the integrator state
-xsp_n vint clamp vpreset vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u
-xsp_p vint clampb vpreset vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u
-xsq_n vagc clamp vpreset vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u
-xsq_p vagc clampb vpreset vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u
+xsp_n vint clamp vpreset vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; small, the preset node only leaks
+xsp_p vint clampb vpreset vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; as xsp_n
+xsq_n vagc clamp vpreset vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; as xsp_n
+xsq_p vagc clampb vpreset vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; as xsp_n
 .ends amplitude_control

@@ -1,31 +1,31 @@
 .subckt integrator_ota vdda vssa inp inn out nbias clamp clampb
 * input pair
 xm1 d1 inn s vssa sg13_lv_nmos w=10u l=4u ng=1 as=3.4e-12 ad=3.4e-12 ps=20.7u pd=20.7u   ; w*l 40 um2 for sigma vos near 1 mV
-xm2 d2 inp s vssa sg13_lv_nmos w=10u l=4u ng=1 as=3.4e-12 ad=3.4e-12 ps=20.7u pd=20.7u
+xm2 d2 inp s vssa sg13_lv_nmos w=10u l=4u ng=1 as=3.4e-12 ad=3.4e-12 ps=20.7u pd=20.7u   ; as xm1
 xmt s nbias t vssa sg13_lv_nmos w=20u l=1u ng=2 as=3.4e-12 ad=5.1e-12 ps=21.4u pd=31.4u    ; wide for headroom at full-scale tail
 xmt_sw t clampb vssa vssa sg13_lv_nmos w=12u l=0.13u ng=2 as=2.0e-12 ad=3.1e-12 ps=13.4u pd=19.4u   ; short switch, off while clamped, narrow for leakage
 
 * diode loads
 xp1 d1 d1 vdda vdda sg13_lv_pmos w=16u l=1u ng=2 as=2.7e-12 ad=4.1e-12 ps=17.4u pd=25.4u    ; l = 1 um halves the output conductance
-xp2 d2 d2 vdda vdda sg13_lv_pmos w=16u l=1u ng=2 as=2.7e-12 ad=4.1e-12 ps=17.4u pd=25.4u
-xp1_off d1 clampb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u
-xp2_off d2 clampb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u
+xp2 d2 d2 vdda vdda sg13_lv_pmos w=16u l=1u ng=2 as=2.7e-12 ad=4.1e-12 ps=17.4u pd=25.4u   ; as xp1
+xp1_off d1 clampb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u   ; minimum, holds the diode off
+xp2_off d2 clampb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u   ; minimum, holds the diode off
 
 * output mirrors, b = 2
-xp3 n3 d1 vdda vdda sg13_lv_pmos w=32u l=1u ng=4 as=5.4e-12 ad=8.2e-12 ps=34.8u pd=50.8u
-xp4 out d2 vdda vdda sg13_lv_pmos w=32u l=1u ng=4 as=5.4e-12 ad=8.2e-12 ps=34.8u pd=50.8u
+xp3 n3 d1 vdda vdda sg13_lv_pmos w=32u l=1u ng=4 as=5.4e-12 ad=8.2e-12 ps=34.8u pd=50.8u   ; twice xp1 for b = 2
+xp4 out d2 vdda vdda sg13_lv_pmos w=32u l=1u ng=4 as=5.4e-12 ad=8.2e-12 ps=34.8u pd=50.8u   ; twice xp2 for b = 2
 xn3 n3 n3 vssa vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u     ; long l keeps its vgs near vcm
-xn4 out n3 vssa vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u
-xn3_off n3 clamp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u
+xn4 out n3 vssa vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; as xn3
+xn3_off n3 clamp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u   ; minimum, holds the mirror off
 .ends integrator_ota
 
 .subckt integrators vdda vssa outi outq gi gq grefi grefq vcm vatt vclampi itune_i itune_q pd clamp clampb
 
 * tail bias
 xmd_i bias_i bias_i vssa vssa sg13_lv_nmos w=4u l=1u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; itune 1:5 to the tail
-xmd_q bias_q bias_q vssa vssa sg13_lv_nmos w=4u l=1u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u
-xmd_i_off bias_i pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u
-xmd_q_off bias_q pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u
+xmd_q bias_q bias_q vssa vssa sg13_lv_nmos w=4u l=1u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; as xmd_i
+xmd_i_off bias_i pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u   ; minimum, holds the gate at ground
+xmd_q_off bias_q pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u   ; minimum, holds the gate at ground
 rbias_i itune_i bias_i 1
 rbias_q itune_q bias_q 1
 
@@ -102,9 +102,9 @@ xr2_rq grefq vatt vssa rhigh w=0.5u l=187u
 
 * wake clamps: outi at vcm + 200 mV, outq at vcm
 xsw_in outi clamp vclampi vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; wide, vgs is small at ss and 1.08 V
-xsw_ip outi clampb vclampi vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u
-xsw_qn outq clamp vcm vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u
-xsw_qp outq clampb vcm vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u
+xsw_ip outi clampb vclampi vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; as xsw_in
+xsw_qn outq clamp vcm vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; as xsw_in
+xsw_qp outq clampb vcm vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; as xsw_in
 
 * wire load
 xcw_i outi vssa cparasitic c=150f
