@@ -21,7 +21,7 @@ vpd pd_src 0 pwl(0 {vddd} 1u {vddd} 1.002u 0)
 rpd pd_src pd_in 1k
 
 * 10 MHz clock
-* it stops after clock_cycles, 6 us after ready is due, because every clock edge costs about 85 time points and the
+* it stops after clock_cycles, 6 us after ready is due, because every clock cycle costs about 85 time points and the
 * sequencer holds its state without it
 vclk clk_src 0 pulse(0 {vddd} 50n 1n 1n 49n 100n {clock_cycles})
 rclk clk_src clk_in 50
