@@ -13,6 +13,8 @@ vpd pd 0 0
 vcl clamp 0 0
 vclb clampb 0 {vdd}
 
+* the tuning currents come from current sources here, at the converter's pedestal, 2 MHz and full-scale
+* values, so that gm can be read at exactly those points; the macro benches use the real converter
 * gm from outq into the current of outi, the input moved by 10 mV either way
 * low_up
 iti_low_up vdda itune_i_low_up 1.4u
