@@ -241,3 +241,21 @@ def test_value_before_edge():
     assert measure.value_before(time, difference, release) == pytest.approx(0.2)
     with pytest.raises(measure.MeasureError):
         measure.value_before(time, difference, -1.0)
+
+
+def test_frequency_above_skips_small_cycles():
+    time = np.linspace(0, 10e-6, 20001)
+    amplitude = np.where(time < 4.875e-6, 0.2, 0.05)
+    signal = VCM + amplitude * np.cos(2 * np.pi * 2e6 * time)
+    assert measure.frequency_above(time, signal, 0.1) / 1e6 == pytest.approx(2.000, abs=5e-4)
+    assert measure.frequency_above(time, signal, 0.01) / 1e6 == pytest.approx(2.000, abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency_above(time, signal, 0.1, 5.5e-6, 10e-6)
+
+
+def test_frequency_above_refuses_dying_oscillation():
+    time = np.linspace(0, 10e-6, 20001)
+    signal = VCM + 0.2 * np.exp(-time / 1e-6) * np.cos(2 * np.pi * 2e6 * time)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency_above(time, signal, 0.1, 3e-6, 10e-6)
+    assert measure.frequency_above(time, signal, 0.001, 3e-6, 10e-6) / 1e6 == pytest.approx(2.0, abs=0.01)

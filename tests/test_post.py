@@ -322,3 +322,35 @@ def test_tune_fails_on_unpaired_files(tmp_path, capsys):
     code, out, err = run(capsys, ["tune", str(path), "--prefix", "low", "--prefix", "high"])
     assert code != 0 and out == ""
 
+
+
+def test_tune_gives_no_frequency_for_a_small_oscillation(tmp_path, capsys):
+    path = write(tmp_path / "run.dat", tune_columns(4.2e6, 0.011, 0.012))
+    code, out, err = run(capsys, ["tune", str(path)])
+    assert code != 0 and "f_mhz" not in out and "above" in err
+
+
+def tune_wake_columns(ready_us, tau, stop=36e-6):
+    time = grid(stop, step=8e-9)
+    w = 2 * np.pi * 1e6
+    envelope = np.where(time < RELEASE, 0.0, 0.2 * (1 + 0.5 * np.exp(-(time - RELEASE) / tau)))
+    return {"time": time, "v(outi)": VCM + envelope * np.cos(w * time), "v(outq)": VCM - envelope * np.sin(w * time),
+            "v(ready)": np.where(time > ready_us * 1e-6, 1.2, 0.0)}
+
+
+def test_tune_ready_margin(tmp_path, capsys):
+    # the envelope is within 10% once 0.5 exp(-t/tau) < 0.1, 1.61 tau after release
+    path = write(tmp_path / "tune_low.dat", tune_wake_columns(19.0, 2e-6))
+    code, out, err = run(capsys, ["tune", str(path), "--prefix", "low"])
+    assert code == 0, err
+    result = figures(out)
+    wake = RELEASE + 1.61 * 2e-6 - 1e-6
+    assert result["t_wake_low_us"] == pytest.approx(wake / 1e-6, abs=1.0)
+    assert result["ready_margin_low_us"] == pytest.approx(18.0 - wake / 1e-6, abs=1.0)
+
+
+def test_tune_ready_before_settling_is_negative(tmp_path, capsys):
+    path = write(tmp_path / "tune_high.dat", tune_wake_columns(6.0, 4e-6))
+    code, out, err = run(capsys, ["tune", str(path), "--prefix", "high"])
+    assert code == 0, err
+    assert figures(out)["ready_margin_high_us"] < -2

@@ -71,6 +71,16 @@ def frequency(time, signal, start=None, stop=None, hysteresis=0.0):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def frequency_above(time, signal, min_peak, start=None, stop=None, hysteresis=0.0):
+    # only cycles whose peak exceeds min_peak count, so a dying oscillation gives no frequency
+    _, edges = whole_cycles(time, signal, start, stop, hysteresis)
+    _, peaks = cycle_peaks(time, signal, start, stop, hysteresis)
+    kept = peaks > min_peak
+    if np.count_nonzero(kept) < MIN_CYCLES:
+        raise MeasureError(f"fewer than {MIN_CYCLES} cycles above {min_peak:.4g} V peak")
+    return np.count_nonzero(kept) / np.sum(np.diff(edges)[kept])
+
+
 def vertex(time, signal, index):
     if index == 0 or index == signal.size - 1:
         return signal[index]

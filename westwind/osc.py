@@ -146,7 +146,9 @@ def wake_at_ends(folder):
             simulate_nudged(folder, vtune, TUNE_STOP, FINAL_CYCLES)
             data = folder / f"tune_{prefix}.dat"
             (folder / "osc.dat").replace(data)
-            post.emit(post.tune_figures(post.read_waveforms(data), prefix))
+            figures, problems = post.tune_figures(post.read_waveforms(data), prefix)
+            post.emit(figures)
+            failed.extend(f"vtune {vtune} V: {problem}" for problem in problems)
         except (BenchError, post.PostError, measure.MeasureError) as error:
             failed.append(f"vtune {vtune} V: {error}")
     if failed:

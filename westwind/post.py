@@ -15,12 +15,14 @@ UA = 1e-6
 
 # hysteresis on the output crossings, so that a dead oscillator shows no cycles
 NOISE_BAND = 5e-3
+MIN_PEAK = 0.1
 LOGIC_SWING = 0.5
 
 SETTLED_FROM = 30 * US
 SETTLED_LENGTH = 10 * US
 TUNE_WINDOW = 10 * US
 WAKE_BAND = 0.1
+PD_RELEASE = 1 * US
 
 
 class PostError(Exception):
@@ -87,7 +89,7 @@ def osc_figures(table, start):
 
     # settled oscillation
     _, edges = measure.whole_cycles(time, outputs["i"], settled, stop, NOISE_BAND)
-    figures["f_mhz"] = (edges.size - 1) / (edges[-1] - edges[0]) / MHZ
+    figures["f_mhz"] = measure.frequency_above(time, outputs["i"], MIN_PEAK, settled, stop, NOISE_BAND) / MHZ
     peaks = {name: measure.cycle_peaks(time, signal, start, stop, NOISE_BAND) for name, signal in outputs.items()}
     final = {name: peak[times >= settled] for name, (times, peak) in peaks.items()}
     for name in outputs:
@@ -136,6 +138,7 @@ def agc_figures(table, step, settle):
 
 
 def tune_figures(table, prefix):
+    """Figures of one wake at a fixed vtune, and the reasons of those that could not be taken."""
     time = column(table, "time")
     outputs = {"i": column(table, "v(outi)"), "q": column(table, "v(outq)")}
     stop = time[-1]
@@ -144,14 +147,29 @@ def tune_figures(table, prefix):
         raise PostError(f"data must span at least {TUNE_WINDOW / US:.4g} us")
 
     tag = f"_{prefix}" if prefix else ""
-    figures = {}
-    peaks = {name: measure.cycle_peaks(time, signal, start, stop, NOISE_BAND)[1] for name, signal in outputs.items()}
+    figures, problems = {}, []
+    peaks = {name: measure.cycle_peaks(time, signal, start, stop, NOISE_BAND) for name, signal in outputs.items()}
     for name in outputs:
-        figures[f"amp{tag}_{name}_mv"] = np.mean(peaks[name]) / MV
-    figures[f"amp{tag}_min_mv"] = min(np.min(peak) for peak in peaks.values()) / MV
-    figures[f"amp{tag}_max_mv"] = max(np.max(peak) for peak in peaks.values()) / MV
-    figures[f"f{tag}_mhz"] = measure.frequency(time, outputs["i"], start, stop, NOISE_BAND) / MHZ
-    return figures
+        figures[f"amp{tag}_{name}_mv"] = np.mean(peaks[name][1]) / MV
+    figures[f"amp{tag}_min_mv"] = min(np.min(peak) for _, peak in peaks.values()) / MV
+    figures[f"amp{tag}_max_mv"] = max(np.max(peak) for _, peak in peaks.values()) / MV
+    try:
+        figures[f"f{tag}_mhz"] = measure.frequency_above(time, outputs["i"], MIN_PEAK, start, stop, NOISE_BAND) / MHZ
+    except measure.MeasureError as error:
+        problems.append(f"f{tag}_mhz: {error}")
+
+    # wake and ready, where the run holds them
+    if "v(ready)" in table:
+        try:
+            ready = column(table, "v(ready)")
+            whole = [measure.cycle_peaks(time, signal, hysteresis=NOISE_BAND) for signal in outputs.values()]
+            wake = max(measure.envelope_settling(times, peak, PD_RELEASE, start, WAKE_BAND)[1] for times, peak in whole)
+            figures[f"t_wake{tag}_us"] = wake / US
+            t_ready = measure.logic_edge(time, ready, True, LOGIC_SWING, PD_RELEASE) - PD_RELEASE
+            figures[f"ready_margin{tag}_us"] = (t_ready - wake) / US
+        except (measure.MeasureError, PostError) as error:
+            problems.append(f"wake{tag}: {error}")
+    return figures, problems
 
 
 def emit(figures):
@@ -182,7 +200,9 @@ def run_tune(arguments):
     failed = []
     for prefix, path in zip(prefixes, paths):
         try:
-            emit(tune_figures(read_waveforms(path), prefix))
+            figures, problems = tune_figures(read_waveforms(path), prefix)
+            emit(figures)
+            failed.extend(f"{path}: {problem}" for problem in problems)
         except (PostError, measure.MeasureError) as error:
             failed.append(f"{path}: {error}")
     if failed:
