@@ -36,30 +36,30 @@ The steering pair moves to weak inversion (inversion coefficient below 0.1 at th
 
 With the steering slope three to five times steeper, the AGC integrator's gain falls in proportion. The loop crossover then scales with the regeneration (about itune^0.6) and w0 with Gm (about itune^0.4), so crossover in cycles changes by less than a factor of two over the range. The PI zero is placed for the low end, and the margin is checked at both ends. The vagc preset at release stays within the loop's reach at both ends because the settled vagc no longer moves.
 
-Detector and reference
-----------------------
+Centre and detector
+-------------------
 
-A step of VREF moves VCM, and so the centre of the oscillation, by 0.55 times the step. In the first circuit VCM settles in about 0.1 us and feeds the reference arms of every OTA, so the state is displaced from its new centre and the envelope jumps by up to 78 mV for a 21 mV step of the reference. The reference arms of the integrator and regenerative OTAs, and the return tap of the tune converter, are therefore fed through rhigh RC filters with a time constant of about 5 us (five periods at 1 MHz). A switch shorts each filter while clamped, so the wake is unchanged.
+A step of VREF moves VCM, and so the centre of the oscillation, by 0.55 times the step. In the first circuit VCM settles in about 0.1 us and feeds the reference arms of every OTA, so the state is displaced from its new centre and the envelope jumps by up to 78 mV for a 21 mV step of the reference. The reference arms of the integrator and regenerative OTAs are therefore fed from a filtered and buffered VCM (vcmf). VCM passes an rhigh RC filter of about 5 us (five periods at 1 MHz) that carries no DC current, and a unity-gain follower with a long-channel NMOS input pair drives the reference arms from it. A switch shorts the filter while clamped, so the wake is unchanged. The converter's return tap is not filtered, because a step there moves every tail together and changes the frequency but not the damping.
 
-The centre of the oscillation then follows the filtered VCM, while the amplitude reference must step at once for the agc row to measure the loop. The detector therefore reads the amplitude about the filtered centre. The AGC error amplifier takes two differences into one load: the trough follower against the replica follower, and a follower on VCM against an equal follower on the filtered VCM. The error is then (VCM - A) - (VCM - 200 mV scaled) with the centre's lag removed. Both centre followers carry the replica's bleed, so their conduction offsets cancel.
+The centre of the oscillation then follows vcmf while the amplitude reference steps at once. The detector is therefore made insensitive to the centre. It holds the crest and the trough of the outputs, with NMOS followers for the crest and PMOS followers for the trough, each against its own replica at VCM + 200 mV and VCM - 200 mV scaled by VREF. The AGC error amplifier adds the two differences in one load, an NMOS pair for the trough side and a PMOS pair for the crest side, so its balance is the peak-to-peak amplitude and a shift of the centre, or a systematic offset of an output, cancels to the mismatch of the two pairs' weights.
 
-The trough detector follows a rising amplitude at once and a falling amplitude only at its bleed slew. Its bleed and hold capacitor are chosen so that it follows a 10% fall within about two cycles at 2 MHz, and the detector row is held at 1 MHz and 4 MHz as well as 2 MHz.
+The detector's small-signal pole, I_bleed/(2 pi C_hold n UT), is fixed in absolute frequency, while the loop crossover grows with the regeneration. The crossover is therefore placed for the top of the range at the ff_hot bound, with the detector and ripple poles at least three times above it and the PI zero below the crossover at the bottom of the range. Droop and wake time are then checked at the bottom of the range. The detector row is held at 1 MHz and 4 MHz as well as 2 MHz.
 
 Tuning current
 --------------
 
 The pedestal is derived from the constant-gm reference, so f_low goes as 1/(RC) and rises by about 19% with res and cap at their low ends (0.915 MHz at tt becomes about 1.09 MHz). The pedestal is cut so that f_low at tt is 0.80 MHz or less.
 
-The converter leg passes through a limiting NMOS biased by a copy of the reference current, so the leg carries the lesser of the converter current and about 1.25 times the typical full-scale current. The converter slope is set so that it reaches that limit between 0.8 and 0.9 V at tt and near 0.9 V at ss_cold, so the top of the range at ss_cold is reached by the converter, and at ff_hot and above 0.9 V the current stays bounded.
+The full-scale current must be bounded without the spread of the constant-gm reference, whose current is 1.3 to 1.4 times typical at ff_hot. The converter leg passes through a limiting device whose current is set by VREF across an rppd resistor, which spreads by about 10% over corners. The bound is chosen from tune_high at ss_cold, and the converter slope is set so that it reaches the bound near 0.9 V at ss_cold and earlier at tt and ff_hot.
 
-The integrator input pair, diode loads, tail and output mirrors are widened so that every device keeps 50 mV of VDS above saturation at the bounded full-scale current, 1.08 V, ss, -40 C, with the outputs at VCM -+ 230 mV. The NMOS output mirror's diode stays near VCM at the 2 MHz current, so the systematic offset read by the detector stays small.
+The integrator input pair, diode loads, tail and output mirrors are widened so that every device keeps 50 mV of VDS above saturation at the bound, with the outputs at VCM -+ 230 mV, at ss_cold, at ff_hot, and at the crossing of ff, 85 C and 1.08 V. The integrator block bench is fed from the tune converter at VTUNE = 0.9 V for this check.
 
 Supplies
 --------
 
-The VDDA domain must be safe with VDDD absent. Each level shifter gets a long PMOS from VDDA to its latch node, gated by VDDD, which forces the power-down and clamped states while VDDD is below a threshold and is off (subthreshold) once VDDD is up. bias_ok also requires VDDA above about 1.0 V, from a detector that runs on the reference current and is off in power-down.
+The VDDA domain must be safe with VDDD absent. A small detector on VDDA, high while VDDD is absent, forces both latch nodes of each level shifter, with a PMOS pull-up on one and an NMOS pull-down on the other, into the power-down and clamped states. bias_ok also requires VDDA above about 1.0 V, from a detector that runs on the reference current and is off in power-down.
 
-The string top switches have their wells on VREF rather than VDDA, so VREF present before VDDA cannot forward-bias a junction into VDDA. The strings' bottom ends stay on VSSA in power-down, so every tap rests at ground and no tap floats.
+VREF present before VDDA must not reach VDDA. The string top switches, and the converter divider's switch, have their wells on VREF, and their gates are pulled to VREF through rhigh and pulled down by an NMOS on pdb_a only while awake, so they are off whenever VDDA is absent. The strings' bottom ends stay on VSSA in power-down, so every tap rests at ground and no tap floats.
 
 Drawn core
 ----------

@@ -97,3 +97,83 @@ Budget checks that held
 -----------------------
 
 Odd-order current distortion h leaves about h/4 at the outputs, so 2.5% HD3 gives about 0.7% THD. Even order leaves about 0.75 h2. With equal regeneration on both nodes the I/Q phase error is (phi1 - phi2)/2 + dG/(2 w C), and coupling between OUTI and OUTQ adds Cc/C. The capacitor array of 32 units of 250 fF fits in about 115 um square with dummies.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read with its sign-off figures and the waveforms of the 2 MHz wake and of both ends of the tuning range. The cases were worked by hand and checked against the netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The regeneration does not grow with the loss. From 2 MHz to VTUNE = 0.9 V the loss rises from about 10% to 21% of Gm, while the strongly inverted steering pair splits less per volt as its tail grows, so the regeneration per volt of vagc rises only 1.35 times. The settled vagc must move by about 115 mV, the oscillation dies within 2 us of release at 0.9 V, and a VTUNE step from 0.2 V to 0.9 V stops it.
+     - high
+     - Steering pair in weak inversion, so the regeneration per volt scales with the loss and the settled vagc hardly moves with VTUNE. PI zero placed again for both ends.
+     - tune_high, the end amplitude rows, the VTUNE step rows, AGC overshoot at both ends
+   * - 18
+     - Neither end of the tuning current is bounded over corners, and the integrator stack does not fit at full scale (VDS margin -140 mV at tt). The constant-gm pedestal gives f_low in proportion to 1/(RC), so f_low reaches 1.10 MHz at ff_hot.
+     - high
+     - Pedestal cut, full-scale current bounded, integrator devices widened for the bound.
+     - tune_low and tune_high at every corner, integrator VDS-margin rows at every corner
+   * - 19
+     - A 10% step of VREF moves VCM, which feeds the reference arms of every OTA within about 0.1 us, so the state is displaced from its new centre and the envelope jumps by up to 78 mV for a 21 mV step of the reference. The overshoot row then measures this kick, not the loop.
+     - medium
+     - Filtered and buffered VCM for the reference arms, and a peak-to-peak detector that does not see the centre.
+     - agc_stability, AGC overshoot rows at VTUNE = 0.2 V and 0.9 V
+   * - 20
+     - The VDDA side has no supply-valid condition. With VDDA at 1.32 V and VDDD at 0 V both latch nodes of each level shifter rise with VDDA, so the macro is neither powered down nor clamped and draws tens of microamperes. With a slow VDDA ramp bias_ok rises near 0.6 V, before the OTAs can run.
+     - high
+     - A VDDD-absent detector on VDDA forces power-down and clamp, and bias_ok also requires VDDA above about 1.0 V.
+     - pd case with VDDD at 0 V, macro power-up bench
+   * - 21
+     - The attenuator nets set alpha through about 0.8 pF of gate and wire capacitance, so each 10 fF more lowers the frequency by about 0.36%, and coupling from an output into the other node's attenuator adds phase error (25 fF gives about 1 degree).
+     - medium
+     - The attenuator nets are drawn short, shielded by VSSA and away from OUTI and OUTQ, and R2 is set from the extracted capacitance.
+     - phase_error and the tune rows on the extracted integrators
+
+Review of the changes for the whole tuning range
+------------------------------------------------
+
+The changes in the architecture reference were read before they were built, by hand arithmetic at the worst corners, with the circuits of the first circuit at hand. No simulation was run for this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - A bound on the tuning current taken as a fixed multiple of the constant-gm reference spreads like the pedestal. 1.25 times the typical full scale gives about 4.56 MHz at tt but about 3.8 MHz at ss_cold, and holding 4.1 MHz at ss_cold would put about 46 uA of tuning current through the stack at ff_hot, where a mirror sized for ss_cold leaves saturation over the lower 180 mV of the swing.
+     - high
+     - The bound is set by VREF across an rppd resistor, which spreads by about 10%, and is chosen from tune_high at ss_cold. Headroom is checked at ss_cold, ff_hot and the crossing of ff, 85 C and 1.08 V.
+     - tune_high at ss_cold, integrator VDS-margin rows fed from the converter at VTUNE = 0.9 V
+   * - 23
+     - An RC filter in the feed of the reference arms carries their DC current. The arms draw 107 nA each from vatt to VCM, so a 500 kOhm filter shifts the centre by 42 to 70 mV, which costs most of the PMOS mirror's margin at 1.08 V and walks away at release. A filter on the converter tap drops volts.
+     - high
+     - The filter carries no DC current and drives the arms through a unity-gain follower. The converter tap is not filtered.
+     - agc bench, tune rows, integrator VDS-margin rows at the real centre
+   * - 24
+     - Followers on VCM, used to remove the centre's lag from the detector, have no headroom at ss_cold. A PMOS follower at 0.55 V needs its source at 1.05 to 1.08 V, and at 0.605 V after the VREF step it pins, so the loop first aims about 35 mV low.
+     - medium
+     - The detector holds crest and trough against their own replicas and takes their difference, so it does not see the centre and needs no follower on VCM.
+     - agc_stability at ss_cold, detector rows
+   * - 25
+     - The detector pole, I_bleed/(2 pi C_hold n UT), is fixed near 240 to 320 kHz, while the loop crossover grows with the regeneration to 300 to 350 kHz at the ff_hot bound, so the phase margin falls to about 40 degrees at the top of the range.
+     - medium
+     - Crossover placed for the top of the range at ff_hot, with the detector and ripple poles at least three times above it. Droop and wake checked at the bottom of the range.
+     - AGC overshoot rows at VTUNE = 0.9 V and 0.2 V at every corner
+   * - 26
+     - With VREF at 1.0 V and VDDA and VDDD at 0 V, the string top switches are fully on because their gates sit on a VDDA node at 0 V, so the taps forward-bias p+ junctions in VDDA wells (clamp and preset switches, the converter divider's switch). A PMOS from VDDA can pull only one latch node of a level shifter, so the other is set by leakage.
+     - medium
+     - Switch gates pulled to VREF through rhigh and pulled down only while awake, wells on VREF, and both latch nodes forced while VDDD is absent.
+     - macro power-up bench with VREF present before VDDA and VDDD
