@@ -24,5 +24,9 @@ signoff: rtl
 
 test: unit signoff
 
+# block benches at the crossings of the ranges, outside CI; the record goes to doc/crossings.rst
+crossings: rtl
+	crossings/run.sh
+
 clean:
 	rm -rf build
