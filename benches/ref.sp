@@ -38,7 +38,7 @@ xamp2 amp2 amp2 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 xbuf2 flag2 ok2 vddd 0 sg13g2_buf_1
 cflag2 flag2 0 10f
 
-.save vprobe1#branch vprobe2#branch flag1 flag2 vddd
+.save vprobe1#branch vprobe2#branch flag1 flag2 vddd vdda2
 .control
 tran 5n 24u
 if length(time) < 2
@@ -88,9 +88,12 @@ end
 let high2 = v(flag2) gt 0.5*v(vddd)
 let first2 = vecmax(high2 * (1 - time/24e-6))
 let ok_ramp_fraction = 0
+* a flag that never rises must fail the supply row
+let ok_vdda_v = 99
 if first2 > 0
   let tok2 = (1 - first2) * 24e-6
   let ok_ramp_fraction = vecmax(i2 * high2 * (time le tok2 + 1e-12)) / final2
+  let ok_vdda_v = vecmax(v(vdda2) * (time le tok2 + 1e-12))
 end
 let ibias_ua = final1 * 1e6
 
@@ -100,5 +103,6 @@ echo "t_start_ramp_us = $&t_start_ramp_us"
 echo "ibias_ua = $&ibias_ua"
 echo "t_bias_ok_us = $&t_bias_ok_us"
 echo "ok_ramp_fraction = $&ok_ramp_fraction"
+echo "ok_vdda_v = $&ok_vdda_v"
 .endc
 .end

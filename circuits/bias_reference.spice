@@ -49,10 +49,27 @@ xdtt det pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.
 * The copy also carries the start-up current. xdts holds the flag low until st has fallen.
 xdts det st vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ beats the copy while st is only 0.45 V
 
-* flag buffer
+* supply sense
+* bias_ok also needs vdda above about 1.0 V. The sense node sits at vdda less the drop of the reference
+* current on xrv, and the comparator needs two weak-inversion junctions (xnl on xnf) to sink its unit copy,
+* so the falling junctions and the rising drop leave the trip within 1.0 V +- 25 mV over corners.
+* Below the trip the sink is in triode, the sense node stays low and the flag reads low.
+xsv sv pd vdda vdda sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ L = 0.3 um for leakage, since xvt holds its drain low in power-down
+xrv sv sense vssa rppd w=0.5u l=500u $ sets the trip, 0.5 V of drop at tt
+xvk sense ng vssa vssa sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xm1, sinks the reference current
+xvt sense pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, holds the comparator gate low in power-down
+xsl sl pd vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xsa
+xpl supply_low pg sl vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit copy, the threshold current
+xnl supply_low sense foot vssa sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ weak inversion, L = 2 um keeps the trip flat over corners
+xnf foot foot vssa vssa sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ as xnl, second junction of the threshold
+xlt supply_low pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, holds the flag low in power-down
+
+* flag
 xi1n okb det vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, low leakage
 xi1p okb det vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, low leakage
-xi2n bias_ok okb vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives one buf_1 input
-xi2p bias_ok okb vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives one buf_1 input
+xo1n bias_ok okb vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives one buf_1 input
+xo2n bias_ok supply_low vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xo1n
+xo1p nor_mid okb vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives one buf_1 input
+xo2p bias_ok supply_low nor_mid vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as xo1p
 
 .ends bias_reference

@@ -67,3 +67,26 @@ Power-down leakage of the widened regenerative OTA
 --------------------------------------------------
 
 After the regenerative devices were widened for full-scale current, power-down current at ff_hot rose to 352 nA against the 250 nA limit. The regenerative pair alone drew 260 nA, through its long tail devices (W = 8 um, L = 2 um), which had no series switch and sat under pairs whose drains are pulled to VDDA in power-down. Short switches under both tails, and a narrower integrator tail switch, brought the macro to 125 nA.
+
+Level shifters with VDDD absent
+-------------------------------
+
+With VDDA at 1.32 V and VDDD at 0 V both inputs of each level shifter sit at 0 V, so nothing pulls either latch node down and both rise with VDDA. pd_a, pdb_a, clamp_a and clampb_a then all rest low, and the macro draws tens of microamperes (63 uA at ff_hot) with the reference's power-down tie fighting its start-up injector. Each level shifter now carries its own VDDD detector: an inverter on VDDA whose input is the VDDD pin, followed by a second inverter, which pull the latch into the state of a high input (a low through an NMOS, b high through a PMOS) while VDDD is absent. The latch keeps that state when the detector lets go near 0.5 V of VDDD, until the input side is strong enough to set it. The detector pull-up sees only VDDA - VDDD when VDDD is present, 0.24 V with VDDD at 1.08 V under VDDA at 1.32 V, where a short PMOS passes 150 nA at ff_hot. It is 20 um long, which holds that current near 1.2 nA. With VDDD and PD at 0 V the macro draws 128 nA at ff_hot.
+
+A single 20 um PMOS stalled the macro's power-down operating point (gmin stepping failed), and the pd transient then stopped at 0.2 ns with "timestep too small". Two 10 um devices in series give the same current and converge.
+
+Supply condition for bias_ok
+----------------------------
+
+On a slow VDDA ramp with PD low, bias_ok rose near 0.6 V, where the reference already runs but the OTAs do not. bias_ok now also needs a supply sense in bias_reference that trips near 1.0 V. Its threshold must stay inside 0.95 to 1.05 V at every corner, while the reference current spreads from 1.27 uA at ss_cold to 2.94 uA at ff_hot. Three forms failed before the one that was kept:
+
+- The drop of the reference current on an rppd resistor from VDDA, against one NMOS threshold. The rising drop and the falling threshold balance only near 0.6 V.
+- A sense current limited by a resistor and two diode junctions, compared with a copy of the reference current. The threshold was balanced near 1.0 V, but the sense current grows only linearly with VDDA, so the comparator node moved 0.4 V over 0.5 V of VDDA and the trip was set by the gate that follows it.
+- A sink of the reference current under the resistor, with one wide comparator device. The comparator needs only 0.08 V at ff_hot, less than the sink needs to leave triode, so bias_ok pulsed high at 0.6 V when the reference started.
+
+The kept form sinks the reference current under 500 um of rppd and compares the sense node with two stacked weak-inversion NMOS devices (W = 10 um, L = 2 um) against a unit copy of the reference current. Below the trip the sink is in triode and the sense node reads low, so the flag's resting state is low. On the 20 us ramp of the ref bench bias_ok rises at 0.984 V at tt, 1.021 V at ss_cold and 0.997 V at ff_hot. At L = 1 um the same form tilted from 1.033 V at ss_cold to 0.944 V at ff_hot.
+
+Power-up bench run time
+-----------------------
+
+The first power-up bench took 11.7 minutes at tt for its two ramp cases. A pulse source sets a breakpoint at each of its edges even while the clock is gated off, and the default step limit of a transient is its print step, so the 200 us of quiet ramps cost as many time points as the wake. The bench clock is now a smooth function of time (a tanh of a sine, edges of about 2 ns), gated by bias_ok and READY, and the step limit is 50 ns, which the error control undercuts while the macro runs. The run takes 6.2 minutes at tt with the same figures within 0.4 us. The remaining time is the wake itself, about 40 time points a clock cycle for the 190 cycles that the sequencer counts.

@@ -21,6 +21,7 @@ LOGIC_SWING = 0.5
 SETTLED_FROM = 30 * US
 SETTLED_LENGTH = 10 * US
 TUNE_WINDOW = 10 * US
+FINAL_WINDOW = 5 * US
 WAKE_BAND = 0.1
 PD_RELEASE = 1 * US
 
@@ -170,6 +171,47 @@ def tune_figures(table, prefix):
         except (measure.MeasureError, PostError) as error:
             problems.append(f"wake{tag}: {error}")
     return figures, problems
+
+
+def clamp_release(time, clamp):
+    """Time of the last falling edge of clamp, which rises with vdda before it opens."""
+    level = 0.5 * np.max(clamp)
+    falls = measure.rising_crossings(time, -clamp, -level)
+    if level < LOGIC_SWING / 2 or falls.size == 0 or clamp[-1] > level:
+        raise PostError("the clamps never open")
+    return falls[-1]
+
+
+def powerup_figures(table, ramp_end, tag):
+    """Wake and ready after both supplies have risen, both measured from the end of the second ramp."""
+    time = column(table, "time")
+    outputs = {"i": column(table, "v(outi)"), "q": column(table, "v(outq)")}
+    ready = column(table, "v(ready)")
+    clamp = column(table, "v(clamp)")
+    vdda = column(table, "v(vdda)")
+    stop = time[-1]
+    final_from = stop - FINAL_WINDOW
+    if final_from < ramp_end:
+        raise PostError(f"data ends at {stop / US:.4g} us, {(ramp_end + FINAL_WINDOW) / US:.4g} us needed")
+
+    release = clamp_release(time, clamp)
+    settled, finals = [], []
+    for signal in outputs.values():
+        times, peaks = measure.cycle_peaks(time, signal, release, stop, NOISE_BAND)
+        final, after = measure.envelope_settling(times, peaks, 0.0, final_from, WAKE_BAND)
+        settled.append(after)
+        finals.append(final)
+    t_settled = max(settled)
+    t_ready = measure.logic_edge(time, ready, True, LOGIC_SWING)
+
+    # negative wake times mean that the amplitude settled before the second supply reached its end
+    return {
+        f"t_wake_{tag}_us": (t_settled - ramp_end) / US,
+        f"ready_margin_{tag}_us": (t_ready - t_settled) / US,
+        f"t_release_{tag}_us": (release - ramp_end) / US,
+        f"release_vdda_{tag}_v": float(np.interp(release, time, vdda)),
+        f"amp_{tag}_mv": np.mean(finals) / MV,
+    }
 
 
 def emit(figures):
