@@ -15,8 +15,9 @@ xp2 b a vdda vdda sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u p
 * With vddd at 0 V both input gates are low and both latch nodes would rise with vdda, so the
 * detector holds a low and b high, which is the state of a high input. The pull-up sees only
 * vdda - vddd (0.24 V with vddd at 1.08 V under vdda at 1.32 V), so it is 20 um long to keep
-* that current near 1 nA. It is split in two because a single 20 um device stalled the power-down
-* operating point of the macro.
+* that current near 1 nA. It is split in two, because a single 20 um device stalled the macro's
+* power-down operating point. The detector has no power-down switch, since it must work when pd
+* itself is absent.
 xdp1 absent_mid vddd vdda vdda sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ two in series, 0.35 uA with vddd at 0 V, 1.2 nA at 0.24 V, ff_hot
 xdp2 absent vddd absent_mid vdda sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xdp1
 xdn absent vddd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ wins above about 0.5 V of vddd
