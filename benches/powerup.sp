@@ -19,11 +19,13 @@ vpd pd_src 0 0
 rpd pd_src pd_in 1k
 
 * clock at the vddd level, 10 MHz with edges of about 2 ns
-* It runs only while bias_ok is high and ready is low, because the sequencer is held in reset
-* without bias_ok and keeps its state after ready, and every clock cycle costs about 40 time points.
-* It is a smooth function of time, so that it sets no breakpoints while it is gated off.
+* It runs for 30 us from 90% of the second ramp, which covers the bias_ok trip near 1.0 V and the
+* 190 counted cycles, because every clock cycle costs about 40 time points. The sequencer is held in
+* reset without bias_ok and keeps its state after ready. The source is a smooth function of time, so
+* that it sets no breakpoints while the clock is off.
+.param clock_on={max(vdda_start, vddd_start) + 90e-6} clock_off={max(vdda_start, vddd_start) + 120e-6}
 bclock clk_src 0 v = v(vddd) * 0.5 * (1 + tanh(20 * sin(2 * pi * 10e6 * time)))
-+ * 0.5 * (1 + tanh((v(xdut.bias_ok) - 0.5) / 0.02)) * 0.5 * (1 - tanh((v(ready) - 0.4) / 0.02))
++ * 0.5 * (1 + tanh((time - clock_on) / 5e-9)) * 0.5 * (1 - tanh((time - clock_off) / 5e-9))
 rclk clk_src clk_in 50
 
 * loads
