@@ -1,130 +1,239 @@
-westwind-iq integrators block: gm against tail current over 16:1, vds margin at full scale
+westwind-iq integrators block: gm fed from the tune converter, the bound, and vds margin at the bound
 
 vdda vdda 0 {vdd}
+vpd pd_src 0 0
+rpd pd_src pd 1k
+vpdb pdb_src 0 {vdd}
+rpdb pdb_src pdb 1k
+vcl clamp_src 0 0
+rcl clamp_src clamp 1k
+vclb clampb_src 0 {vdd}
+rclb clampb_src clampb 1k
+vref vref_src 0 1.0
 
-* taps as the vref strings give them, through their source resistance
+* taps as the vref strings give them; vcm comes from a follower
 vvcm vcm_src 0 0.55
-rvcm vcm_src vcm 50k
 vvatt vatt_src 0 0.75
-rvatt vatt_src vatt 50k
 vvcl vcl_src 0 0.75
-rvcl vcl_src vclampi 50k
-vpd pd 0 0
-vcl clamp 0 0
-vclb clampb 0 {vdd}
 
-* the tuning currents come from current sources here, at the converter's pedestal, 2 MHz and full-scale
-* values, so that gm can be read at exactly those points; the macro benches use the real converter
-* gm from outq into the current of outi, the input moved by 10 mV either way
-* low_up
-iti_low_up vdda itune_i_low_up 1.4u
-itq_low_up vdda itune_q_low_up 1.4u
-vi_low_up outi_low_up 0 0.55
-vq_low_up outq_low_up 0 0.56
-xlow_up vdda 0 outi_low_up outq_low_up gi_low_up gq_low_up gri_low_up grq_low_up vcm vatt vclampi itune_i_low_up itune_q_low_up pd clamp clampb integrators
+* vtune 0.2 V (pedestal), 0.5 V (near 2 MHz), 0.9 V and 1.2 V; each point has its own reference and converter
+* the regenerative tails are stood in for by their diodes, and the outputs are held by sources
+* the edge points hold the outputs at vcm -+ 230 mV with the converter at 1.2 V
 
-* low_dn
-iti_low_dn vdda itune_i_low_dn 1.4u
-itq_low_dn vdda itune_q_low_dn 1.4u
-vi_low_dn outi_low_dn 0 0.55
-vq_low_dn outq_low_dn 0 0.54
-xlow_dn vdda 0 outi_low_dn outq_low_dn gi_low_dn gq_low_dn gri_low_dn grq_low_dn vcm vatt vclampi itune_i_low_dn itune_q_low_dn pd clamp clampb integrators
+* low
+vt_low vt_src_low 0 0.2
+rt_low vt_src_low vtune_low 10k
+rref_low vref_src vref_low 1k
+xb_low vdda 0 pd pdb ib_low iba_low ok_low bias_reference
+xba_low iba_low iba_low 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc_low vdda 0 vtune_low vref_low pd pdb ib_low ti_low tq_low ri_low rq_low tune_converter
+vsi_low ti_low it_i_low 0
+xri_low ri_low ri_low 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xrq_low rq_low rq_low 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+rvcm_low vcm_src vcm_low 1k
+rvatt_low vatt_src vatt_low 50k
+rvcl_low vcl_src vcl_low 50k
+vi_low outi_low 0 0.55
+vq_low outq_low 0 0.55 ac 1
+xlow vdda 0 outi_low outq_low gi_low gq_low gri_low grq_low vcm_low vatt_low vcl_low it_i_low tq_low pd clamp clampb integrators
+xwgi_low gi_low 0 cparasitic c=20f
+xwgq_low gq_low 0 cparasitic c=20f
+xwri_low gri_low 0 cparasitic c=20f
+xwrq_low grq_low 0 cparasitic c=20f
 
-* mid_up
-iti_mid_up vdda itune_i_mid_up 5u
-itq_mid_up vdda itune_q_mid_up 5u
-vi_mid_up outi_mid_up 0 0.55
-vq_mid_up outq_mid_up 0 0.56
-xmid_up vdda 0 outi_mid_up outq_mid_up gi_mid_up gq_mid_up gri_mid_up grq_mid_up vcm vatt vclampi itune_i_mid_up itune_q_mid_up pd clamp clampb integrators
+* mid
+vt_mid vt_src_mid 0 0.5
+rt_mid vt_src_mid vtune_mid 10k
+rref_mid vref_src vref_mid 1k
+xb_mid vdda 0 pd pdb ib_mid iba_mid ok_mid bias_reference
+xba_mid iba_mid iba_mid 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc_mid vdda 0 vtune_mid vref_mid pd pdb ib_mid ti_mid tq_mid ri_mid rq_mid tune_converter
+vsi_mid ti_mid it_i_mid 0
+xri_mid ri_mid ri_mid 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xrq_mid rq_mid rq_mid 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+rvcm_mid vcm_src vcm_mid 1k
+rvatt_mid vatt_src vatt_mid 50k
+rvcl_mid vcl_src vcl_mid 50k
+vi_mid outi_mid 0 0.55
+vq_mid outq_mid 0 0.55 ac 1
+xmid vdda 0 outi_mid outq_mid gi_mid gq_mid gri_mid grq_mid vcm_mid vatt_mid vcl_mid it_i_mid tq_mid pd clamp clampb integrators
+xwgi_mid gi_mid 0 cparasitic c=20f
+xwgq_mid gq_mid 0 cparasitic c=20f
+xwri_mid gri_mid 0 cparasitic c=20f
+xwrq_mid grq_mid 0 cparasitic c=20f
 
-* mid_dn
-iti_mid_dn vdda itune_i_mid_dn 5u
-itq_mid_dn vdda itune_q_mid_dn 5u
-vi_mid_dn outi_mid_dn 0 0.55
-vq_mid_dn outq_mid_dn 0 0.54
-xmid_dn vdda 0 outi_mid_dn outq_mid_dn gi_mid_dn gq_mid_dn gri_mid_dn grq_mid_dn vcm vatt vclampi itune_i_mid_dn itune_q_mid_dn pd clamp clampb integrators
+* full
+vt_full vt_src_full 0 0.9
+rt_full vt_src_full vtune_full 10k
+rref_full vref_src vref_full 1k
+xb_full vdda 0 pd pdb ib_full iba_full ok_full bias_reference
+xba_full iba_full iba_full 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc_full vdda 0 vtune_full vref_full pd pdb ib_full ti_full tq_full ri_full rq_full tune_converter
+vsi_full ti_full it_i_full 0
+xri_full ri_full ri_full 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xrq_full rq_full rq_full 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+rvcm_full vcm_src vcm_full 1k
+rvatt_full vatt_src vatt_full 50k
+rvcl_full vcl_src vcl_full 50k
+vi_full outi_full 0 0.55
+vq_full outq_full 0 0.55 ac 1
+xfull vdda 0 outi_full outq_full gi_full gq_full gri_full grq_full vcm_full vatt_full vcl_full it_i_full tq_full pd clamp clampb integrators
+xwgi_full gi_full 0 cparasitic c=20f
+xwgq_full gq_full 0 cparasitic c=20f
+xwri_full gri_full 0 cparasitic c=20f
+xwrq_full grq_full 0 cparasitic c=20f
 
-* full_up
-iti_full_up vdda itune_i_full_up 22.5u
-itq_full_up vdda itune_q_full_up 22.5u
-vi_full_up outi_full_up 0 0.55
-vq_full_up outq_full_up 0 0.56
-xfull_up vdda 0 outi_full_up outq_full_up gi_full_up gq_full_up gri_full_up grq_full_up vcm vatt vclampi itune_i_full_up itune_q_full_up pd clamp clampb integrators
+* over
+vt_over vt_src_over 0 1.2
+rt_over vt_src_over vtune_over 10k
+rref_over vref_src vref_over 1k
+xb_over vdda 0 pd pdb ib_over iba_over ok_over bias_reference
+xba_over iba_over iba_over 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc_over vdda 0 vtune_over vref_over pd pdb ib_over ti_over tq_over ri_over rq_over tune_converter
+vsi_over ti_over it_i_over 0
+xri_over ri_over ri_over 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xrq_over rq_over rq_over 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+rvcm_over vcm_src vcm_over 1k
+rvatt_over vatt_src vatt_over 50k
+rvcl_over vcl_src vcl_over 50k
+vi_over outi_over 0 0.55
+vq_over outq_over 0 0.55 ac 1
+xover vdda 0 outi_over outq_over gi_over gq_over gri_over grq_over vcm_over vatt_over vcl_over it_i_over tq_over pd clamp clampb integrators
+xwgi_over gi_over 0 cparasitic c=20f
+xwgq_over gq_over 0 cparasitic c=20f
+xwri_over gri_over 0 cparasitic c=20f
+xwrq_over grq_over 0 cparasitic c=20f
 
-* full_dn
-iti_full_dn vdda itune_i_full_dn 22.5u
-itq_full_dn vdda itune_q_full_dn 22.5u
-vi_full_dn outi_full_dn 0 0.55
-vq_full_dn outq_full_dn 0 0.54
-xfull_dn vdda 0 outi_full_dn outq_full_dn gi_full_dn gq_full_dn gri_full_dn grq_full_dn vcm vatt vclampi itune_i_full_dn itune_q_full_dn pd clamp clampb integrators
-
-* headroom at full scale with the outputs at vcm -+ 230 mV
 * edge_a
-iti_edge_a vdda itune_i_edge_a 22.5u
-itq_edge_a vdda itune_q_edge_a 22.5u
+vt_edge_a vt_src_edge_a 0 1.2
+rt_edge_a vt_src_edge_a vtune_edge_a 10k
+rref_edge_a vref_src vref_edge_a 1k
+xb_edge_a vdda 0 pd pdb ib_edge_a iba_edge_a ok_edge_a bias_reference
+xba_edge_a iba_edge_a iba_edge_a 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc_edge_a vdda 0 vtune_edge_a vref_edge_a pd pdb ib_edge_a ti_edge_a tq_edge_a ri_edge_a rq_edge_a tune_converter
+vsi_edge_a ti_edge_a it_i_edge_a 0
+xri_edge_a ri_edge_a ri_edge_a 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xrq_edge_a rq_edge_a rq_edge_a 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+rvcm_edge_a vcm_src vcm_edge_a 1k
+rvatt_edge_a vatt_src vatt_edge_a 50k
+rvcl_edge_a vcl_src vcl_edge_a 50k
 vi_edge_a outi_edge_a 0 0.32
-vq_edge_a outq_edge_a 0 0.78
-xedge_a vdda 0 outi_edge_a outq_edge_a gi_edge_a gq_edge_a gri_edge_a grq_edge_a vcm vatt vclampi itune_i_edge_a itune_q_edge_a pd clamp clampb integrators
+vq_edge_a outq_edge_a 0 0.78 ac 1
+xedge_a vdda 0 outi_edge_a outq_edge_a gi_edge_a gq_edge_a gri_edge_a grq_edge_a vcm_edge_a vatt_edge_a vcl_edge_a it_i_edge_a tq_edge_a pd clamp clampb integrators
+xwgi_edge_a gi_edge_a 0 cparasitic c=20f
+xwgq_edge_a gq_edge_a 0 cparasitic c=20f
+xwri_edge_a gri_edge_a 0 cparasitic c=20f
+xwrq_edge_a grq_edge_a 0 cparasitic c=20f
 
 * edge_b
-iti_edge_b vdda itune_i_edge_b 22.5u
-itq_edge_b vdda itune_q_edge_b 22.5u
+vt_edge_b vt_src_edge_b 0 1.2
+rt_edge_b vt_src_edge_b vtune_edge_b 10k
+rref_edge_b vref_src vref_edge_b 1k
+xb_edge_b vdda 0 pd pdb ib_edge_b iba_edge_b ok_edge_b bias_reference
+xba_edge_b iba_edge_b iba_edge_b 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc_edge_b vdda 0 vtune_edge_b vref_edge_b pd pdb ib_edge_b ti_edge_b tq_edge_b ri_edge_b rq_edge_b tune_converter
+vsi_edge_b ti_edge_b it_i_edge_b 0
+xri_edge_b ri_edge_b ri_edge_b 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xrq_edge_b rq_edge_b rq_edge_b 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+rvcm_edge_b vcm_src vcm_edge_b 1k
+rvatt_edge_b vatt_src vatt_edge_b 50k
+rvcl_edge_b vcl_src vcl_edge_b 50k
 vi_edge_b outi_edge_b 0 0.78
-vq_edge_b outq_edge_b 0 0.32
-xedge_b vdda 0 outi_edge_b outq_edge_b gi_edge_b gq_edge_b gri_edge_b grq_edge_b vcm vatt vclampi itune_i_edge_b itune_q_edge_b pd clamp clampb integrators
+vq_edge_b outq_edge_b 0 0.32 ac 1
+xedge_b vdda 0 outi_edge_b outq_edge_b gi_edge_b gq_edge_b gri_edge_b grq_edge_b vcm_edge_b vatt_edge_b vcl_edge_b it_i_edge_b tq_edge_b pd clamp clampb integrators
+xwgi_edge_b gi_edge_b 0 cparasitic c=20f
+xwgq_edge_b gq_edge_b 0 cparasitic c=20f
+xwri_edge_b gri_edge_b 0 cparasitic c=20f
+xwrq_edge_b grq_edge_b 0 cparasitic c=20f
+
+* the cell alone at the 2 MHz tuning current of typical, for a drawn cell that has no converter
+iti_cell vdda it_i_cell 2.3u
+itq_cell vdda it_q_cell 2.3u
+rvcm_cell vcm_src vcm_cell 1k
+rvatt_cell vatt_src vatt_cell 50k
+rvcl_cell vcl_src vcl_cell 50k
+vi_cell outi_cell 0 0.55
+vq_cell outq_cell 0 0.55 ac 1
+xcell vdda 0 outi_cell outq_cell gi_cell gq_cell gri_cell grq_cell vcm_cell vatt_cell vcl_cell it_i_cell it_q_cell pd clamp clampb integrators
+xwgi_cell gi_cell 0 cparasitic c=20f
+xwgq_cell gq_cell 0 cparasitic c=20f
+xwri_cell gri_cell 0 cparasitic c=20f
+xwrq_cell grq_cell 0 cparasitic c=20f
 
 .option method=gear reltol=1e-4
 
 .control
 op
-let gm_low = (i(vi_low_up) - i(vi_low_dn))/0.02*1e6
-echo "gm_low_us = $&gm_low"
-let gm_mid = (i(vi_mid_up) - i(vi_mid_dn))/0.02*1e6
-echo "gm_mid_us = $&gm_mid"
-let gm_full = (i(vi_full_up) - i(vi_full_dn))/0.02*1e6
-echo "gm_full_us = $&gm_full"
-let gm_span = gm_full/gm_low
-echo "gm_span = $&gm_span"
+
+* tuning current and vds margin at the bound
+let itune_low_ua = i(vsi_low)*1e6
+let itune_mid_ua = i(vsi_mid)*1e6
+let itune_full_ua = i(vsi_full)*1e6
+let itune_over_ua = i(vsi_over)*1e6
+let itune_ratio = itune_over_ua/itune_full_ua
 
 * saturation margin of every device carrying signal current, switches and diodes left out
 let margin = 1
 let margin = min(margin, abs(@n.xedge_a.xota1.xm1.nsg13_lv_nmos[vds]) - @n.xedge_a.xota1.xm1.nsg13_lv_nmos[vdss])
 let margin = min(margin, abs(@n.xedge_a.xota1.xm2.nsg13_lv_nmos[vds]) - @n.xedge_a.xota1.xm2.nsg13_lv_nmos[vdss])
-let margin = min(margin, abs(@n.xedge_a.xota1.xmt.nsg13_lv_nmos[vds]) - @n.xedge_a.xota1.xmt.nsg13_lv_nmos[vdss])
+let margin = min(margin, abs(@n.xedge_a.xota1.xmt.nsg13_hv_nmos[vds]) - @n.xedge_a.xota1.xmt.nsg13_hv_nmos[vdss])
 let margin = min(margin, abs(@n.xedge_a.xota1.xp1.nsg13_lv_pmos[vds]) - @n.xedge_a.xota1.xp1.nsg13_lv_pmos[vdss])
 let margin = min(margin, abs(@n.xedge_a.xota1.xp2.nsg13_lv_pmos[vds]) - @n.xedge_a.xota1.xp2.nsg13_lv_pmos[vdss])
 let margin = min(margin, abs(@n.xedge_a.xota1.xp3.nsg13_lv_pmos[vds]) - @n.xedge_a.xota1.xp3.nsg13_lv_pmos[vdss])
 let margin = min(margin, abs(@n.xedge_a.xota1.xp4.nsg13_lv_pmos[vds]) - @n.xedge_a.xota1.xp4.nsg13_lv_pmos[vdss])
-let margin = min(margin, abs(@n.xedge_a.xota1.xn3.nsg13_lv_nmos[vds]) - @n.xedge_a.xota1.xn3.nsg13_lv_nmos[vdss])
-let margin = min(margin, abs(@n.xedge_a.xota1.xn4.nsg13_lv_nmos[vds]) - @n.xedge_a.xota1.xn4.nsg13_lv_nmos[vdss])
+let margin = min(margin, abs(@n.xedge_a.xota1.xn3.nsg13_hv_nmos[vds]) - @n.xedge_a.xota1.xn3.nsg13_hv_nmos[vdss])
+let margin = min(margin, abs(@n.xedge_a.xota1.xn4.nsg13_hv_nmos[vds]) - @n.xedge_a.xota1.xn4.nsg13_hv_nmos[vdss])
 let margin = min(margin, abs(@n.xedge_a.xota2.xm1.nsg13_lv_nmos[vds]) - @n.xedge_a.xota2.xm1.nsg13_lv_nmos[vdss])
 let margin = min(margin, abs(@n.xedge_a.xota2.xm2.nsg13_lv_nmos[vds]) - @n.xedge_a.xota2.xm2.nsg13_lv_nmos[vdss])
-let margin = min(margin, abs(@n.xedge_a.xota2.xmt.nsg13_lv_nmos[vds]) - @n.xedge_a.xota2.xmt.nsg13_lv_nmos[vdss])
+let margin = min(margin, abs(@n.xedge_a.xota2.xmt.nsg13_hv_nmos[vds]) - @n.xedge_a.xota2.xmt.nsg13_hv_nmos[vdss])
 let margin = min(margin, abs(@n.xedge_a.xota2.xp1.nsg13_lv_pmos[vds]) - @n.xedge_a.xota2.xp1.nsg13_lv_pmos[vdss])
 let margin = min(margin, abs(@n.xedge_a.xota2.xp2.nsg13_lv_pmos[vds]) - @n.xedge_a.xota2.xp2.nsg13_lv_pmos[vdss])
 let margin = min(margin, abs(@n.xedge_a.xota2.xp3.nsg13_lv_pmos[vds]) - @n.xedge_a.xota2.xp3.nsg13_lv_pmos[vdss])
 let margin = min(margin, abs(@n.xedge_a.xota2.xp4.nsg13_lv_pmos[vds]) - @n.xedge_a.xota2.xp4.nsg13_lv_pmos[vdss])
-let margin = min(margin, abs(@n.xedge_a.xota2.xn3.nsg13_lv_nmos[vds]) - @n.xedge_a.xota2.xn3.nsg13_lv_nmos[vdss])
-let margin = min(margin, abs(@n.xedge_a.xota2.xn4.nsg13_lv_nmos[vds]) - @n.xedge_a.xota2.xn4.nsg13_lv_nmos[vdss])
+let margin = min(margin, abs(@n.xedge_a.xota2.xn3.nsg13_hv_nmos[vds]) - @n.xedge_a.xota2.xn3.nsg13_hv_nmos[vdss])
+let margin = min(margin, abs(@n.xedge_a.xota2.xn4.nsg13_hv_nmos[vds]) - @n.xedge_a.xota2.xn4.nsg13_hv_nmos[vdss])
 let margin = min(margin, abs(@n.xedge_b.xota1.xm1.nsg13_lv_nmos[vds]) - @n.xedge_b.xota1.xm1.nsg13_lv_nmos[vdss])
 let margin = min(margin, abs(@n.xedge_b.xota1.xm2.nsg13_lv_nmos[vds]) - @n.xedge_b.xota1.xm2.nsg13_lv_nmos[vdss])
-let margin = min(margin, abs(@n.xedge_b.xota1.xmt.nsg13_lv_nmos[vds]) - @n.xedge_b.xota1.xmt.nsg13_lv_nmos[vdss])
+let margin = min(margin, abs(@n.xedge_b.xota1.xmt.nsg13_hv_nmos[vds]) - @n.xedge_b.xota1.xmt.nsg13_hv_nmos[vdss])
 let margin = min(margin, abs(@n.xedge_b.xota1.xp1.nsg13_lv_pmos[vds]) - @n.xedge_b.xota1.xp1.nsg13_lv_pmos[vdss])
 let margin = min(margin, abs(@n.xedge_b.xota1.xp2.nsg13_lv_pmos[vds]) - @n.xedge_b.xota1.xp2.nsg13_lv_pmos[vdss])
 let margin = min(margin, abs(@n.xedge_b.xota1.xp3.nsg13_lv_pmos[vds]) - @n.xedge_b.xota1.xp3.nsg13_lv_pmos[vdss])
 let margin = min(margin, abs(@n.xedge_b.xota1.xp4.nsg13_lv_pmos[vds]) - @n.xedge_b.xota1.xp4.nsg13_lv_pmos[vdss])
-let margin = min(margin, abs(@n.xedge_b.xota1.xn3.nsg13_lv_nmos[vds]) - @n.xedge_b.xota1.xn3.nsg13_lv_nmos[vdss])
-let margin = min(margin, abs(@n.xedge_b.xota1.xn4.nsg13_lv_nmos[vds]) - @n.xedge_b.xota1.xn4.nsg13_lv_nmos[vdss])
+let margin = min(margin, abs(@n.xedge_b.xota1.xn3.nsg13_hv_nmos[vds]) - @n.xedge_b.xota1.xn3.nsg13_hv_nmos[vdss])
+let margin = min(margin, abs(@n.xedge_b.xota1.xn4.nsg13_hv_nmos[vds]) - @n.xedge_b.xota1.xn4.nsg13_hv_nmos[vdss])
 let margin = min(margin, abs(@n.xedge_b.xota2.xm1.nsg13_lv_nmos[vds]) - @n.xedge_b.xota2.xm1.nsg13_lv_nmos[vdss])
 let margin = min(margin, abs(@n.xedge_b.xota2.xm2.nsg13_lv_nmos[vds]) - @n.xedge_b.xota2.xm2.nsg13_lv_nmos[vdss])
-let margin = min(margin, abs(@n.xedge_b.xota2.xmt.nsg13_lv_nmos[vds]) - @n.xedge_b.xota2.xmt.nsg13_lv_nmos[vdss])
+let margin = min(margin, abs(@n.xedge_b.xota2.xmt.nsg13_hv_nmos[vds]) - @n.xedge_b.xota2.xmt.nsg13_hv_nmos[vdss])
 let margin = min(margin, abs(@n.xedge_b.xota2.xp1.nsg13_lv_pmos[vds]) - @n.xedge_b.xota2.xp1.nsg13_lv_pmos[vdss])
 let margin = min(margin, abs(@n.xedge_b.xota2.xp2.nsg13_lv_pmos[vds]) - @n.xedge_b.xota2.xp2.nsg13_lv_pmos[vdss])
 let margin = min(margin, abs(@n.xedge_b.xota2.xp3.nsg13_lv_pmos[vds]) - @n.xedge_b.xota2.xp3.nsg13_lv_pmos[vdss])
 let margin = min(margin, abs(@n.xedge_b.xota2.xp4.nsg13_lv_pmos[vds]) - @n.xedge_b.xota2.xp4.nsg13_lv_pmos[vdss])
-let margin = min(margin, abs(@n.xedge_b.xota2.xn3.nsg13_lv_nmos[vds]) - @n.xedge_b.xota2.xn3.nsg13_lv_nmos[vdss])
-let margin = min(margin, abs(@n.xedge_b.xota2.xn4.nsg13_lv_nmos[vds]) - @n.xedge_b.xota2.xn4.nsg13_lv_nmos[vdss])
-let margin_mv = margin*1e3
-echo "vds_margin_mv = $&margin_mv"
+let margin = min(margin, abs(@n.xedge_b.xota2.xn3.nsg13_hv_nmos[vds]) - @n.xedge_b.xota2.xn3.nsg13_hv_nmos[vdss])
+let margin = min(margin, abs(@n.xedge_b.xota2.xn4.nsg13_hv_nmos[vds]) - @n.xedge_b.xota2.xn4.nsg13_hv_nmos[vdss])
+let vds_margin_mv = margin*1e3
+echo "itune_low_ua = $&itune_low_ua"
+echo "itune_mid_ua = $&itune_mid_ua"
+echo "itune_full_ua = $&itune_full_ua"
+echo "itune_over_ua = $&itune_over_ua"
+echo "itune_ratio = $&itune_ratio"
+echo "vds_margin_mv = $&vds_margin_mv"
+
+* gm at 2 MHz, attenuators and gate load included
+ac lin 1 2meg 2meg
+let gm_low_us = mag(i(vi_low))*1e6
+let gm_mid_us = mag(i(vi_mid))*1e6
+let gm_full_us = mag(i(vi_full))*1e6
+let gm_over_us = mag(i(vi_over))*1e6
+let gm_cell_us = mag(i(vi_cell))*1e6
+let gm_cell_phase_deg = 180/pi*cph(i(vi_cell)/v(outq_cell))
+let gm_span = gm_full_us/gm_low_us
+
+echo "gm_low_us = $&gm_low_us"
+echo "gm_mid_us = $&gm_mid_us"
+echo "gm_full_us = $&gm_full_us"
+echo "gm_over_us = $&gm_over_us"
+echo "gm_span = $&gm_span"
+echo "gm_cell_us = $&gm_cell_us"
+echo "gm_cell_phase_deg = $&gm_cell_phase_deg"
 .endc
 .end

@@ -1,37 +1,35 @@
 .subckt integrator_ota vdda vssa inp inn out nbias clamp clampb
 * input pair
-xm1 d1 inn s vssa sg13_lv_nmos w=10u l=4u ng=1 as=3.4e-12 ad=3.4e-12 ps=20.7u pd=20.7u   ; w*l 40 um2 for sigma vos near 1 mV
-xm2 d2 inp s vssa sg13_lv_nmos w=10u l=4u ng=1 as=3.4e-12 ad=3.4e-12 ps=20.7u pd=20.7u   ; as xm1
-xmt s nbias t vssa sg13_lv_nmos w=20u l=1u ng=2 as=3.4e-12 ad=5.1e-12 ps=21.4u pd=31.4u    ; wide for headroom at full-scale tail
-xmt_sw t clampb vssa vssa sg13_lv_nmos w=12u l=0.13u ng=2 as=2.0e-12 ad=3.1e-12 ps=13.4u pd=19.4u   ; short switch, off while clamped, narrow for leakage
+xm1 d1 inn s vssa sg13_lv_nmos w=11u l=4u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u   ; w*l 44 um2 for sigma vos below 1 mV, w/l 2.75 keeps hd3 near 2.5% at ss_cold
+xm2 d2 inp s vssa sg13_lv_nmos w=11u l=4u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u   ; as xm1
+xmt s nbias t vssa sg13_hv_nmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u   ; thick oxide for low gds, which otherwise makes hd2 of the single-ended drive; wide for headroom at the bound
+xmt_sw t clampb vssa vssa sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u   ; short switch, off while clamped, narrow for leakage
 
 * diode loads
-xp1 d1 d1 vdda vdda sg13_lv_pmos w=16u l=1u ng=2 as=2.7e-12 ad=4.1e-12 ps=17.4u pd=25.4u    ; l = 1 um halves the output conductance
-xp2 d2 d2 vdda vdda sg13_lv_pmos w=16u l=1u ng=2 as=2.7e-12 ad=4.1e-12 ps=17.4u pd=25.4u   ; as xp1
-xp1_off d1 clampb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u   ; minimum, holds the diode off
-xp2_off d2 clampb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u   ; minimum, holds the diode off
+xp1 d1 d1 vdda vdda sg13_lv_pmos w=16u l=0.35u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u   ; short for a mirror pole near 200 MHz, wide for headroom at the bound
+xp2 d2 d2 vdda vdda sg13_lv_pmos w=16u l=0.35u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u   ; as xp1
+xp1_off d1 clampb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the diode off
+xp2_off d2 clampb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the diode off
 
-* output mirrors, b = 2
-xp3 n3 d1 vdda vdda sg13_lv_pmos w=32u l=1u ng=4 as=5.4e-12 ad=8.2e-12 ps=34.8u pd=50.8u   ; twice xp1 for b = 2
-xp4 out d2 vdda vdda sg13_lv_pmos w=32u l=1u ng=4 as=5.4e-12 ad=8.2e-12 ps=34.8u pd=50.8u   ; twice xp2 for b = 2
-xn3 n3 n3 vssa vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u     ; long l keeps its vgs near vcm
-xn4 out n3 vssa vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; as xn3
-xn3_off n3 clamp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u   ; minimum, holds the mirror off
+* output mirrors, b = 3
+xp3 n3 d1 vdda vdda sg13_lv_pmos w=48u l=0.35u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u   ; three times xp1, which halves the tail current for the same gm
+xp4 out d2 vdda vdda sg13_lv_pmos w=48u l=0.35u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u   ; as xp3
+xn3 n3 n3 vssa vssa sg13_hv_nmos w=40u l=1u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u   ; thick oxide, its threshold puts n3 near 0.67 V with vdss small at the bound, and its gds is a fifth of the thin-oxide device
+xn4 out n3 vssa vssa sg13_hv_nmos w=42u l=1u ng=21 as=8.28p ad=8.28p ps=52.28u pd=52.28u   ; one finger more than xn3, which cancels the systematic offset of n3 above vcm at tt
+xn3_off n3 clamp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the mirror off
 .ends integrator_ota
 
 .subckt integrators vdda vssa outi outq gi gq grefi grefq vcm vatt vclampi itune_i itune_q pd clamp clampb
 
 * tail bias
-xmd_i bias_i bias_i vssa vssa sg13_lv_nmos w=4u l=1u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; itune 1:5 to the tail
-xmd_q bias_q bias_q vssa vssa sg13_lv_nmos w=4u l=1u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; as xmd_i
-xmd_i_off bias_i pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u   ; minimum, holds the gate at ground
-xmd_q_off bias_q pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u   ; minimum, holds the gate at ground
-rbias_i itune_i bias_i 1
-rbias_q itune_q bias_q 1
+xmd_i itune_i itune_i vssa vssa sg13_hv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u   ; itune 1:5 to the tail
+xmd_q itune_q itune_q vssa vssa sg13_hv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u   ; as xmd_i
+xmd_i_off itune_i pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the gate at ground
+xmd_q_off itune_q pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the gate at ground
 
 * ota1 integrates outq into outi, ota2 integrates -outi into outq
-xota1 vdda vssa gq grefq outi bias_i clamp clampb integrator_ota
-xota2 vdda vssa grefi gi outq bias_q clamp clampb integrator_ota
+xota1 vdda vssa gq grefq outi itune_i clamp clampb integrator_ota
+xota2 vdda vssa grefi gi outq itune_q clamp clampb integrator_ota
 
 * integrating capacitors, 16 units of 250 fF a node
 xci1 outi vssa cap_cmim w=12.9u l=12.9u
@@ -67,22 +65,23 @@ xcq14 outq vssa cap_cmim w=12.9u l=12.9u
 xcq15 outq vssa cap_cmim w=12.9u l=12.9u
 xcq16 outq vssa cap_cmim w=12.9u l=12.9u
 
-* compensated attenuators, alpha about 0.27 with the gate load
-* the capacitive arm sets the ratio at the oscillation frequency, the resistive arm (r1 c1 = r2 c2) sets the gate common mode from vatt
+* compensated attenuators, alpha 0.33 with the gate load
+* the capacitive arm sets the ratio at the oscillation frequency, the resistive arm sets the gate common mode from vatt
+* r2 gives r1 c1 = r2 c2 with the gates of both otas on the node counted (about 0.3 pF at the 2 MHz current), so it moves with their sizes
 xc1_i outi gi cap_cmim w=12.9u l=12.9u
 xc1b_i outi gi cap_cmim w=12.9u l=12.9u
 xc1c_i outi gi cap_cmim w=12.9u l=12.9u
 xc2_i gi vssa cap_cmim w=25.3u l=25.3u
 xc2b_i gi vssa cap_cmim w=12.9u l=12.9u
 xr1_i outi gi vssa rhigh w=0.5u l=500u
-xr2_i gi vatt vssa rhigh w=0.5u l=187u
+xr2_i gi vatt vssa rhigh w=0.5u l=250u
 xc1_q outq gq cap_cmim w=12.9u l=12.9u
 xc1b_q outq gq cap_cmim w=12.9u l=12.9u
 xc1c_q outq gq cap_cmim w=12.9u l=12.9u
 xc2_q gq vssa cap_cmim w=25.3u l=25.3u
 xc2b_q gq vssa cap_cmim w=12.9u l=12.9u
 xr1_q outq gq vssa rhigh w=0.5u l=500u
-xr2_q gq vatt vssa rhigh w=0.5u l=187u
+xr2_q gq vatt vssa rhigh w=0.5u l=250u
 
 * reference dividers from vcm, built like the signal arms so that wake transients cancel
 xc1_ri vcm grefi cap_cmim w=12.9u l=12.9u
@@ -91,14 +90,14 @@ xc1c_ri vcm grefi cap_cmim w=12.9u l=12.9u
 xc2_ri grefi vssa cap_cmim w=25.3u l=25.3u
 xc2b_ri grefi vssa cap_cmim w=12.9u l=12.9u
 xr1_ri vcm grefi vssa rhigh w=0.5u l=500u
-xr2_ri grefi vatt vssa rhigh w=0.5u l=187u
+xr2_ri grefi vatt vssa rhigh w=0.5u l=250u
 xc1_rq vcm grefq cap_cmim w=12.9u l=12.9u
 xc1b_rq vcm grefq cap_cmim w=12.9u l=12.9u
 xc1c_rq vcm grefq cap_cmim w=12.9u l=12.9u
 xc2_rq grefq vssa cap_cmim w=25.3u l=25.3u
 xc2b_rq grefq vssa cap_cmim w=12.9u l=12.9u
 xr1_rq vcm grefq vssa rhigh w=0.5u l=500u
-xr2_rq grefq vatt vssa rhigh w=0.5u l=187u
+xr2_rq grefq vatt vssa rhigh w=0.5u l=250u
 
 * wake clamps: outi at vcm + 200 mV, outq at vcm
 xsw_in outi clamp vclampi vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; wide, vgs is small at ss and 1.08 V

@@ -1,20 +1,73 @@
 .subckt tune_converter vdda vssa vtune vref pd pdb ib_tune itune_i itune_q iregen_i iregen_q
 
+* vref switch
+* Both dividers hang from sr. VREF may come up before VDDA, so the switch is held off from VREF itself.
+xsr sr gsr vref vref sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ well on vref, so vref never reaches vdda through it
+xrsr gsr vref vssa rhigh w=0.5u l=370u $ holds the gate at vref whenever vdda or pdb is low, 0.9 uA while awake
+xnsr gsr pdb vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, closes the switch only while awake
+
 * return divider
-* Its 28 kOhm source resistance is most of the degeneration. The string must not be shared, because converter current lifts the tap by up to 0.18 V.
-xsr sr pd vref vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ opens the divider, 4.6 uA from vref
-xrt sr tap vssa rppd w=0.5u l=362u $ top, 186 kOhm
-xrb tap vssa vssa rppd w=0.5u l=64u $ bottom, 33 kOhm, tap at 0.15 V
+* Its 14 kohm source resistance is part of the degeneration. The tap carries no other current than the leg and the limit replica.
+xrt sr tap vssa rppd w=0.5u l=181u $ 93 kohm
+xrb tap vssa vssa rppd w=0.5u l=32u $ 16 kohm, tap at 0.15 V and 14 kohm of source resistance
+
+* bound reference
+* The follower pair forces tapg across xrg, so the full-scale current follows vref over rppd and not the thresholds.
+* The replica xlc, xlr and the limit xml share the tap as source, and xml stops the leg at 2.5 times the replica current.
+xrv sr tapg vssa rppd w=0.5u l=403u $ 206 kohm
+xrtg tapg vssa vssa rppd w=0.5u l=173u $ 89 kohm, tapg near 0.33 V with the xgb current
+xgsa gsa pd vdda vdda sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ five times xgsq, so every unit sees the same drop
+xgpa pb pb gsa vdda sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit, weak inversion so the copies need little vds
+xgpb pb pb gsa vdda sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit
+xgpc pb pb gsa vdda sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit
+xgpd pb pb gsa vdda sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit
+xgpe pb pb gsa vdda sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit
+xgaa pb vg rg vssa sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit, follower that puts tapg less n ut ln 16 across xrg
+xgab pb vg rg vssa sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
+xgac pb vg rg vssa sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
+xgad pb vg rg vssa sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
+xgae pb vg rg vssa sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
+xrg rg rgs vssa rppd w=0.5u l=160u $ 82 kohm, sets about 2.9 uA
+xgsb rgs pdb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ short switch
+xgsq gsq pd vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xgsa for one unit
+xgq vg pb gsq vdda sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit, a fifth of the follower current into xgb
+xgba vg vg tapg vssa sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ four units at a sixteenth of the follower density, so the bound falls with temperature as the integrators need less current per MHz when cold
+xgbb vg vg tapg vssa sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit
+xgbc vg vg tapg vssa sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit
+xgbd vg vg tapg vssa sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit
+xgsr gsr2 pd vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xgsa for two units
+xgra vlim pb gsr2 vdda sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit, 1 uA into the limit replica with xgrb
+xgrb vlim pb gsr2 vdda sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit
+xlca vlim vlim nlr vssa sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drops the replica drain to the vds that xml sees at the bound
+xlcb vlim vlim nlr vssa sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+xlra nlr vlim tap vssa sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ unit of the limit replica, source on the tap like xml
+xlrb nlr vlim tap vssa sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ unit
+
+* start-up
+xsus sus pd vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ short switch
+xsuw st pd sus vdda sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-up of the start-up node
+xsun st vg vssa vssa sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ ends the start-up once vg is up
+xsut st pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, holds st low in power-down
+xsuk pb st vssa vssa sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pulls pb down until the loop runs
+
+* power-down ties of the reference
+xtpb pb pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, only holds a gate
+xtvg vg pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, only holds a gate
+xtvl vlim pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, only holds a gate
 
 * converter
-xmc pg vtune sc vssa sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow, turns on near 0.45 V at tt and stays off at 0.2 V at ff_hot
-xrd sc sd vssa rppd w=0.5u l=8u $ 4.2 kOhm, trims the slope to 5.3 uA at 0.9 V
-xsd sd pdb tap vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ opens the leg, VTUNE may hold the gate high
+xmc pg vtune sc vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ turns on near 0.35 V at ff_hot and stays off at 0.2 V there
+xrd sc sd vssa rppd w=0.5u l=60u $ 31 kohm, with the tap sets the slope
+xsd sd pdb sl vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ opens the leg, vtune may hold the gate high
+xmla sl vlim tap vssa sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ limit, 2.5 times the replica current; thick oxide for low gds beyond the bound
+xmlb sl vlim tap vssa sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ unit
+xmlc sl vlim tap vssa sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ unit
+xmld sl vlim tap vssa sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ unit
+xmle sl vlim tap vssa sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ unit
 
 * pedestal
-* Both sides are cascoded at equal current density because the kit's NMOS in weak inversion gains about 30% per volt of drain voltage.
-xnc ib_tune ib_tune nd vssa sg13_lv_nmos w=24u l=1u ng=2 as=4.08p ad=6.12p ps=25.36u pd=37.36u $ wide cascode, leaves 0.1 V or more across xnd
-xnda nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one of twelve input units, so the pedestal alone stays below 1 MHz
+xnc ib_tune ib_tune nd vssa sg13_lv_nmos w=24u l=1u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u $ wide cascode, leaves 0.1 V or more across xnd
+xnda nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one of twenty input units, so the pedestal alone stays near 0.6 MHz at tt
 xndb nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
 xndc nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
 xndd nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
@@ -26,8 +79,16 @@ xndi nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.6
 xndj nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
 xndk nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
 xndl nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
-xnpc pg ib_tune np vssa sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ a twelfth of xnc
-xnp np ib_tune ns vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit, 0.17 uA into the diode leg
+xndm nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
+xndn nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
+xndo nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
+xndp nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
+xndq nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
+xndr nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
+xnds nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
+xndt nd ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
+xnpc pg ib_tune np vssa sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode of the pedestal unit
+xnp np ib_tune ns vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit, 0.1 uA into the diode leg
 xsp ns pdb vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ short switch
 
 * mirror diode
@@ -39,7 +100,6 @@ xtp pg pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.2
 xtn ib_tune pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, only holds a gate
 
 * outputs
-* Every output is four units of xp0 behind its own switch, to keep the four currents matched.
 xs1 s1 pd vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 10 mV drop at full scale, ss_cold
 xp1a itune_i pg s1 vdda sg13_lv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ unit
 xp1b itune_i pg s1 vdda sg13_lv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ unit
@@ -65,3 +125,4 @@ xp4c iregen_q pg s4 vdda sg13_lv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68
 xp4d iregen_q pg s4 vdda sg13_lv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ unit
 
 .ends tune_converter
+
