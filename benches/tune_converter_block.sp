@@ -1,4 +1,4 @@
-tune_converter output currents against VTUNE, and power-down leakage with VTUNE at 0.9 V
+tune_converter output currents against VTUNE up to 1.2 V, and power-down leakage with VTUNE at 0.9 V
 
 .include circuits/bias_reference.spice
 .include circuits/tune_converter.spice
@@ -21,8 +21,8 @@ xshift vdda_shift 0 vddd_shift 0 pd_buf pd pdb level_shifter
 cpd pd 0 40f
 cpdb pdb 0 40f
 
-* VTUNE steps 0.9, 0.55, 0.2 and 0 V through 10 kOhm
-vtune tune_source 0 pwl(0 0.9 5u 0.9 5.01u 0.55 8u 0.55 8.01u 0.2 11u 0.2 11.01u 0)
+* VTUNE steps 0.9, 1.2, 0.55, 0.2 and 0 V through 10 kOhm
+vtune tune_source 0 pwl(0 0.9 5u 0.9 5.01u 1.2 8u 1.2 8.01u 0.55 11u 0.55 11.01u 0.2 14u 0.2 14.01u 0)
 rtune tune_source vtune 10k
 vref ref_source 0 1.0
 rref ref_source vref 1k
@@ -34,13 +34,13 @@ xconv vdda_conv 0 vtune vref pd pdb ib_tune itune_i itune_q iregen_i iregen_q tu
 
 * receiving diodes
 vti itune_i load_ti 0
-xti load_ti load_ti 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xti load_ti load_ti 0 0 sg13_hv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
 vtq itune_q load_tq 0
-xtq load_tq load_tq 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtq load_tq load_tq 0 0 sg13_hv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
 vri iregen_i load_ri 0
-xri load_ri load_ri 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xri load_ri load_ri 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 vrq iregen_q load_rq 0
-xrq load_rq load_rq 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrq load_rq load_rq 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 cti itune_i 0 50f
 ctq itune_q 0 50f
 cri iregen_i 0 50f
@@ -48,13 +48,13 @@ crq iregen_q 0 50f
 
 .save vbias#branch vconv#branch vshift#branch vshiftd#branch vti#branch vtq#branch vri#branch vrq#branch vref#branch itune_i
 .control
-tran 5n 14u
+tran 5n 17u
 if length(time) < 2
   echo "run failed"
   quit 1
 end
 let tstop = time[length(time)-1]
-if tstop < 13.99e-6
+if tstop < 16.99e-6
   echo "run stopped early at $&tstop"
   quit 1
 end
@@ -69,15 +69,16 @@ meas tran iref_pd avg i(vref) from=1.5u to=1.9u
 
 * output currents
 meas tran itune_high avg i(vti) from=4.6u to=4.9u
-meas tran itune_mid avg i(vti) from=7.6u to=7.9u
-meas tran itune_low avg i(vti) from=10.6u to=10.9u
-meas tran itune_zero avg i(vti) from=13.6u to=13.9u
-meas tran itq_mid avg i(vtq) from=7.6u to=7.9u
-meas tran iri_mid avg i(vri) from=7.6u to=7.9u
-meas tran irq_mid avg i(vrq) from=7.6u to=7.9u
-meas tran iconv_mid avg i(vconv) from=7.6u to=7.9u
-meas tran ibias_mid avg i(vbias) from=7.6u to=7.9u
-meas tran iref_mid avg i(vref) from=7.6u to=7.9u
+meas tran itune_over avg i(vti) from=7.6u to=7.9u
+meas tran itune_mid avg i(vti) from=10.6u to=10.9u
+meas tran itune_low avg i(vti) from=13.6u to=13.9u
+meas tran itune_zero avg i(vti) from=16.6u to=16.9u
+meas tran itq_mid avg i(vtq) from=10.6u to=10.9u
+meas tran iri_mid avg i(vri) from=10.6u to=10.9u
+meas tran irq_mid avg i(vrq) from=10.6u to=10.9u
+meas tran iconv_mid avg i(vconv) from=10.6u to=10.9u
+meas tran ibias_mid avg i(vbias) from=10.6u to=10.9u
+meas tran iref_mid avg i(vref) from=10.6u to=10.9u
 meas tran out_high avg v(itune_i) from=4.6u to=4.9u
 let v_out_high = out_high
 
@@ -95,6 +96,8 @@ let ipd_output_na = ipd_out * 1e9
 let itune_low_ua = itune_low * 1e6
 let itune_mid_ua = itune_mid * 1e6
 let itune_high_ua = itune_high * 1e6
+let itune_over_ua = itune_over * 1e6
+let itune_ratio = itune_over / itune_high
 let span = itune_high / itune_low
 let converter_low_pct = 100 * (itune_low - itune_zero) / itune_low
 compose mid_all values itune_mid itq_mid iri_mid irq_mid
@@ -112,6 +115,8 @@ end
 echo "itune_low_ua = $&itune_low_ua"
 echo "itune_mid_ua = $&itune_mid_ua"
 echo "itune_high_ua = $&itune_high_ua"
+echo "itune_over_ua = $&itune_over_ua"
+echo "itune_ratio = $&itune_ratio"
 echo "span = $&span"
 echo "converter_low_pct = $&converter_low_pct"
 echo "output_spread_pct = $&output_spread_pct"

@@ -67,3 +67,53 @@ Power-down leakage of the widened regenerative OTA
 --------------------------------------------------
 
 After the regenerative devices were widened for full-scale current, power-down current at ff_hot rose to 352 nA against the 250 nA limit. The regenerative pair alone drew 260 nA, through its long tail devices (W = 8 um, L = 2 um), which had no series switch and sat under pairs whose drains are pulled to VDDA in power-down. Short switches under both tails, and a narrower integrator tail switch, brought the macro to 125 nA.
+
+Bottom of the range at ff_hot
+-----------------------------
+
+The pedestal is a copy of the constant-gm current, which is 1.6 times typical at ff_hot, so one twelfth of it gave 1.10 MHz at VTUNE = 0.2 V there. It is now one twentieth, with the integrators' new Gm per current: 0.58 MHz at tt, 0.88 MHz at ff_hot and 0.37 MHz at ss_cold.
+
+Attenuator compensation against the real gate load
+--------------------------------------------------
+
+The resistive arm of the attenuators had been sized for about 0.8 pF of gate and wire capacitance on each attenuator node. An AC run of the integrators with the regenerative OTAs on the same nodes showed about 0.3 pF, so alpha was 0.33 at 2 MHz against 0.27 at DC. The gate common mode then differed from the design value, and the attenuator led by 0.8 degree at 2 MHz. R2 was lengthened from 187 um to 250 um, which puts alpha at 0.33 at DC and at the 2 MHz current. R2 must be set again whenever the input devices of either OTA change, and from the extracted capacitance once the cell is drawn.
+
+Integrator stack at the full-scale current
+------------------------------------------
+
+The first integrator OTA had a margin of -140 mV at 22 uA of tuning current at tt, in the tail and the NMOS output mirror. Widening the thin-oxide output mirror cannot work, because at L of 1 um or more its threshold is near 0.2 V, so a diode near VCM at the 2 MHz current has 0.3 V of overdrive and leaves saturation at four times that current. The NMOS output mirror is now thick-oxide (sg13_hv_nmos, threshold near 0.6 V), which sits 0.04 to 0.2 V above VCM at the 2 MHz current with little overdrive and has a fifth of the output conductance. The output ratio went from 2 to 3, which cuts the tail current for the same Gm, the pair went to W/L 2.75, and the thick-oxide tail was widened to 240 um, which the tail needed at ff_hot once the vatt tap's source resistance was counted.
+
+Even-order distortion from the tail
+-----------------------------------
+
+The single-ended drive moves the pair's common source by half the input, so a tail with finite output resistance modulates the tail current, and with it the pair's Gm, at the signal frequency. With the thin-oxide tail (gm/gds near 20) the OTA's HD2 was 0.7 to 0.9%. The thick-oxide tail brought it to 0.3 to 0.5%.
+
+THD from the systematic offset
+------------------------------
+
+With the thick-oxide mirror and xn4 one finger wider than xn3, the output offset was near zero at tt but +9 mV at ss_cold, and THD of OUTI was 1.01% there. A pair input offset times the pair's cubic term makes second harmonic (about 6 h3 times the offset over the amplitude), and h3 is largest at ss_cold. A ratio of 1.07 gave 0.94%, and a ratio of 1.10 (22 fingers against 20) gave 0.70% at ss_cold, 0.48% at tt and 0.58% at ff_hot. The offset is then -11 mV at tt and -19 mV at ff_hot in the integrator bench, where h3 is smaller. The ratio must be chosen again with the final amplitude loop, because the regenerative OTA sees the same offset.
+
+Excess phase of the integrator OTA
+----------------------------------
+
+The first OTA lagged 2.6 to 3.3 degrees at 2 MHz, mostly from the PMOS mirror node (L = 1 um, pole near 67 MHz). The diode loads and output mirrors are now L = 0.35 um, which moves that pole near 200 MHz, but the lag is still 1.9 to 2.7 degrees, because the input pair (L = 4 um, for matching and linearity) adds its own delay. The two OTAs are equal, so this lag does not reach the I/Q phase error (-0.24 to -0.27 degrees). It acts as negative damping of about 4% of Gm, which the regeneration no longer has to supply.
+
+Slow start of the bound reference
+---------------------------------
+
+The first bound reference started from a 0.06 uA copy of the constant-gm current at ss_cold, which needed about 5 us to pull the PMOS gates down, so the converter passed only the pedestal until 7 us. A start-up that switches itself off once vg rises (xsuk) now starts it within 0.1 us, and the converter settles 0.4 to 0.6 us after PD falls.
+
+Source switches of weak-inversion mirrors
+-----------------------------------------
+
+The bound reference's PMOS units run in weak inversion, where a few millivolts of source drop change the current by 10%. With a 0.5 um switch above one unit and a 1 um switch above five, the copy into xgb was 12% high. Each group's switch now scales with its unit count.
+
+Limit replica against the limiting device
+-----------------------------------------
+
+At ss_cold the limiting device xml saw 0.2 V of VDS at the bound while its diode replica saw 0.7 V, and the thick-oxide device still gains about 25% per volt there, so the bound was 12% low and still rising between 0.9 V and 1.2 V. The replica's drain is now dropped by a thin-oxide diode (xlc) to about 0.3 V, the return divider is stiffer (14 kOhm of source resistance instead of 28 kOhm) so the tap rises less at the bound, and the leg device xmc is wider so that the leg reaches the limit before 0.9 V at ss_cold. The current at 1.2 V is 1.02 to 1.05 times that at 0.9 V.
+
+Spread of the bound
+-------------------
+
+With the bound from VREF over rppd alone, the current at ff_hot and 1.2 V was 1.54 times that at ss_cold and 0.9 V, although the integrators need only 1.19 times more current at ff_hot for the same frequency, since they gain Gm per current when cold. The rest comes from the pedestal, which adds to the bound and spreads like the constant-gm current, and from the limit replica at ss_cold. The follower xga now runs at 16 times the density of xgb, which subtracts n UT ln 16 from the tap, so the bound falls with temperature. The ratio is now 1.42.
