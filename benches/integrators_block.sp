@@ -211,6 +211,13 @@ let margin = min(margin, abs(@n.xedge_b.xota2.xp4.nsg13_lv_pmos[vds]) - @n.xedge
 let margin = min(margin, abs(@n.xedge_b.xota2.xn3.nsg13_hv_nmos[vds]) - @n.xedge_b.xota2.xn3.nsg13_hv_nmos[vdss])
 let margin = min(margin, abs(@n.xedge_b.xota2.xn4.nsg13_hv_nmos[vds]) - @n.xedge_b.xota2.xn4.nsg13_hv_nmos[vdss])
 let vds_margin_mv = margin*1e3
+
+* a converter that never woke leaves every device idle and must not pass
+let itune_edge_ua = min(i(vsi_edge_a), i(vsi_edge_b))*1e6
+if itune_full_ua < 1 | itune_edge_ua < 1
+  let vds_margin_mv = -1000
+  let itune_ratio = 100
+end
 echo "itune_low_ua = $&itune_low_ua"
 echo "itune_mid_ua = $&itune_mid_ua"
 echo "itune_full_ua = $&itune_full_ua"
