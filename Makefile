@@ -2,9 +2,12 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all rtl proof unit test signoff crossings clean
+.PHONY: all rtl gds rules proof unit test signoff crossings clean
 
-all: rtl
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+all: rtl gds
 
 rtl: build/rtl/wake_sequencer.vvp
 
@@ -12,17 +15,27 @@ build/rtl/wake_sequencer.vvp: rtl/wake_sequencer.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s wake_sequencer -o $@ $<
 
+gds: build/gds/integrators.gds
+
+build/gds/integrators.gds: layout/integrators.py
+	mkdir -p $(@D)
+	klayout -zz -rd out=$@ -r $<
+
+# own measurement of LU.b and the wide-metal spacing on the drawn cell
+rules: gds
+	$(PYTHON) -m westwind.rules --strict build/gds/integrators.gds
+
 # the 2 MHz proof at typical
-proof: rtl
+proof: rtl gds
 	signoff sim signoff/westwind.toml osc --corner tt --samples 0
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl gds
 	set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do signoff run $$config; done
 
-test: unit signoff
+test: unit rules signoff
 
 # block benches at the crossings of the ranges, outside CI; the record goes to doc/crossings.rst
 crossings: rtl

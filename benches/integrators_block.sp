@@ -18,7 +18,6 @@ vvcl vcl_src 0 0.75
 
 * vtune 0.2 V (pedestal), 0.5 V (near 2 MHz), 0.9 V and 1.2 V; each point has its own reference and converter
 * the regenerative tails are stood in for by their diodes, and the outputs are held by sources
-* the edge points hold the outputs at vcm -+ 230 mV with the converter at 1.2 V
 
 * low
 vt_low vt_src_low 0 0.2
@@ -104,61 +103,33 @@ xwgq_over gq_over 0 cparasitic c=20f
 xwri_over gri_over 0 cparasitic c=20f
 xwrq_over grq_over 0 cparasitic c=20f
 
-* edge_a
-vt_edge_a vt_src_edge_a 0 1.2
-rt_edge_a vt_src_edge_a vtune_edge_a 10k
-rref_edge_a vref_src vref_edge_a 1k
-xb_edge_a vdda 0 pd pdb ib_edge_a iba_edge_a ok_edge_a bias_reference
-xba_edge_a iba_edge_a iba_edge_a 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc_edge_a vdda 0 vtune_edge_a vref_edge_a pd pdb ib_edge_a ti_edge_a tq_edge_a ri_edge_a rq_edge_a tune_converter
-vsi_edge_a ti_edge_a it_i_edge_a 0
-xri_edge_a ri_edge_a ri_edge_a 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xrq_edge_a rq_edge_a rq_edge_a 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-rvcm_edge_a vcm_src vcm_edge_a 1k
-rvatt_edge_a vatt_src vatt_edge_a 50k
-rvcl_edge_a vcl_src vcl_edge_a 50k
-vi_edge_a outi_edge_a 0 0.32
-vq_edge_a outq_edge_a 0 0.78 ac 1
-xedge_a vdda 0 outi_edge_a outq_edge_a gi_edge_a gq_edge_a gri_edge_a grq_edge_a vcm_edge_a vatt_edge_a vcl_edge_a it_i_edge_a tq_edge_a pd clamp clampb integrators
-xwgi_edge_a gi_edge_a 0 cparasitic c=20f
-xwgq_edge_a gq_edge_a 0 cparasitic c=20f
-xwri_edge_a gri_edge_a 0 cparasitic c=20f
-xwrq_edge_a grq_edge_a 0 cparasitic c=20f
-
-* edge_b
-vt_edge_b vt_src_edge_b 0 1.2
-rt_edge_b vt_src_edge_b vtune_edge_b 10k
-rref_edge_b vref_src vref_edge_b 1k
-xb_edge_b vdda 0 pd pdb ib_edge_b iba_edge_b ok_edge_b bias_reference
-xba_edge_b iba_edge_b iba_edge_b 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc_edge_b vdda 0 vtune_edge_b vref_edge_b pd pdb ib_edge_b ti_edge_b tq_edge_b ri_edge_b rq_edge_b tune_converter
-vsi_edge_b ti_edge_b it_i_edge_b 0
-xri_edge_b ri_edge_b ri_edge_b 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xrq_edge_b rq_edge_b rq_edge_b 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-rvcm_edge_b vcm_src vcm_edge_b 1k
-rvatt_edge_b vatt_src vatt_edge_b 50k
-rvcl_edge_b vcl_src vcl_edge_b 50k
-vi_edge_b outi_edge_b 0 0.78
-vq_edge_b outq_edge_b 0 0.32 ac 1
-xedge_b vdda 0 outi_edge_b outq_edge_b gi_edge_b gq_edge_b gri_edge_b grq_edge_b vcm_edge_b vatt_edge_b vcl_edge_b it_i_edge_b tq_edge_b pd clamp clampb integrators
-xwgi_edge_b gi_edge_b 0 cparasitic c=20f
-xwgq_edge_b gq_edge_b 0 cparasitic c=20f
-xwri_edge_b gri_edge_b 0 cparasitic c=20f
-xwrq_edge_b grq_edge_b 0 cparasitic c=20f
-
-* the cell alone at the 2 MHz tuning current of typical, for a drawn cell that has no converter
-iti_cell vdda it_i_cell 2.3u
-itq_cell vdda it_q_cell 2.3u
-rvcm_cell vcm_src vcm_cell 1k
-rvatt_cell vatt_src vatt_cell 50k
-rvcl_cell vcl_src vcl_cell 50k
-vi_cell outi_cell 0 0.55
-vq_cell outq_cell 0 0.55 ac 1
-xcell vdda 0 outi_cell outq_cell gi_cell gq_cell gri_cell grq_cell vcm_cell vatt_cell vcl_cell it_i_cell it_q_cell pd clamp clampb integrators
-xwgi_cell gi_cell 0 cparasitic c=20f
-xwgq_cell gq_cell 0 cparasitic c=20f
-xwri_cell gri_cell 0 cparasitic c=20f
-xwrq_cell grq_cell 0 cparasitic c=20f
+* edge: the ota alone at the bound, converter at 1.2 V, output held at vcm -+ 230 mV and its input
+* unbalanced by alpha times 230 mV either way; the gates sit at the attenuator's level from vatt and vcm
+* the tail diodes are copies of the cell's own, because the ota cell has none
+vt_edge vt_src_edge 0 1.2
+rt_edge vt_src_edge vtune_edge 10k
+rref_edge vref_src vref_edge 1k
+xb_edge vdda 0 pd pdb ib_edge iba_edge ok_edge bias_reference
+xba_edge iba_edge iba_edge 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc_edge vdda 0 vtune_edge vref_edge pd pdb ib_edge ti_edge tq_edge ri_edge rq_edge tune_converter
+vsi_edge ti_edge nb_up 0
+vsq_edge tq_edge nb_dn 0
+xri_edge ri_edge ri_edge 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xrq_edge rq_edge rq_edge 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xd_up nb_up nb_up 0 0 sg13_hv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
+xd_dn nb_dn nb_dn 0 0 sg13_hv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
+vgate gate_src 0 {0.75*2/3 + 0.55/3}
+vswing swing_hi gate_src 0.0767
+vswing_lo swing_lo gate_src -0.0767
+rgate gate_src gate 100k
+rhi swing_hi hi 100k
+rlo swing_lo lo 100k
+vlow out_low 0 0.32
+vhigh out_high 0 0.78
+xlow_up vdda 0 hi gate out_low nb_up clamp clampb integrator_ota
+xlow_dn vdda 0 lo gate out_low nb_dn clamp clampb integrator_ota
+xhigh_up vdda 0 hi gate out_high nb_up clamp clampb integrator_ota
+xhigh_dn vdda 0 lo gate out_high nb_dn clamp clampb integrator_ota
 
 .option method=gear reltol=1e-4
 
@@ -174,46 +145,46 @@ let itune_ratio = itune_over_ua/itune_full_ua
 
 * saturation margin of every device carrying signal current, switches and diodes left out
 let margin = 1
-let margin = min(margin, abs(@n.xedge_a.xota1.xm1.nsg13_lv_nmos[vds]) - @n.xedge_a.xota1.xm1.nsg13_lv_nmos[vdss])
-let margin = min(margin, abs(@n.xedge_a.xota1.xm2.nsg13_lv_nmos[vds]) - @n.xedge_a.xota1.xm2.nsg13_lv_nmos[vdss])
-let margin = min(margin, abs(@n.xedge_a.xota1.xmt.nsg13_hv_nmos[vds]) - @n.xedge_a.xota1.xmt.nsg13_hv_nmos[vdss])
-let margin = min(margin, abs(@n.xedge_a.xota1.xp1.nsg13_lv_pmos[vds]) - @n.xedge_a.xota1.xp1.nsg13_lv_pmos[vdss])
-let margin = min(margin, abs(@n.xedge_a.xota1.xp2.nsg13_lv_pmos[vds]) - @n.xedge_a.xota1.xp2.nsg13_lv_pmos[vdss])
-let margin = min(margin, abs(@n.xedge_a.xota1.xp3.nsg13_lv_pmos[vds]) - @n.xedge_a.xota1.xp3.nsg13_lv_pmos[vdss])
-let margin = min(margin, abs(@n.xedge_a.xota1.xp4.nsg13_lv_pmos[vds]) - @n.xedge_a.xota1.xp4.nsg13_lv_pmos[vdss])
-let margin = min(margin, abs(@n.xedge_a.xota1.xn3.nsg13_hv_nmos[vds]) - @n.xedge_a.xota1.xn3.nsg13_hv_nmos[vdss])
-let margin = min(margin, abs(@n.xedge_a.xota1.xn4.nsg13_hv_nmos[vds]) - @n.xedge_a.xota1.xn4.nsg13_hv_nmos[vdss])
-let margin = min(margin, abs(@n.xedge_a.xota2.xm1.nsg13_lv_nmos[vds]) - @n.xedge_a.xota2.xm1.nsg13_lv_nmos[vdss])
-let margin = min(margin, abs(@n.xedge_a.xota2.xm2.nsg13_lv_nmos[vds]) - @n.xedge_a.xota2.xm2.nsg13_lv_nmos[vdss])
-let margin = min(margin, abs(@n.xedge_a.xota2.xmt.nsg13_hv_nmos[vds]) - @n.xedge_a.xota2.xmt.nsg13_hv_nmos[vdss])
-let margin = min(margin, abs(@n.xedge_a.xota2.xp1.nsg13_lv_pmos[vds]) - @n.xedge_a.xota2.xp1.nsg13_lv_pmos[vdss])
-let margin = min(margin, abs(@n.xedge_a.xota2.xp2.nsg13_lv_pmos[vds]) - @n.xedge_a.xota2.xp2.nsg13_lv_pmos[vdss])
-let margin = min(margin, abs(@n.xedge_a.xota2.xp3.nsg13_lv_pmos[vds]) - @n.xedge_a.xota2.xp3.nsg13_lv_pmos[vdss])
-let margin = min(margin, abs(@n.xedge_a.xota2.xp4.nsg13_lv_pmos[vds]) - @n.xedge_a.xota2.xp4.nsg13_lv_pmos[vdss])
-let margin = min(margin, abs(@n.xedge_a.xota2.xn3.nsg13_hv_nmos[vds]) - @n.xedge_a.xota2.xn3.nsg13_hv_nmos[vdss])
-let margin = min(margin, abs(@n.xedge_a.xota2.xn4.nsg13_hv_nmos[vds]) - @n.xedge_a.xota2.xn4.nsg13_hv_nmos[vdss])
-let margin = min(margin, abs(@n.xedge_b.xota1.xm1.nsg13_lv_nmos[vds]) - @n.xedge_b.xota1.xm1.nsg13_lv_nmos[vdss])
-let margin = min(margin, abs(@n.xedge_b.xota1.xm2.nsg13_lv_nmos[vds]) - @n.xedge_b.xota1.xm2.nsg13_lv_nmos[vdss])
-let margin = min(margin, abs(@n.xedge_b.xota1.xmt.nsg13_hv_nmos[vds]) - @n.xedge_b.xota1.xmt.nsg13_hv_nmos[vdss])
-let margin = min(margin, abs(@n.xedge_b.xota1.xp1.nsg13_lv_pmos[vds]) - @n.xedge_b.xota1.xp1.nsg13_lv_pmos[vdss])
-let margin = min(margin, abs(@n.xedge_b.xota1.xp2.nsg13_lv_pmos[vds]) - @n.xedge_b.xota1.xp2.nsg13_lv_pmos[vdss])
-let margin = min(margin, abs(@n.xedge_b.xota1.xp3.nsg13_lv_pmos[vds]) - @n.xedge_b.xota1.xp3.nsg13_lv_pmos[vdss])
-let margin = min(margin, abs(@n.xedge_b.xota1.xp4.nsg13_lv_pmos[vds]) - @n.xedge_b.xota1.xp4.nsg13_lv_pmos[vdss])
-let margin = min(margin, abs(@n.xedge_b.xota1.xn3.nsg13_hv_nmos[vds]) - @n.xedge_b.xota1.xn3.nsg13_hv_nmos[vdss])
-let margin = min(margin, abs(@n.xedge_b.xota1.xn4.nsg13_hv_nmos[vds]) - @n.xedge_b.xota1.xn4.nsg13_hv_nmos[vdss])
-let margin = min(margin, abs(@n.xedge_b.xota2.xm1.nsg13_lv_nmos[vds]) - @n.xedge_b.xota2.xm1.nsg13_lv_nmos[vdss])
-let margin = min(margin, abs(@n.xedge_b.xota2.xm2.nsg13_lv_nmos[vds]) - @n.xedge_b.xota2.xm2.nsg13_lv_nmos[vdss])
-let margin = min(margin, abs(@n.xedge_b.xota2.xmt.nsg13_hv_nmos[vds]) - @n.xedge_b.xota2.xmt.nsg13_hv_nmos[vdss])
-let margin = min(margin, abs(@n.xedge_b.xota2.xp1.nsg13_lv_pmos[vds]) - @n.xedge_b.xota2.xp1.nsg13_lv_pmos[vdss])
-let margin = min(margin, abs(@n.xedge_b.xota2.xp2.nsg13_lv_pmos[vds]) - @n.xedge_b.xota2.xp2.nsg13_lv_pmos[vdss])
-let margin = min(margin, abs(@n.xedge_b.xota2.xp3.nsg13_lv_pmos[vds]) - @n.xedge_b.xota2.xp3.nsg13_lv_pmos[vdss])
-let margin = min(margin, abs(@n.xedge_b.xota2.xp4.nsg13_lv_pmos[vds]) - @n.xedge_b.xota2.xp4.nsg13_lv_pmos[vdss])
-let margin = min(margin, abs(@n.xedge_b.xota2.xn3.nsg13_hv_nmos[vds]) - @n.xedge_b.xota2.xn3.nsg13_hv_nmos[vdss])
-let margin = min(margin, abs(@n.xedge_b.xota2.xn4.nsg13_hv_nmos[vds]) - @n.xedge_b.xota2.xn4.nsg13_hv_nmos[vdss])
+let margin = min(margin, abs(@n.xlow_up.xm1.nsg13_lv_nmos[vds]) - @n.xlow_up.xm1.nsg13_lv_nmos[vdss])
+let margin = min(margin, abs(@n.xlow_up.xm2.nsg13_lv_nmos[vds]) - @n.xlow_up.xm2.nsg13_lv_nmos[vdss])
+let margin = min(margin, abs(@n.xlow_up.xmt.nsg13_hv_nmos[vds]) - @n.xlow_up.xmt.nsg13_hv_nmos[vdss])
+let margin = min(margin, abs(@n.xlow_up.xp1.nsg13_lv_pmos[vds]) - @n.xlow_up.xp1.nsg13_lv_pmos[vdss])
+let margin = min(margin, abs(@n.xlow_up.xp2.nsg13_lv_pmos[vds]) - @n.xlow_up.xp2.nsg13_lv_pmos[vdss])
+let margin = min(margin, abs(@n.xlow_up.xp3.nsg13_lv_pmos[vds]) - @n.xlow_up.xp3.nsg13_lv_pmos[vdss])
+let margin = min(margin, abs(@n.xlow_up.xp4.nsg13_lv_pmos[vds]) - @n.xlow_up.xp4.nsg13_lv_pmos[vdss])
+let margin = min(margin, abs(@n.xlow_up.xn3.nsg13_hv_nmos[vds]) - @n.xlow_up.xn3.nsg13_hv_nmos[vdss])
+let margin = min(margin, abs(@n.xlow_up.xn4.nsg13_hv_nmos[vds]) - @n.xlow_up.xn4.nsg13_hv_nmos[vdss])
+let margin = min(margin, abs(@n.xlow_dn.xm1.nsg13_lv_nmos[vds]) - @n.xlow_dn.xm1.nsg13_lv_nmos[vdss])
+let margin = min(margin, abs(@n.xlow_dn.xm2.nsg13_lv_nmos[vds]) - @n.xlow_dn.xm2.nsg13_lv_nmos[vdss])
+let margin = min(margin, abs(@n.xlow_dn.xmt.nsg13_hv_nmos[vds]) - @n.xlow_dn.xmt.nsg13_hv_nmos[vdss])
+let margin = min(margin, abs(@n.xlow_dn.xp1.nsg13_lv_pmos[vds]) - @n.xlow_dn.xp1.nsg13_lv_pmos[vdss])
+let margin = min(margin, abs(@n.xlow_dn.xp2.nsg13_lv_pmos[vds]) - @n.xlow_dn.xp2.nsg13_lv_pmos[vdss])
+let margin = min(margin, abs(@n.xlow_dn.xp3.nsg13_lv_pmos[vds]) - @n.xlow_dn.xp3.nsg13_lv_pmos[vdss])
+let margin = min(margin, abs(@n.xlow_dn.xp4.nsg13_lv_pmos[vds]) - @n.xlow_dn.xp4.nsg13_lv_pmos[vdss])
+let margin = min(margin, abs(@n.xlow_dn.xn3.nsg13_hv_nmos[vds]) - @n.xlow_dn.xn3.nsg13_hv_nmos[vdss])
+let margin = min(margin, abs(@n.xlow_dn.xn4.nsg13_hv_nmos[vds]) - @n.xlow_dn.xn4.nsg13_hv_nmos[vdss])
+let margin = min(margin, abs(@n.xhigh_up.xm1.nsg13_lv_nmos[vds]) - @n.xhigh_up.xm1.nsg13_lv_nmos[vdss])
+let margin = min(margin, abs(@n.xhigh_up.xm2.nsg13_lv_nmos[vds]) - @n.xhigh_up.xm2.nsg13_lv_nmos[vdss])
+let margin = min(margin, abs(@n.xhigh_up.xmt.nsg13_hv_nmos[vds]) - @n.xhigh_up.xmt.nsg13_hv_nmos[vdss])
+let margin = min(margin, abs(@n.xhigh_up.xp1.nsg13_lv_pmos[vds]) - @n.xhigh_up.xp1.nsg13_lv_pmos[vdss])
+let margin = min(margin, abs(@n.xhigh_up.xp2.nsg13_lv_pmos[vds]) - @n.xhigh_up.xp2.nsg13_lv_pmos[vdss])
+let margin = min(margin, abs(@n.xhigh_up.xp3.nsg13_lv_pmos[vds]) - @n.xhigh_up.xp3.nsg13_lv_pmos[vdss])
+let margin = min(margin, abs(@n.xhigh_up.xp4.nsg13_lv_pmos[vds]) - @n.xhigh_up.xp4.nsg13_lv_pmos[vdss])
+let margin = min(margin, abs(@n.xhigh_up.xn3.nsg13_hv_nmos[vds]) - @n.xhigh_up.xn3.nsg13_hv_nmos[vdss])
+let margin = min(margin, abs(@n.xhigh_up.xn4.nsg13_hv_nmos[vds]) - @n.xhigh_up.xn4.nsg13_hv_nmos[vdss])
+let margin = min(margin, abs(@n.xhigh_dn.xm1.nsg13_lv_nmos[vds]) - @n.xhigh_dn.xm1.nsg13_lv_nmos[vdss])
+let margin = min(margin, abs(@n.xhigh_dn.xm2.nsg13_lv_nmos[vds]) - @n.xhigh_dn.xm2.nsg13_lv_nmos[vdss])
+let margin = min(margin, abs(@n.xhigh_dn.xmt.nsg13_hv_nmos[vds]) - @n.xhigh_dn.xmt.nsg13_hv_nmos[vdss])
+let margin = min(margin, abs(@n.xhigh_dn.xp1.nsg13_lv_pmos[vds]) - @n.xhigh_dn.xp1.nsg13_lv_pmos[vdss])
+let margin = min(margin, abs(@n.xhigh_dn.xp2.nsg13_lv_pmos[vds]) - @n.xhigh_dn.xp2.nsg13_lv_pmos[vdss])
+let margin = min(margin, abs(@n.xhigh_dn.xp3.nsg13_lv_pmos[vds]) - @n.xhigh_dn.xp3.nsg13_lv_pmos[vdss])
+let margin = min(margin, abs(@n.xhigh_dn.xp4.nsg13_lv_pmos[vds]) - @n.xhigh_dn.xp4.nsg13_lv_pmos[vdss])
+let margin = min(margin, abs(@n.xhigh_dn.xn3.nsg13_hv_nmos[vds]) - @n.xhigh_dn.xn3.nsg13_hv_nmos[vdss])
+let margin = min(margin, abs(@n.xhigh_dn.xn4.nsg13_hv_nmos[vds]) - @n.xhigh_dn.xn4.nsg13_hv_nmos[vdss])
 let vds_margin_mv = margin*1e3
 
 * a converter that never woke leaves every device idle and must not pass
-let itune_edge_ua = min(i(vsi_edge_a), i(vsi_edge_b))*1e6
+let itune_edge_ua = min(i(vsi_edge), i(vsq_edge))*1e6
 if itune_full_ua < 1 | itune_edge_ua < 1
   let vds_margin_mv = -1000
   let itune_ratio = 100
@@ -231,8 +202,6 @@ let gm_low_us = mag(i(vi_low))*1e6
 let gm_mid_us = mag(i(vi_mid))*1e6
 let gm_full_us = mag(i(vi_full))*1e6
 let gm_over_us = mag(i(vi_over))*1e6
-let gm_cell_us = mag(i(vi_cell))*1e6
-let gm_cell_phase_deg = 180/pi*cph(i(vi_cell)/v(outq_cell))
 let gm_span = gm_full_us/gm_low_us
 
 echo "gm_low_us = $&gm_low_us"
@@ -240,7 +209,5 @@ echo "gm_mid_us = $&gm_mid_us"
 echo "gm_full_us = $&gm_full_us"
 echo "gm_over_us = $&gm_over_us"
 echo "gm_span = $&gm_span"
-echo "gm_cell_us = $&gm_cell_us"
-echo "gm_cell_phase_deg = $&gm_cell_phase_deg"
 .endc
 .end

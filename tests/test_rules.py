@@ -65,3 +65,8 @@ def test_main_exit_codes(capsys):
     assert rules.main([str(CASES / "lu_b_near.gds")]) == 0
     assert "lu_b_violations = 0" in capsys.readouterr().out
     assert rules.main([str(CASES / "garbled.gds")]) == 1
+
+
+def test_strict_fails_on_a_violation(capsys):
+    assert rules.main(["--strict", str(CASES / "m2_wide_bad.gds")]) == 1
+    assert rules.main(["--strict", str(CASES / "m2_wide_clean.gds")]) == 0

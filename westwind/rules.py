@@ -129,6 +129,7 @@ def measure(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m westwind.rules")
     parser.add_argument("gds")
+    parser.add_argument("--strict", action="store_true", help="exit 1 on any violation")
     arguments = parser.parse_args(argv)
     try:
         figures = measure(arguments.gds)
@@ -137,6 +138,9 @@ def main(argv=None):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value}")
+    if arguments.strict and any(figures.values()):
+        print(f"rules: violations in {arguments.gds}", file=sys.stderr)
+        return 1
     return 0
 
 
