@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all rtl gds rules proof unit test signoff crossings clean
+.PHONY: all rtl gds extract rules picture proof unit test signoff crossings clean
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -21,18 +21,30 @@ build/gds/integrators.gds: layout/integrators.py
 	mkdir -p $(@D)
 	klayout -zz -rd out=$@ -r $<
 
+# extracted by Magic through signoff, the fingers of each transistor then merged into one device so that
+# the macro benches do not evaluate every finger
+extract: build/extracted/integrators_merged.spice
+
+build/extracted/integrators_merged.spice: build/gds/integrators.gds circuits/integrators.spice circuits/integrator_ota.spice
+	signoff extract signoff/integrators.toml integrators
+	$(PYTHON) -m westwind.merge build/extracted/integrators.spice $@
+
 # own measurement of LU.b and the wide-metal spacing on the drawn cell
 rules: gds
 	$(PYTHON) -m westwind.rules --strict build/gds/integrators.gds
 
+# the layout picture of the README, committed
+picture: gds
+	klayout -zz -rd gds=build/gds/integrators.gds -rd png=doc/integrators_layout.png -r layout/snapshot.py
+
 # the 2 MHz proof at typical
-proof: rtl gds
+proof: rtl extract
 	signoff sim signoff/westwind.toml osc --corner tt --samples 0
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl gds
+signoff: rtl extract
 	set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do signoff run $$config; done
 
 test: unit rules signoff

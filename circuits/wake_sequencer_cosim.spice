@@ -1,13 +1,14 @@
 .subckt wake_sequencer_cosim vddd vssd clk pd bias_ok clamp ready
 
 * input buffers
-xbuf_clk clk_buf clk vddd vssd sg13g2_buf_1
+* The clock pin enters the bridge directly, as it would a flip-flop's clock pin. A kit buffer there made
+* the solver resolve every one of its edges, which took three quarters of a wake's run time.
 xbuf_pd pd_buf pd vddd vssd sg13g2_buf_1
 xbuf_bias bias_buf bias_ok vddd vssd sg13g2_buf_1
 
 * in_low equals in_high so that an edge never passes through an unknown state.
 * Icarus takes 0 to x and x to 1 as two rising clock edges.
-aread [clk_buf pd_buf bias_buf] [clk_d pd_d bias_d] wake_read
+aread [clk pd_buf bias_buf] [clk_d pd_d bias_d] wake_read
 .model wake_read adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
 
 * module ports in order: clk pd bias_ok, then clamp ready

@@ -140,3 +140,18 @@ Spread of the bound
 -------------------
 
 With the bound from VREF over rppd alone, the current at ff_hot and 1.2 V was 1.54 times that at ss_cold and 0.9 V, although the integrators need only 1.19 times more current at ff_hot for the same frequency, since they gain Gm per current when cold. The rest comes from the pedestal, which adds to the bound and spreads like the constant-gm current, and from the limit replica at ss_cold. The follower xga now runs at 16 times the density of xgb, which subtracts n UT ln 16 from the tap, so the bound falls with temperature. The ratio is now 1.42.
+
+Coupling between OUTI and OUTQ in the capacitor array
+-----------------------------------------------------
+
+The first drawn array had its columns in the order I Q Q I I Q Q I, each column strapped on TopMetal1, and two TopMetal2 buses across the middle rows. The extracted netlist gave 29 fF between OUTI and OUTQ, above the 25 fF of the phase budget. Each facing pair of TopMetal1 straps, 58 um long and 1.8 um apart, added about 4 fF, and the buses crossing the other node's columns added most of the rest. The columns are now I I Q Q Q Q I I, each run of one node is one TopMetal1 sheet, a grounded TopMetal1 line stands in a widened gap between the I and Q sheets, and the buses run over the dummy rows only. The extracted coupling is 3.0 fF.
+
+Bent rhigh resistors in extraction
+----------------------------------
+
+The kit's rhigh PCell with bends was extracted by Magic as one resistor of the wrong width with both ends on one net, so the attenuator resistors are drawn as straight 50 um segments in series, linked on Metal1 at alternate ends. LVS merges the series segments into the schematic's single resistor.
+
+Wide-metal space on Metal5
+--------------------------
+
+A trial with the attenuator arms at the integrating array's unit pitch left 0.3 um between 13 um wide source and vssa bottom plates on Metal5, against the 0.6 um of the specification's wide-line rule. The kit's deck, as sign-off runs it, reported nothing, while the project's own rule measurement found eight violations. The arms use a 15 um pitch, and the trial is kept as the layout fault of the integrators configuration.
