@@ -2,7 +2,7 @@ westwind-iq osc: wake with the sequencer at one vtune, pd falling at 1 us
 
 .include circuits/westwind_iq.spice
 
-.param vtune=0.55 clock_cycles=260
+.param vtune=0.48 clock_cycles=260
 
 xdut vdda 0 vddd 0 vtune_in vref_in pd_in clk_in outi outq ready westwind_iq
 
@@ -21,8 +21,8 @@ vpd pd_src 0 pwl(0 {vddd} 1u {vddd} 1.002u 0)
 rpd pd_src pd_in 1k
 
 * 10 MHz clock
-* it stops after clock_cycles, 6 us after ready is due, because every clock cycle costs about 85 time points and the
-* sequencer holds its state without it
+* it stops after clock_cycles, 6 us after ready is due, to show that the sequencer holds its state
+* without it
 vclk clk_src 0 pulse(0 {vddd} 50n 1n 1n 49n 100n {clock_cycles})
 rclk clk_src clk_in 50
 

@@ -31,7 +31,7 @@ A second tran in the same ngspice run leaves the d_cosim instance with no inputs
 Clock edges and CPU time
 ------------------------
 
-Every clock edge costs about 40 time points, because the stdcell buffers and the adc_bridge break the step, and XSPICE forces trtol to 1 for the whole circuit. A 12 us run took 100 s with the clock running and a quarter of that without it. The bench clock stops 6 us after READY is due (260 cycles, 70 in the search runs), because the sequencer holds its state without it. Clock feedthrough is therefore not part of the settled window of osc.
+Every clock edge cost about 40 time points, because the kit buffer on the clock pin switched in a few picoseconds into the bridge and the solver resolved each edge, and XSPICE forces trtol to 1 for the whole circuit. A 3 us stretch of a wake took 62 s with the clock running and 20 s without it. The clock pin now enters the bridge directly, as it would a flip-flop's clock pin, and the same stretch takes 20 s with the clock running. The buffers on PD and bias_ok, which switch once a wake, and those that drive the clamp and READY into the analog side stay. The bench clock still stops 6 us after READY is due (260 cycles, 70 in the search runs), which shows that the sequencer holds its state without it.
 
 alterparam and reset
 --------------------
@@ -155,3 +155,8 @@ Wide-metal space on Metal5
 --------------------------
 
 A trial with the attenuator arms at the integrating array's unit pitch left 0.3 um between 13 um wide source and vssa bottom plates on Metal5, against the 0.6 um of the specification's wide-line rule. The kit's deck, as sign-off runs it, reported nothing, while the project's own rule measurement found eight violations. The arms use a 15 um pitch, and the trial is kept as the layout fault of the integrators configuration.
+
+Run time of the extracted integrators
+-------------------------------------
+
+Magic extracts every finger of a transistor as a device of its own, so the drawn integrators came back with 244 transistors against the schematic's 34, and a wake ran 2.3 times slower than on the schematic (193 s against 85 s for the same 6 us). The build merges the fingers of each transistor (same model, length, gate, bulk and diffusion nets) into one device with their widths, junction areas and finger count added, and the macro benches simulate that netlist with every extracted capacitor kept (120 s for the 6 us). The drawn cell's own configuration simulates Magic's netlist as it is.

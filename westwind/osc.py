@@ -15,7 +15,7 @@ STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.sp
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 TARGET_MHZ = 2.0
-VTUNE_START = 0.55
+VTUNE_START = 0.48
 VTUNE_RANGE = (0.2, 0.9)
 SLOPE_START = 10.0
 SEARCH_RUNS = 3
