@@ -2,13 +2,15 @@ westwind-iq agc: 10% step of vref after the amplitude has settled
 
 .include circuits/westwind_iq.spice
 
+.param vtune=0.5
+
 xdut vdda 0 vddd 0 vtune_in vref_in pd_in clk_in outi outq ready westwind_iq
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vref vref_src 0 pwl(0 1.0 30u 1.0 30.1u 1.1)
 rref vref_src vref_in 100
-vvtune vtune_src 0 0.5
+vvtune vtune_src 0 {vtune}
 rvtune vtune_src vtune_in 10k
 vpd pd_src 0 pwl(0 {vddd} 1u {vddd} 1.002u 0)
 rpd pd_src pd_in 1k
@@ -23,10 +25,11 @@ cready ready 0 1p
 .option method=gear reltol=1e-4
 
 .control
-save v(outi) v(outq)
+save v(outi) v(outq) v(xdut.vcm)
 tran 5n 48u
+let vcm = v(xdut.vcm)
 set wr_singlescale
 set wr_vecnames
-wrdata agc.dat v(outi) v(outq)
+wrdata agc.dat v(outi) v(outq) vcm
 .endc
 .end

@@ -1,76 +1,81 @@
-.subckt amplitude_control vdda vssa vref outi outq ib_amp pd pdb clamp clampb vcm vclampi vatt vagc vagcref
+.subckt amplitude_control vdda vssa vref outi outq ib_amp iregen_i iregen_q pd pdb clamp clampb vcm vcmf vclampi vatt vagc vagcref
 
-* string a: clamp level and vcm, 20 units of 10 kohm
-xsa_top vref pd sa_top vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; opened in power-down, ron below 0.5% of the string
-xra1 sa_top a1_sa vssa rppd w=1u l=36u
-xra2 a1_sa a2_sa vssa rppd w=1u l=36u
-xra3 a2_sa a3_sa vssa rppd w=1u l=36u
-xra4 a3_sa a4_sa vssa rppd w=1u l=36u
-xra5 a4_sa vclampi vssa rppd w=1u l=36u
-xra6 vclampi a1_vclampi vssa rppd w=1u l=36u
-xra7 a1_vclampi a2_vclampi vssa rppd w=1u l=36u
-xra8 a2_vclampi a3_vclampi vssa rppd w=1u l=36u
-xra9 a3_vclampi vcm vssa rppd w=1u l=36u
-xra10 vcm a1_vcm vssa rppd w=1u l=36u
-xra11 a1_vcm a2_vcm vssa rppd w=1u l=36u
-xra12 a2_vcm a3_vcm vssa rppd w=1u l=36u
-xra13 a3_vcm a4_vcm vssa rppd w=1u l=36u
-xra14 a4_vcm a5_vcm vssa rppd w=1u l=36u
-xra15 a5_vcm a6_vcm vssa rppd w=1u l=36u
-xra16 a6_vcm a7_vcm vssa rppd w=1u l=36u
-xra17 a7_vcm a8_vcm vssa rppd w=1u l=36u
-xra18 a8_vcm a9_vcm vssa rppd w=1u l=36u
-xra19 a9_vcm a10_vcm vssa rppd w=1u l=36u
-xra20 a10_vcm sa_bot vssa rppd w=1u l=36u
-xsa_bot sa_bot pdb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; opens the string in power-down
+* string top switches
+* Their wells sit on vref and their common gate is pulled to vref through rhigh, so that they stay off whenever
+* vdda is absent. The bottom ends stay on vssa, so every tap rests at ground in power-down.
+xrsg vref sgate vssa rhigh w=0.5u l=735u   ; 2 mohm, 0.5 uA from vref while awake
+xsg_n sgate pdb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; pulls the gates down only while awake
 
-* string b: attenuator bias and replica level
-xsb_top vref pd sb_top vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; as xsa_top
-xrb1 sb_top b1_sb vssa rppd w=1u l=36u
-xrb2 b1_sb b2_sb vssa rppd w=1u l=36u
-xrb3 b2_sb b3_sb vssa rppd w=1u l=36u
-xrb4 b3_sb b4_sb vssa rppd w=1u l=36u
-xrb5 b4_sb vatt vssa rppd w=1u l=36u
-xrb6 vatt b1_vatt vssa rppd w=1u l=36u
-xrb7 b1_vatt b2_vatt vssa rppd w=1u l=36u
-xrb8 b2_vatt b3_vatt vssa rppd w=1u l=36u
-xrb9 b3_vatt b4_vatt vssa rppd w=1u l=36u
-xrb10 b4_vatt b5_vatt vssa rppd w=1u l=36u
-xrb11 b5_vatt b6_vatt vssa rppd w=1u l=36u
-xrb12 b6_vatt b7_vatt vssa rppd w=1u l=36u
-xrb13 b7_vatt vrep vssa rppd w=1u l=36u
-xrb14 vrep b1_vrep vssa rppd w=1u l=36u
-xrb15 b1_vrep b2_vrep vssa rppd w=1u l=36u
-xrb16 b2_vrep b3_vrep vssa rppd w=1u l=36u
-xrb17 b3_vrep b4_vrep vssa rppd w=1u l=36u
-xrb18 b4_vrep b5_vrep vssa rppd w=1u l=36u
-xrb19 b5_vrep b6_vrep vssa rppd w=1u l=36u
-xrb20 b6_vrep sb_bot vssa rppd w=1u l=36u
-xsb_bot sb_bot pdb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; as xsa_bot
+* string a: clamp level and vcm, 20 units of 9.4 kohm
+xsa_top vref sgate sa_top vref sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; ron below 0.5% of the string
+xra1 sa_top a1 vssa rppd w=1u l=36u
+xra2 a1 a2 vssa rppd w=1u l=36u
+xra3 a2 a3 vssa rppd w=1u l=36u
+xra4 a3 a4 vssa rppd w=1u l=36u
+xra5 a4 vclampi vssa rppd w=1u l=36u
+xra6 vclampi a6 vssa rppd w=1u l=36u
+xra7 a6 a7 vssa rppd w=1u l=36u
+xra8 a7 a8 vssa rppd w=1u l=36u
+xra9 a8 vcm vssa rppd w=1u l=36u
+xra10 vcm a10 vssa rppd w=1u l=36u
+xra11 a10 a11 vssa rppd w=1u l=36u
+xra12 a11 a12 vssa rppd w=1u l=36u
+xra13 a12 a13 vssa rppd w=1u l=36u
+xra14 a13 a14 vssa rppd w=1u l=36u
+xra15 a14 a15 vssa rppd w=1u l=36u
+xra16 a15 a16 vssa rppd w=1u l=36u
+xra17 a16 a17 vssa rppd w=1u l=36u
+xra18 a17 a18 vssa rppd w=1u l=36u
+xra19 a18 a19 vssa rppd w=1u l=36u
+xra20 a19 vssa vssa rppd w=1u l=36u
 
-* string c: steering reference and wake preset 50 mV above it, near the settled vagc at 2 MHz
-xsc_top vref pd sc_top vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; as xsa_top
-xrc1 sc_top c1_sc vssa rppd w=1u l=36u
-xrc2 c1_sc c2_sc vssa rppd w=1u l=36u
-xrc3 c2_sc c3_sc vssa rppd w=1u l=36u
-xrc4 c3_sc vpreset vssa rppd w=1u l=36u
-xrc5 vpreset vagcref vssa rppd w=1u l=36u
-xrc6 vagcref c1_vagcref vssa rppd w=1u l=36u
-xrc7 c1_vagcref c2_vagcref vssa rppd w=1u l=36u
-xrc8 c2_vagcref c3_vagcref vssa rppd w=1u l=36u
-xrc9 c3_vagcref c4_vagcref vssa rppd w=1u l=36u
-xrc10 c4_vagcref c5_vagcref vssa rppd w=1u l=36u
-xrc11 c5_vagcref c6_vagcref vssa rppd w=1u l=36u
-xrc12 c6_vagcref c7_vagcref vssa rppd w=1u l=36u
-xrc13 c7_vagcref c8_vagcref vssa rppd w=1u l=36u
-xrc14 c8_vagcref c9_vagcref vssa rppd w=1u l=36u
-xrc15 c9_vagcref c10_vagcref vssa rppd w=1u l=36u
-xrc16 c10_vagcref c11_vagcref vssa rppd w=1u l=36u
-xrc17 c11_vagcref c12_vagcref vssa rppd w=1u l=36u
-xrc18 c12_vagcref c13_vagcref vssa rppd w=1u l=36u
-xrc19 c13_vagcref c14_vagcref vssa rppd w=1u l=36u
-xrc20 c14_vagcref sc_bot vssa rppd w=1u l=36u
-xsc_bot sc_bot pdb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; as xsa_bot
+* string b: attenuator bias and trough replica level
+xsb_top vref sgate sb_top vref sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xsa_top
+xrb1 sb_top b1 vssa rppd w=1u l=36u
+xrb2 b1 b2 vssa rppd w=1u l=36u
+xrb3 b2 b3 vssa rppd w=1u l=36u
+xrb4 b3 b4 vssa rppd w=1u l=36u
+xrb5 b4 vatt vssa rppd w=1u l=36u
+xrb6 vatt b6 vssa rppd w=1u l=36u
+xrb7 b6 b7 vssa rppd w=1u l=36u
+xrb8 b7 b8 vssa rppd w=1u l=36u
+xrb9 b8 b9 vssa rppd w=1u l=36u
+xrb10 b9 b10 vssa rppd w=1u l=36u
+xrb11 b10 b11 vssa rppd w=1u l=36u
+xrb12 b11 b12 vssa rppd w=1u l=36u
+xrb13 b12 vrep vssa rppd w=1u l=36u
+xrb14 vrep b14 vssa rppd w=1u l=36u
+xrb15 b14 b15 vssa rppd w=1u l=36u
+xrb16 b15 b16 vssa rppd w=1u l=36u
+xrb17 b16 b17 vssa rppd w=1u l=36u
+xrb18 b17 b18 vssa rppd w=1u l=36u
+xrb19 b18 b19 vssa rppd w=1u l=36u
+xrb20 b19 vssa vssa rppd w=1u l=36u
+
+* string c: steering reference and wake preset
+* The preset is 11.7 squares above vagcref, 16 mV at 1 V, near the settled vagc over the tuning range.
+xsc_top vref sgate sc_top vref sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xsa_top
+xrc1 sc_top c1 vssa rppd w=1u l=36u
+xrc2 c1 c2 vssa rppd w=1u l=36u
+xrc3 c2 c3 vssa rppd w=1u l=36u
+xrc4 c3 c4 vssa rppd w=1u l=36u
+xrc5 c4 c5 vssa rppd w=1u l=36u
+xrc6 c5 c6 vssa rppd w=1u l=36u
+xrc7 c6 vpreset vssa rppd w=1u l=36u
+xrc8 vpreset vagcref vssa rppd w=1u l=11.7u
+xrc9 vagcref c7 vssa rppd w=1u l=36u
+xrc10 c7 c8 vssa rppd w=1u l=36u
+xrc11 c8 c9 vssa rppd w=1u l=36u
+xrc12 c9 c10 vssa rppd w=1u l=36u
+xrc13 c10 c11 vssa rppd w=1u l=36u
+xrc14 c11 c12 vssa rppd w=1u l=36u
+xrc15 c12 c13 vssa rppd w=1u l=36u
+xrc16 c13 c14 vssa rppd w=1u l=36u
+xrc17 c14 c15 vssa rppd w=1u l=36u
+xrc18 c15 c16 vssa rppd w=1u l=36u
+xrc19 c16 c17 vssa rppd w=1u l=36u
+xrc20 c17 c18 vssa rppd w=1u l=36u
+xrc21 c18 vssa vssa rppd w=1u l=36u
 
 * tap decoupling
 xcd_vclampi vclampi vssa cap_cmim w=25.8u l=25.8u
@@ -80,81 +85,204 @@ xcd_vrep vrep vssa cap_cmim w=25.8u l=25.8u
 xcd_vagcref vagcref vssa cap_cmim w=25.8u l=25.8u
 xcd_vpreset vpreset vssa cap_cmim w=25.8u l=25.8u
 
-* bias: ib_amp into a unit diode stack
-xmb0a nb0 nb0 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; five units take 2 uA
-xmb0b nb0 nb0 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
-xmb0c nb0 nb0 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
-xmb0d nb0 nb0 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
-xmb0e nb0 nb0 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
-xmb0_off nb0 pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u   ; minimum, holds the gate at ground
-rb0 ib_amp nb0 1
+* bias: ib_amp into five units, 0.4 uA a unit
+xmb0a ib_amp ib_amp vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xmb0b ib_amp ib_amp vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xmb0c ib_amp ib_amp vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xmb0d ib_amp ib_amp vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xmb0e ib_amp ib_amp vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xmb0_off ib_amp pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the gate at ground
 
-* bleed sources, 0.1 uA a unit
-xmb1 pb1 nb0 mb1s vssa sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u    ; one unit, 0.4 uA
-xmb1_sw mb1s pdb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u   ; short switch in the branch
-xpb1a pb1 pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit, four take 0.4 uA
-xpb1b pb1 pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
-xpb1c pb1 pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
-xpb1d pb1 pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
-xpb1_off pb1 pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u   ; minimum, holds the diode off
-xpbl_det1 pdet pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; detector bleed, two units
-xpbl_det2 pdet pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
-xpbl_rep1 prep pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; replica bleed, the same two units
-xpbl_rep2 prep pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
+* pmos units of 0.1 uA
+xmb1 pb1 ib_amp mb1s vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; one unit, 0.4 uA
+xmb1_sw mb1s pdb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch in the branch
+xpb1a pb1 pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit, four take 0.4 uA
+xpb1b pb1 pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xpb1c pb1 pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xpb1d pb1 pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xpb1_off pb1 pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the diode off
 
-* trough detector on outi and outq, each device three replica units
+* regeneration floor, 0.4 uA into each regenerative tail
+* The integrator loss has a part that does not scale with the tuning current (the attenuator arms), so the
+* regenerative tail gets a fixed part too, and the settled vagc stays put down to the pedestal.
+xfl_sw fl_src pd vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; short switch, off in power-down
+xfli1 iregen_i pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xfli2 iregen_i pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xfli3 iregen_i pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xfli4 iregen_i pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xflq1 iregen_q pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xflq2 iregen_q pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xflq3 iregen_q pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xflq4 iregen_q pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+
+* bleed reference, a fixed unit plus a copy of the regenerative tail
+* The bleed grows with the tuning current, so the droop between peaks stays near 20 mV over the range and
+* the detector pole stays above the loop crossover, which grows with the loss.
+xbl_t pbl iregen_i blt_s vssa sg13_lv_nmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u   ; about 1/14 of the regenerative tail diode
+xbl_t_sw blt_s pdb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch in the branch
+xbl_f pbl ib_amp blf_s vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; one unit, 0.4 uA
+xbl_f_sw blf_s pdb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch in the branch
+xpbla pbl pbl vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit, four share the reference
+xpblb pbl pbl vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xpblc pbl pbl vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xpbld pbl pbl vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xpbl_off pbl pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the diode off
+xbl_sw bl_src pd vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; short switch for every bleed source
+xnbl_p nbl pbl bl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit into the nmos bleed diode
+xnbl nbl nbl vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit diode for the crest bleeds
+xnbl_off nbl pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the gate at ground
+
+* crest detector on outi and outq, three units each against one replica unit
+* Six detector units against one replica unit at the same bleed match the crest conduction of a 200 mV sine.
+* The replica sits on vclampi, 200 mV above vcm, and sees the body effect of the detector at balance.
+xcsup csup pd vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; short switch, drains of the crest followers
+xcdi1 csup outi crest vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit, 8 um2 for about 2 mV of mismatch
+xcdi2 csup outi crest vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
+xcdi3 csup outi crest vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
+xcdi4 csup outi crest vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
+xcdi5 csup outi crest vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
+xcdq1 csup outq crest vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
+xcdq2 csup outq crest vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
+xcdq3 csup outq crest vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
+xcdq4 csup outq crest vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
+xcdq5 csup outq crest vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
+xcrep csup vclampi crest_rep vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; one unit against six detector units
+xcbl crest nbl cbl_s vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; bleed unit
+xcbl_sw cbl_s pdb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch in the branch
+xcrbl crest_rep nbl crbl_s vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; bleed unit, as xcbl
+xcrbl_sw crbl_s pdb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; as xcbl_sw
+xcd_off crest pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the node at ground
+xcr_off crest_rep pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the node at ground
+xch_c crest vssa cap_cmim w=28.9u l=28.9u   ; 1.25 pF hold, the pole near 500 kHz at 2 MHz
+xcr_c crest_rep vssa cap_cmim w=12.9u l=12.9u   ; 0.25 pF, the replica only filters
+
+* trough detector on outi and outq, the same ratio
 * body tied to source in its own well, so the conduction offset follows the replica exactly
-xmdi1 pdet outi vssa pdet sg13_lv_pmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; unit, 8 um2 for about 2 mV of mismatch
-xmdi2 pdet outi vssa pdet sg13_lv_pmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; unit
-xmdi3 pdet outi vssa pdet sg13_lv_pmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; unit
-xmdq1 pdet outq vssa pdet sg13_lv_pmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; unit
-xmdq2 pdet outq vssa pdet sg13_lv_pmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; unit
-xmdq3 pdet outq vssa pdet sg13_lv_pmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; unit
-xch pdet vssa cap_cmim w=51.6u l=51.6u    ; 4 pF hold, 12 mV droop between troughs at 0.2 uA
-* 1 uA precharge while clamped, because the bleed alone takes 25 us to charge the hold capacitor from
-* ground and the agc would read a huge amplitude at release
-xpre1 pre_det pd vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u   ; short switch, off in power-down
-xpre2 pre_src clampb pre_det vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u   ; short switch, on while clamped
-xpre_u1 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
-xpre_u2 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
-xpre_u3 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
-xpre_u4 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
-xpre_u5 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
-xpre_u6 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
-xpre_u7 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
-xpre_u8 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
-xpre_u9 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
-xpre_u10 pdet pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; unit
-xmdet_off pdet pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u   ; minimum, holds the node at ground
+xtdi1 trough outi vssa trough sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit, 8 um2 for about 2 mV of mismatch
+xtdi2 trough outi vssa trough sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
+xtdi3 trough outi vssa trough sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
+xtdi4 trough outi vssa trough sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
+xtdi5 trough outi vssa trough sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
+xtdq1 trough outq vssa trough sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
+xtdq2 trough outq vssa trough sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
+xtdq3 trough outq vssa trough sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
+xtdq4 trough outq vssa trough sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
+xtdq5 trough outq vssa trough sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
+xtrep trough_rep vrep vssa trough_rep sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; one unit against six detector units
+xtbl trough pbl bl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; bleed unit
+xtrbl trough_rep pbl bl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; bleed unit, as xtbl
+xtd_off trough pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the node at ground
+xtr_off trough_rep pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the node at ground
+xch_t trough vssa cap_cmim w=28.9u l=28.9u   ; as xch_c
+xcr_t trough_rep vssa cap_cmim w=12.9u l=12.9u   ; 0.25 pF, settles from ground before release
+* 1 uA precharge while clamped, because the bleed alone would take several microseconds to lift the hold from ground
+xpre1 pre_det pd vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch, off in power-down
+xpre2 pre_src clampb pre_det vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch, on while clamped
+xpre_u1 trough pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xpre_u2 trough pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xpre_u3 trough pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xpre_u4 trough pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xpre_u5 trough pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xpre_u6 trough pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xpre_u7 trough pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xpre_u8 trough pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xpre_u9 trough pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xpre_u10 trough pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
 
-* replica at vcm - 200 mV
-* six detector units against one replica unit match the crest conduction of a 200 mV sine (ln 6 against ln I0(a))
-xmrep prep vrep vssa prep sg13_lv_pmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; one unit against six detector units
-xcr prep vssa cap_cmim w=12.9u l=12.9u   ; small, so that the replica settles from ground before release
-xmrep_off prep pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u   ; minimum, holds the node at ground
+* error currents, 50 nA and 6.25 nA units
+xme1 pe1 ib_amp me1_s vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; one unit, 0.4 uA
+xme1_sw me1_s pdb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch in the branch
+xpe1a pe1 pe1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit, eight take 0.4 uA
+xpe1b pe1 pe1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xpe1c pe1 pe1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xpe1d pe1 pe1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xpe1e pe1 pe1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xpe1f pe1 pe1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xpe1g pe1 pe1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xpe1h pe1 pe1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xpe1_off pe1 pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the diode off
+xne1_p ne1 pe1 ne1_s vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; one unit, 50 nA
+xne1_sw ne1_s pd vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch in the branch
+xne1a ne1 ne1 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit, eight take 50 nA
+xne1b ne1 ne1 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xne1c ne1 ne1 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xne1d ne1 ne1 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xne1e ne1 ne1 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xne1f ne1 ne1 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xne1g ne1 ne1 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xne1h ne1 ne1 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xne1_off ne1 pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the gate at ground
+xpe2_n pe2 ne1 pe2_s vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; one unit, 6.25 nA
+xpe2_sw pe2_s pdb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch in the branch
+xpe2a pe2 pe2 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit, three share it
+xpe2b pe2 pe2 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xpe2c pe2 pe2 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xpe2_off pe2 pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the diode off
 
-* agc integrator: detector against replica
-xma1 da1 pdet sagc vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; w*l 8 um2 for about 2 mV of offset
-xma2 vagc prep sagc vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u   ; as xma1
-* three stacked l = 12 um devices give about 45 nA, which sets the integrator gain
-xmat1 sagc nb0 sagc1 vssa sg13_lv_nmos w=1u l=12u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; stacked unit
-xmat2 sagc1 nb0 sagc2 vssa sg13_lv_nmos w=1u l=12u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; stacked unit
-xmat3 sagc2 nb0 sagct vssa sg13_lv_nmos w=1u l=12u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; stacked unit
-xmat_sw sagct clampb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u   ; short switch, off while clamped
-xpa1 da1 da1 vdda vdda sg13_lv_pmos w=2u l=4u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.7u pd=4.7u   ; long mirror load
-xpa2 vagc da1 vdda vdda sg13_lv_pmos w=2u l=4u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.7u pd=4.7u   ; as xpa1
-xpa1_off da1 clampb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.7u pd=1.7u   ; minimum, holds the diode off
+* agc error amplifier: trough pair and crest pair summed into one load
+* The crest followers pass the centre with the body-effect gain 1/n, so the crest pair carries 4/3 of the
+* trough pair's tail and a shift of the centre cancels. The crest pair is folded through nmos mirrors, because
+* its drains would otherwise sit above its sources at 1.08 V.
+xen1 ex trough en_s vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; w*l 8 um2 for about 2 mV of offset
+xen2 vagc trough_rep en_s vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xen1
+xent en_s ne1 ent_s vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; one unit, 6.25 nA
+xent_sw ent_s clampb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch, off while clamped
+xept1 ep_s pe2 ept_s vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; two units
+xept2 ep_s pe2 ept_s vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xept_sw ept_s clamp vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch, off while clamped
+xep1 fy crest_rep ep_s vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xen1
+xep2 fx crest ep_s vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xen1
+xfx fx fx vssa vssa sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; small, the fold pole stays above 1 MHz at 4 nA
+xfx2 ex fx vssa vssa sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xfx
+xfy fy fy vssa vssa sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xfx
+xfy2 vagc fy vssa vssa sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xfx
+xfx_off fx clamp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the mirror off
+xfy_off fy clamp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the mirror off
+xel1 ex ex vdda vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; small load, its pole stays above 1 MHz
+xel2 vagc ex vdda vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xel1
+xel_off ex clampb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the diode off
 
-* pi network, zero near half the crossover
-* the capacitors return to vagcref, so that a step of vref moves vagc with its reference and leaves the
+* pi network, zero below the crossover at the bottom of the range
+* the capacitor returns to vagcref, so that a step of vref moves vagc with its reference and leaves the
 * regeneration alone
-xrz vagc vint vssa rhigh w=0.5u l=110u
-xcagc vint vagcref cap_cmim w=81.6u l=81.6u   ; 10 pF
-xcp vagc vagcref cap_cmim w=18.3u l=18.3u     ; ripple filter
+xrz vagc vint vssa rhigh w=0.5u l=184u   ; 500 kohm, with the steering gates the ripple pole is near 1 MHz
+xcagc vint vagcref cap_cmim w=100u l=100u   ; 15 pF, zero near 21 kHz
 
 * wake preset of the integrator state
-xsp_n vint clamp vpreset vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; small, the preset node only leaks
-xsp_p vint clampb vpreset vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; as xsp_n
-xsq_n vagc clamp vpreset vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; as xsp_n
-xsq_p vagc clampb vpreset vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.7u pd=2.7u   ; as xsp_n
+xsp_n vint clamp vpreset vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; small, the preset node only leaks
+xsp_p vint clampb vpreset vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xsp_n
+xsq_n vagc clamp vpreset vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xsp_n
+xsq_p vagc clampb vpreset vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xsp_n
+
+* filtered centre for the reference arms
+* The filter carries no dc current, because the arms draw about 0.2 uA and would shift the centre by tens of
+* millivolts through 2.5 mohm. A switch shorts it while clamped, so the wake is unchanged.
+xrf vcm vcm_rc vssa rhigh w=0.5u l=919u   ; 2.5 mohm
+xcf vcm_rc vssa cap_cmim w=36.5u l=36.5u   ; 2 pF, 5 us with xrf
+xsf_n vcm clamp vcm_rc vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; bypass while clamped
+xsf_p vcm clampb vcm_rc vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xsf_n
+
+* unity-gain follower, nmos input because 0.55 V leaves no room for a pmos pair at 1.08 V
+xfa fa vcm_rc fs vssa sg13_lv_nmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; long, low threshold; 64 um2 for about 0.5 mV of offset
+xfb vcmf vcmf fs vssa sg13_lv_nmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; as xfa
+xft1 fs ib_amp ft_s vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit, four take 1.6 uA
+xft2 fs ib_amp ft_s vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xft3 fs ib_amp ft_s vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xft4 fs ib_amp ft_s vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xft_sw ft_s pdb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; short switch in the branch
+xfpa fa fa vdda vdda sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; mirror load
+xfpb vcmf fa vdda vdda sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; as xfpa
+xfp_off fa pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the diode off
+* three units of 50 nA take most of the arms' current, so the follower runs near balance
+xfcd_p fcd pb1 fc_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; one unit, 0.1 uA
+xfc_sw fc_src pd vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch in the branch
+xfcda fcd fcd vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit, two share 0.1 uA
+xfcdb fcd fcd vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xfcd_off fcd pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the gate at ground
+xfc1 vcmf fcd fc_s vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xfc2 vcmf fcd fc_s vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xfc3 vcmf fcd fc_s vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xfc_nsw fc_s pdb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch in the branch
+xfo_off vcmf pd vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; holds the output at ground in power-down
+xcfo vcmf vssa cap_cmim w=36.5u l=36.5u   ; 2 pF, dominant pole of the follower
 .ends amplitude_control

@@ -233,13 +233,20 @@ def test_repeated_time_point_is_dropped(tmp_path):
 
 # agc
 
-def agc_columns(step, before, after, zeta=0.5, natural=2 * np.pi * 150e3, stop=50e-6):
+def agc_columns(step, before, after, zeta=0.5, natural=2 * np.pi * 150e3, stop=50e-6, centre=(0.0, 0.0), lag=0.0,
+                vcm_step=0.0):
     time = grid(stop)
     x = np.clip(time - step, 0, None)
     damped = natural * np.sqrt(1 - zeta ** 2)
     response = 1 - np.exp(-zeta * natural * x) * (np.cos(damped * x) + zeta / np.sqrt(1 - zeta ** 2) * np.sin(damped * x))
     envelope = before + (after - before) * response
-    return {"time": time, "v(outi)": VCM + envelope * np.cos(W0 * time), "v(outq)": VCM - envelope * np.sin(W0 * time)}
+
+    # vcm steps with the reference, and the outputs' centre follows it after a lag, keeping its own offset
+    vcm = np.where(time < step, VCM, VCM + vcm_step)
+    delay = -vcm_step * np.exp(-x / lag) if lag else 0.0
+    middle = vcm + np.where(time < step, centre[0], centre[1] + delay)
+    return {"time": time, "v(outi)": middle + envelope * np.cos(W0 * time), "v(outq)": middle - envelope * np.sin(W0 * time),
+            "v(vcm)": vcm}
 
 
 @pytest.mark.parametrize("before, after", [(0.20, 0.22), (0.22, 0.20)])
@@ -251,6 +258,22 @@ def test_agc_overshoot(tmp_path, capsys, before, after):
     assert result["overshoot_pct"] == pytest.approx(100 * np.exp(-np.pi * 0.5 / np.sqrt(0.75)), abs=1.0)
     assert result["amp_before_mv"] == pytest.approx(before / 1e-3, abs=0.5)
     assert result["amp_after_mv"] == pytest.approx(after / 1e-3, abs=0.5)
+
+
+def test_agc_centre_against_vcm(tmp_path, capsys):
+    path = write(tmp_path / "agc.dat", agc_columns(30e-6, 0.20, 0.22, centre=(0.004, -0.002), lag=2e-6, vcm_step=0.055))
+    code, out, err = run(capsys, ["agc", str(path)])
+    assert code == 0, err
+    result = figures(out)
+    assert result["centre_before_mv"] == pytest.approx(4.0, abs=0.05)
+    assert result["centre_after_mv"] == pytest.approx(-2.0, abs=0.05)
+
+
+def test_agc_fails_without_vcm(tmp_path, capsys):
+    columns = agc_columns(30e-6, 0.20, 0.22)
+    del columns["v(vcm)"]
+    code, out, err = run(capsys, ["agc", str(write(tmp_path / "agc.dat", columns))])
+    assert code != 0 and out == "" and "v(vcm)" in err
 
 
 def test_agc_step_time_and_damping(tmp_path, capsys):
@@ -270,6 +293,81 @@ def test_agc_fails_without_step(tmp_path, capsys):
     path = write(tmp_path / "agc.dat", agc_columns(30e-6, 0.20, 0.20))
     code, out, err = run(capsys, ["agc", str(path)])
     assert code != 0 and out == "" and "no step" in err
+
+
+# vtune step
+
+def step_columns(dips, taus, steps=(20e-6, 45e-6), frequencies=(0.8e6, 4e6, 0.8e6), stop=70e-6):
+    time = grid(stop, step=10e-9)
+    segment = np.searchsorted(steps, time, side="right")
+    frequency = np.asarray(frequencies)[segment]
+    phase = np.concatenate(([0.0], np.cumsum(2 * np.pi * frequency[:-1] * np.diff(time))))
+
+    # after each step the envelope dips at once and recovers with its own time constant
+    envelope = np.full_like(time, 0.2)
+    for start, dip, tau in zip(steps, dips, taus):
+        after = segment == steps.index(start) + 1
+        envelope[after] = 0.2 - (0.2 - dip) * np.exp(-(time[after] - start) / tau)
+    return {"time": time, "v(outi)": VCM + envelope * np.cos(phase), "v(outq)": VCM - envelope * np.sin(phase)}
+
+
+def expected_settle(dip, tau, length=25e-6, final=5e-6):
+    x = np.linspace(0, length, 200001)
+    envelope = 0.2 - (0.2 - dip) * np.exp(-x / tau)
+    level = np.mean(envelope[x >= length - final])
+    return x[np.flatnonzero(np.abs(envelope - level) > 0.1 * level)[-1]]
+
+
+def first_cycle(dip, tau, frequency):
+    # the first whole cycle begins within a period of the step and ends a period later
+    return 0.2 - (0.2 - dip) * np.exp(-1.0 / frequency / tau)
+
+
+def test_vtune_steps(tmp_path, capsys):
+    path = write(tmp_path / "vtune_step.dat", step_columns(dips=(0.12, 0.16), taus=(3e-6, 6e-6)))
+    code, out, err = run(capsys, ["vtune_step", str(path), "--step-us", "20", "--step-us", "45",
+                                  "--name", "up", "--name", "down"])
+    assert code == 0, err
+    result = figures(out)
+    assert 0.12 / 1e-3 < result["up_min_peak_mv"] < first_cycle(0.12, 3e-6, 4e6) / 1e-3 + 1
+    assert 0.16 / 1e-3 < result["down_min_peak_mv"] < first_cycle(0.16, 6e-6, 0.8e6) / 1e-3 + 1
+    assert result["up_settle_us"] == pytest.approx(expected_settle(0.12, 3e-6) / 1e-6, abs=0.3)
+    assert result["down_settle_us"] == pytest.approx(expected_settle(0.16, 6e-6) / 1e-6, abs=1.3)
+
+
+def test_vtune_step_order_of_worst(tmp_path, capsys):
+    path = write(tmp_path / "vtune_step.dat", step_columns(dips=(0.16, 0.12), taus=(6e-6, 3e-6)))
+    code, out, err = run(capsys, ["vtune_step", str(path), "--step-us", "20", "--step-us", "45",
+                                  "--name", "up", "--name", "down"])
+    assert code == 0, err
+    result = figures(out)
+    assert 0.16 / 1e-3 < result["up_min_peak_mv"] < first_cycle(0.16, 6e-6, 4e6) / 1e-3 + 1
+    assert 0.12 / 1e-3 < result["down_min_peak_mv"] < first_cycle(0.12, 3e-6, 0.8e6) / 1e-3 + 1
+    assert result["up_settle_us"] == pytest.approx(expected_settle(0.16, 6e-6) / 1e-6, abs=0.3)
+    assert result["down_settle_us"] == pytest.approx(expected_settle(0.12, 3e-6) / 1e-6, abs=1.3)
+
+
+def test_vtune_step_fails_when_the_oscillation_stops(tmp_path, capsys):
+    columns = step_columns(dips=(0.12, 0.16), taus=(3e-6, 6e-6))
+    dead = columns["time"] > 21e-6
+    for name in ("v(outi)", "v(outq)"):
+        columns[name][dead] = VCM + (columns[name][dead] - VCM) * np.exp(-(columns["time"][dead] - 21e-6) / 0.5e-6)
+    code, out, err = run(capsys, ["vtune_step", str(write(tmp_path / "vtune_step.dat", columns)), "--step-us", "20",
+                                  "--step-us", "45", "--name", "up", "--name", "down"])
+    assert code != 0 and out == "" and "final window" in err
+
+
+def test_vtune_step_fails_on_short_data(tmp_path, capsys):
+    path = write(tmp_path / "vtune_step.dat", step_columns(dips=(0.12, 0.16), taus=(3e-6, 6e-6), stop=50e-6))
+    code, out, err = run(capsys, ["vtune_step", str(path), "--step-us", "20", "--step-us", "45",
+                                  "--name", "up", "--name", "down"])
+    assert code != 0 and out == ""
+
+
+def test_vtune_step_fails_on_unnamed_step(tmp_path, capsys):
+    path = write(tmp_path / "vtune_step.dat", step_columns(dips=(0.12, 0.16), taus=(3e-6, 6e-6)))
+    code, out, err = run(capsys, ["vtune_step", str(path), "--step-us", "20", "--step-us", "45", "--name", "up"])
+    assert code != 0 and out == ""
 
 
 # tune

@@ -119,10 +119,18 @@ def osc_figures(table, start):
     return figures
 
 
+def centre_offset(time, outi, outq, vcm, start, stop):
+    """Mean of the two outputs less vcm, over the whole cycles of outi between start and stop."""
+    _, edges = measure.whole_cycles(time, outi, start, stop, NOISE_BAND)
+    centre = (outi + outq) / 2 - vcm
+    return measure.cycle_mean(time, centre, edges)
+
+
 def agc_figures(table, step, settle):
     time = column(table, "time")
     outi = column(table, "v(outi)")
     outq = column(table, "v(outq)")
+    vcm = column(table, "v(vcm)")
     if time[0] > step - settle or time[-1] < step + 2 * settle:
         raise PostError(f"data must span {(step - settle) / US:.4g} to {(step + 2 * settle) / US:.4g} us")
 
@@ -134,7 +142,34 @@ def agc_figures(table, step, settle):
     envelope = (peaks_i[inside] + np.interp(times, times_q, peaks_q)) / 2
 
     before, after, overshoot = measure.step_overshoot(times, envelope, step, settle)
-    return {"overshoot_pct": overshoot, "amp_before_mv": before / MV, "amp_after_mv": after / MV}
+    figures = {"overshoot_pct": overshoot, "amp_before_mv": before / MV, "amp_after_mv": after / MV}
+    figures["centre_before_mv"] = centre_offset(time, outi, outq, vcm, step - settle, step) / MV
+    figures["centre_after_mv"] = centre_offset(time, outi, outq, vcm, time[-1] - settle, time[-1]) / MV
+    return figures
+
+
+def step_figures(table, steps, names, final):
+    """Lowest cycle peak and settling time after each step of the stimulus, each step judged up to the next."""
+    time = column(table, "time")
+    outputs = [column(table, "v(outi)"), column(table, "v(outq)")]
+    if len(steps) != len(names) or not steps or any(b <= a for a, b in zip(steps, steps[1:])):
+        raise PostError("steps must be given in order, one name each")
+    ends = [*steps[1:], time[-1]]
+    if time[0] > steps[0] or ends[-1] - steps[-1] < 2 * final:
+        raise PostError(f"data must run from before {steps[0] / US:.4g} us to {(steps[-1] + 2 * final) / US:.4g} us")
+
+    figures = {}
+    for name, start, stop in zip(names, steps, ends):
+        if stop - start < 2 * final:
+            raise PostError(f"{name}: the segment is shorter than twice the final window")
+        lowest, settle = [], []
+        for signal in outputs:
+            times, peaks = measure.cycle_peaks(time, signal, start, stop, NOISE_BAND)
+            lowest.append(np.min(peaks))
+            settle.append(measure.envelope_settling(times, peaks, start, stop - final, WAKE_BAND)[1])
+        figures[f"{name}_min_peak_mv"] = min(lowest) / MV
+        figures[f"{name}_settle_us"] = max(settle) / US
+    return figures
 
 
 def tune_figures(table, prefix):
@@ -190,6 +225,12 @@ def run_agc(arguments):
     emit(agc_figures(read_waveforms(path), arguments.step_us * US, arguments.settle_us * US))
 
 
+def run_steps(arguments):
+    path = arguments.path or default_path(arguments.bench)
+    steps = [value * US for value in arguments.step_us]
+    emit(step_figures(read_waveforms(path), steps, arguments.name, arguments.final_us * US))
+
+
 def run_tune(arguments):
     prefixes = arguments.prefix or [""]
     if arguments.paths and len(arguments.paths) != len(prefixes):
@@ -223,6 +264,13 @@ def parser():
     agc.add_argument("--step-us", type=float, default=30.0)
     agc.add_argument("--settle-us", type=float, default=5.0)
     agc.set_defaults(run=run_agc)
+
+    steps = benches.add_parser("vtune_step")
+    steps.add_argument("path", nargs="?")
+    steps.add_argument("--step-us", type=float, action="append", required=True)
+    steps.add_argument("--name", action="append", required=True)
+    steps.add_argument("--final-us", type=float, default=5.0)
+    steps.set_defaults(run=run_steps)
 
     tune = benches.add_parser("tune")
     tune.add_argument("paths", nargs="*")
