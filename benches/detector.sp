@@ -3,7 +3,7 @@ westwind-iq detector: quadrature sines against the replicas, amplitude, centre a
 .param fdet=2e6 itune=5u
 
 xbias vdda 0 pd pdb ib_tune ib_amp bias_ok bias_reference
-xamp vdda 0 vref_in outi outq ib_amp iregen_i iregen_q pd pdb clamp clampb vcm vcmf vclampi vatt vagc vagcref amplitude_control
+xamp vdda 0 vref_in outi outq ib_amp iregen_i iregen_q pd pdb clamp clampb vcm vcmf vclampi vatt vagc vagcref vagcref_rc amplitude_control
 
 vdda vdda 0 {vdd}
 vref vref_src 0 1.0
@@ -28,6 +28,7 @@ xload_ri iregen_i iregen_i 0 0 sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps
 xload_rq iregen_q iregen_q 0 0 sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 xarm_i vatt vcmf 0 rhigh w=0.5u l=687u
 xarm_q vatt vcmf 0 rhigh w=0.5u l=687u
+csteer vagcref_rc 0 0.3p
 
 * vagc held 27 mV above vagcref, so that the error current can be read
 bvagc vagc_hold 0 v = v(vagcref) + 0.027

@@ -1,4 +1,4 @@
-.subckt amplitude_control vdda vssa vref outi outq ib_amp iregen_i iregen_q pd pdb clamp clampb vcm vcmf vclampi vatt vagc vagcref
+.subckt amplitude_control vdda vssa vref outi outq ib_amp iregen_i iregen_q pd pdb clamp clampb vcm vcmf vclampi vatt vagc vagcref vagcref_rc
 
 * string top switches
 * Their wells sit on vref and their common gate is pulled to vref through rhigh, so that they stay off whenever
@@ -102,7 +102,7 @@ xpb1c pb1 pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xpb1d pb1 pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
 xpb1_off pb1 pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the diode off
 
-* regeneration floor, 0.4 uA into each regenerative tail
+* regeneration floor, 0.6 uA into each regenerative tail
 * The integrator loss has a part that does not scale with the tuning current (the attenuator arms), so the
 * regenerative tail gets a fixed part too, and the settled vagc stays put down to the pedestal.
 xfl_sw fl_src pd vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; short switch, off in power-down
@@ -110,10 +110,14 @@ xfli1 iregen_i pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=
 xfli2 iregen_i pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
 xfli3 iregen_i pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
 xfli4 iregen_i pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xfli5 iregen_i pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xfli6 iregen_i pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
 xflq1 iregen_q pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
 xflq2 iregen_q pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
 xflq3 iregen_q pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
 xflq4 iregen_q pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xflq5 iregen_q pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xflq6 iregen_q pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
 
 * bleed reference, a fixed unit plus a copy of the regenerative tail
 * The bleed grows with the tuning current, so the droop between peaks stays near 20 mV over the range and
@@ -246,6 +250,9 @@ xel_off ex clampb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 * the capacitor returns to vagcref, so that a step of vref moves vagc with its reference and leaves the
 * regeneration alone
 xrz vagc vint vssa rhigh w=0.5u l=184u   ; 500 kohm, with the steering gates the ripple pole is near 1 MHz
+* The steering reference passes the same resistance into the same gate load, because a step of vref moves vint
+* and vagcref at once but reaches vagc only through xrz, and for that 0.2 us the regeneration would be off.
+xrzr vagcref vagcref_rc vssa rhigh w=0.5u l=184u   ; as xrz
 xcagc vint vagcref cap_cmim w=100u l=100u   ; 15 pF, zero near 21 kHz
 
 * wake preset of the integrator state

@@ -12,8 +12,8 @@ xclamp_shift vdda vssa vddd vssd clamp_d clamp_a clampb_a level_shifter
 xbias vdda vssa pd_a pdb_a ib_tune ib_amp bias_ok bias_reference
 xtune vdda vssa vtune vref pd_a pdb_a ib_tune itune_i itune_q iregen_i iregen_q tune_converter
 xint vdda vssa outi outq gi gq grefi grefq vcmf vatt vclampi itune_i itune_q pd_a clamp_a clampb_a integrators
-xreg vdda vssa outi outq gi gq grefi grefq iregen_i iregen_q vagc vagcref pd_a clamp_a clampb_a regenerative_pair
-xamp vdda vssa vref outi outq ib_amp iregen_i iregen_q pd_a pdb_a clamp_a clampb_a vcm vcmf vclampi vatt vagc vagcref amplitude_control
+xreg vdda vssa outi outq gi gq grefi grefq iregen_i iregen_q vagc vagcref_rc pd_a clamp_a clampb_a regenerative_pair
+xamp vdda vssa vref outi outq ib_amp iregen_i iregen_q pd_a pdb_a clamp_a clampb_a vcm vcmf vclampi vatt vagc vagcref vagcref_rc amplitude_control
 
 * estimated wire loads between blocks
 xw_pd pd_a vssa cparasitic c=40f
@@ -25,6 +25,7 @@ xw_gq gq vssa cparasitic c=20f
 xw_grefi grefi vssa cparasitic c=20f
 xw_grefq grefq vssa cparasitic c=20f
 xw_vagc vagc vssa cparasitic c=20f
+xw_vagcref_rc vagcref_rc vssa cparasitic c=20f
 xw_vcm vcm vssa cparasitic c=30f
 xw_vcmf vcmf vssa cparasitic c=30f
 xw_outi outi vssa cparasitic c=60f
