@@ -139,7 +139,7 @@ xnbl_off nbl pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 * crest detector on outi and outq, three units each against one replica unit
 * Six detector units against one replica unit at the same bleed match the crest conduction of a 200 mV sine.
 * The replica sits on vclampi, 200 mV above vcm, and sees the body effect of the detector at balance.
-xcsup csup pd vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; short switch, drains of the crest followers
+xcsup csup pd vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch, drains of the crest followers, narrow for leakage
 xcdi1 csup outi crest vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit, 8 um2 for about 2 mV of mismatch
 xcdi2 csup outi crest vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
 xcdi3 csup outi crest vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
@@ -242,9 +242,12 @@ xfy fy fy vssa vssa sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 xfy2 vagc fy vssa vssa sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xfx
 xfx_off fx clamp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the mirror off
 xfy_off fy clamp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the mirror off
-xel1 ex ex vdda vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; small load, its pole stays above 1 MHz
-xel2 vagc ex vdda vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xel1
-xel_off ex clampb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the diode off
+xel1 ex ex el_s vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; small load, its pole stays above 1 MHz
+xel2 vagc ex el_s vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xel1
+* the load is switched at its source and its gate pulled down, because a pulled-up gate leaves vdda on ex
+* and the pairs leak from ex into vagc, which sits at ground in power-down
+xel_sw el_s clamp vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch, off while clamped
+xel_off ex clamp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the gate at ground
 
 * pi network, zero below the crossover at the bottom of the range
 * the capacitor returns to vagcref, so that a step of vref moves vagc with its reference and leaves the
@@ -277,9 +280,10 @@ xft2 fs ib_amp ft_s vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xft3 fs ib_amp ft_s vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
 xft4 fs ib_amp ft_s vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
 xft_sw ft_s pdb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; short switch in the branch
-xfpa fa fa vdda vdda sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; mirror load
-xfpb vcmf fa vdda vdda sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; as xfpa
-xfp_off fa pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the diode off
+xfpa fa fa fp_s vdda sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; mirror load
+xfpb vcmf fa fp_s vdda sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; as xfpa
+xfp_sw fp_s pd vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; short switch in the branch
+xfp_off fa pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the gate at ground behind the open switch
 * three units of 50 nA take most of the arms' current, so the follower runs near balance
 xfcd_p fcd pb1 fc_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; one unit, 0.1 uA
 xfc_sw fc_src pd vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch in the branch

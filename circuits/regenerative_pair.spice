@@ -10,15 +10,18 @@ xmd_off ireg pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 xms_a sa vagc ss vssa sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u   ; wide and short for weak inversion, 10 um fingers
 xms_b sb vagcref ss vssa sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u   ; as xms_a
 xmst ss ireg st vssa sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u   ; 1:1 of xmd, wide for vds at ss_cold with vagcref at 0.64 V
-xmst_sw st clampb vssa vssa sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; short switch, off while clamped
-xpa sa sa vdda vdda sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u   ; wide, keeps sa high enough for xms_a at 1.08 V
-xpb sb sb vdda vdda sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u   ; as xpa
+xmst_sw st clampb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; short switch, off while clamped, narrow for leakage
+xpa sa sa psd vdda sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u   ; wide, keeps sa high enough for xms_a at 1.08 V
+xpb sb sb psd vdda sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u   ; as xpa
+xpsd_sw psd pd vdda vdda sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; short switch, narrow for leakage, 10 mV at 30 uA
 xpa_off sa clampb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the diode off
 xpb_off sb clampb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the diode off
 
 * split currents to the pair tails
-xpa2 na sa vdda vdda sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u   ; 1:1 of xpa
-xpb2 nb sb vdda vdda sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u   ; 1:1 of xpb
+xpa2 na sa psm vdda sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u   ; 1:1 of xpa
+xpb2 nb sb psm vdda sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u   ; 1:1 of xpb
+* short switches above the wide pmos, so that they do not leak across the supply in power-down
+xpsm_sw psm pd vdda vdda sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; as xpsd_sw, the same drop as the diodes see
 xna na na vssa vssa sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; tail mirror diode
 xnb nb nb vssa vssa sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; as xna
 xna_off na clamp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the mirror off
@@ -26,8 +29,8 @@ xnb_off nb clamp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 xta tsa na ta vssa sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; 1:1 of xna
 xtb tsb nb tb vssa sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; 1:1 of xnb
 * short switches under the tails, because a long nmos stack alone leaks about 60 nA at ff, 85 C
-xta_sw ta clampb vssa vssa sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; short switch, off while clamped
-xtb_sw tb clampb vssa vssa sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; as xta_sw
+xta_sw ta clampb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; short switch, off while clamped, narrow for leakage
+xtb_sw tb clampb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xta_sw
 
 * pair a regenerates, pair b damps, drains crossed
 * Moderate inversion, so that the reach grows with the tuning current about like the integrator loss.
@@ -38,12 +41,14 @@ xmb_in d1 in tsb vssa sg13_lv_nmos w=24u l=0.67u ng=3 as=5.76p ad=5.76p ps=33.44
 xmb_ref d2 ref tsb vssa sg13_lv_nmos w=24u l=0.67u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u   ; as xma_in
 
 * loads and output, b = 1.5
-xp1 d1 d1 vdda vdda sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u   ; diode, two units of 8 um, keeps the pair out of triode at 1.08 V
-xp2 d2 d2 vdda vdda sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u   ; as xp1
+xp1 d1 d1 pl vdda sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u   ; diode, keeps the pair out of triode at 1.08 V
+xp2 d2 d2 pl vdda sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u   ; as xp1
+xpl_sw pl pd vdda vdda sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; as xpsd_sw
 xp1_off d1 clampb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the diode off
 xp2_off d2 clampb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the diode off
-xp3 n3 d1 vdda vdda sg13_lv_pmos w=24u l=0.5u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u   ; three units for b = 1.5, reach about three times the loss
-xp4 out d2 vdda vdda sg13_lv_pmos w=24u l=0.5u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u   ; as xp3
+xp3 n3 d1 po vdda sg13_lv_pmos w=24u l=0.5u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u   ; three units for b = 1.5, small-signal reach three to five times the loss
+xp4 out d2 po vdda sg13_lv_pmos w=24u l=0.5u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u   ; as xp3
+xpo_sw po pd vdda vdda sg13_lv_pmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u   ; as xpsd_sw, 1.5 times the current of xpl_sw
 xn3 n3 n3 vssa vssa sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; long, keeps its vgs near vcm
 xn4 out n3 vssa vssa sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; as xn3
 xn3_off n3 clamp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the mirror off
