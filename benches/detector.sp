@@ -20,7 +20,7 @@ vclb clampb_src 0 {vdd}
 rclb clampb_src clampb 1k
 
 * next stages: tune converter diode on ib_tune, regenerative tail diodes carrying the tuning current,
-* the integrators' reference arms on vcmf
+* the integrators' reference arms on vcmf, the steering gates on vagcref_rc
 xload_tune ib_tune ib_tune 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.7u pd=4.7u
 iregi vdda iregen_i {itune}
 iregq vdda iregen_q {itune}

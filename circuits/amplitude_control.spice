@@ -136,9 +136,10 @@ xnbl_p nbl pbl bl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68
 xnbl nbl nbl vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit diode for the crest bleeds
 xnbl_off nbl pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the gate at ground
 
-* crest detector on outi and outq, three units each against one replica unit
-* Six detector units against one replica unit at the same bleed match the crest conduction of a 200 mV sine.
-* The replica sits on vclampi, 200 mV above vcm, and sees the body effect of the detector at balance.
+* crest detector on outi and outq, five units each against one replica unit
+* Ten detector units against one replica unit at the same bleed match the crest conduction of a 200 mV sine
+* with about 20 mV of droop between peaks. The replica sits on vclampi, 200 mV above vcm, and sees the body
+* effect of the detector at balance.
 xcsup csup pd vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch, drains of the crest followers, narrow for leakage
 xcdi1 csup outi crest vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit, 8 um2 for about 2 mV of mismatch
 xcdi2 csup outi crest vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
@@ -150,7 +151,7 @@ xcdq2 csup outq crest vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68
 xcdq3 csup outq crest vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
 xcdq4 csup outq crest vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
 xcdq5 csup outq crest vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
-xcrep csup vclampi crest_rep vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; one unit against six detector units
+xcrep csup vclampi crest_rep vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; one unit against ten detector units
 xcbl crest nbl cbl_s vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; bleed unit
 xcbl_sw cbl_s pdb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch in the branch
 xcrbl crest_rep nbl crbl_s vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; bleed unit, as xcbl
@@ -172,7 +173,7 @@ xtdq2 trough outq vssa trough sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8
 xtdq3 trough outq vssa trough sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
 xtdq4 trough outq vssa trough sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
 xtdq5 trough outq vssa trough sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
-xtrep trough_rep vrep vssa trough_rep sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; one unit against six detector units
+xtrep trough_rep vrep vssa trough_rep sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; one unit against ten detector units
 xtbl trough pbl bl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; bleed unit
 xtrbl trough_rep pbl bl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; bleed unit, as xtbl
 xtd_off trough pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the node at ground
@@ -224,30 +225,32 @@ xpe2c pe2 pe2 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xpe2_off pe2 pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the diode off
 
 * agc error amplifier: trough pair and crest pair summed into one load
-* The crest followers pass the centre with the body-effect gain 1/n, so the crest pair carries 4/3 of the
-* trough pair's tail and a shift of the centre cancels. The crest pair is folded through nmos mirrors, because
-* its drains would otherwise sit above its sources at 1.08 V.
-xen1 ex trough en_s vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; w*l 8 um2 for about 2 mV of offset
+* The crest followers pass the centre with the body-effect gain 1/n, and the crest pair is folded through nmos
+* mirrors, because its drains would otherwise sit above its sources at 1.08 V. Its tail was set on the detector
+* bench so that a shift of the centre cancels, because mirrors at a few nA copy with 30 to 60% error from the
+* drain voltage.
+xen1 ex1 trough en_s vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; w*l 8 um2 for about 2 mV of offset
+* switches into ex, because in power-down ex sits at vdda and vagc at ground, and the pairs and the fold
+* mirror would leak between them
+xen1_sw ex clampb ex1 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch, off while clamped
 xen2 vagc trough_rep en_s vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xen1
 xent en_s ne1 ent_s vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; one unit, 6.25 nA
 xent_sw ent_s clampb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch, off while clamped
-xept1 ep_s pe2 ept_s vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; two units
+xept1 ep_s pe2 ept_s vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; two of the three diode units
 xept2 ep_s pe2 ept_s vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
 xept_sw ept_s clamp vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch, off while clamped
 xep1 fy crest_rep ep_s vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xen1
 xep2 fx crest ep_s vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xen1
-xfx fx fx vssa vssa sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; small, the fold pole stays above 1 MHz at 4 nA
-xfx2 ex fx vssa vssa sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xfx
+xfx fx fx vssa vssa sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; small, the fold pole stays above 1 MHz at a few nA
+xfx2 ex fx fx2_s vssa sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xfx
+xfx2_sw fx2_s clampb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch, off while clamped
 xfy fy fy vssa vssa sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xfx
 xfy2 vagc fy vssa vssa sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xfx
 xfx_off fx clamp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the mirror off
 xfy_off fy clamp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the mirror off
-xel1 ex ex el_s vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; small load, its pole stays above 1 MHz
-xel2 vagc ex el_s vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xel1
-* the load is switched at its source and its gate pulled down, because a pulled-up gate leaves vdda on ex
-* and the pairs leak from ex into vagc, which sits at ground in power-down
-xel_sw el_s clamp vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch, off while clamped
-xel_off ex clamp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the gate at ground
+xel1 ex ex vdda vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; small load, its pole stays above 1 MHz
+xel2 vagc ex vdda vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xel1
+xel_off ex clampb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the diode off
 
 * pi network, zero below the crossover at the bottom of the range
 * the capacitor returns to vagcref, so that a step of vref moves vagc with its reference and leaves the

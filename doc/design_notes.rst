@@ -67,3 +67,43 @@ Power-down leakage of the widened regenerative OTA
 --------------------------------------------------
 
 After the regenerative devices were widened for full-scale current, power-down current at ff_hot rose to 352 nA against the 250 nA limit. The regenerative pair alone drew 260 nA, through its long tail devices (W = 8 um, L = 2 um), which had no series switch and sat under pairs whose drains are pulled to VDDA in power-down. Short switches under both tails, and a narrower integrator tail switch, brought the macro to 125 nA.
+
+PMOS fingers wider than 16 um
+-----------------------------
+
+A regenerative load drawn as one PMOS finger of 32 um carried a tenth of the current of two fingers of 16 um at the same bias, and the regeneration collapsed. The kit's PSP card gives a PMOS finger above about 16 um far too little current (NMOS fingers are not affected). Every device of the regenerative pair and of the amplitude control is now drawn with fingers of 10 um or less.
+
+Balance of vagc from AC runs against the running oscillator
+-----------------------------------------------------------
+
+AC runs of the integrators and the regenerative OTA at OUTI, with OUTQ held, predicted a settled vagc within about 12% over the tuning range. The running macro at tt settled at about 20 mV above vagcref at VTUNE = 0.2 V, 14 mV near 2 MHz and 22 mV at 0.9 V. The AC run misses the damping from the integrators' excess phase in the loop and the compression of the regenerative pairs at 54 mV of input swing. The balance is now found from short transients of three oscillators released from the clamp with vagc forced at three levels, where the growth rate of the envelope crosses zero. Each such run takes under a minute.
+
+AGC error currents of a few nanoamperes
+---------------------------------------
+
+With the steering pair in weak inversion the regeneration per volt of vagc near balance is four to eight times higher than before (about 600 uS/V at 2 MHz and 1300 uS/V at full scale, tt). For the same crossover the error amplifier works from tails of 6 to 10 nA and a 500 kOhm zero resistor. At these currents the unit mirrors copy with 30 to 60% error, because a diode sits at 0.13 V while its copies see 0.5 to 0.9 V of drain voltage. The weights of the crest and trough pairs were therefore set on the detector bench from the centre gain (0.03 or less at every corner), not from the unit counts alone.
+
+Offset of the centre follower
+-----------------------------
+
+The first vcmf follower had an offset of 29 mV. The reference arms of the integrators deliver about 0.15 uA from vatt into vcmf, and a PMOS source meant to supply the arms added 0.2 uA in the same direction, so the follower carried 0.35 uA of imbalance. Three NMOS units of 50 nA now take most of the arms' current, and the offset is 0.4 to 5 mV over the corners.
+
+Wake overshoot with a slow AGC
+------------------------------
+
+With the vagc preset at 27 mV above vagcref the 2 MHz wake overshot to 320 mV and needed 35 us to settle. The error amplifier saturates near 20 nA and slews the 30 pF integrating capacitor at only 0.7 mV/us, so a preset 12 mV above the balance takes most of the run to remove. The preset was moved to 16 mV, between the balances at the ends and the middle of the range, and the capacitor was cut to 15 pF (zero near 21 kHz).
+
+Regeneration lost at a step of VREF
+-----------------------------------
+
+After a 10% step of VREF the envelope first fell to 146 mV at 2 MHz and to 84 mV at VTUNE = 0.9 V. vagcref and the integrating capacitor step at once, but vagc follows only through the 500 kOhm zero resistor into the steering gates, so for about 0.3 us vagc sat below its reference and the regeneration was off. The steering reference now passes an equal rhigh into an equal gate load (vagcref_rc), and the dip is gone.
+
+Power-down leakage of the wide steering and load devices
+--------------------------------------------------------
+
+The first power-down run at ff_hot gave 197 nA against 125 nA before. The regenerative OTAs drew 68 nA through their widened pmos loads and tail switches, and the amplitude control 49 nA, most of it from a pulled-up mirror gate that left vdda on the error pairs while vagc sat at ground. The pmos loads now have short switches of 6 to 9 um at their sources, the tail switches were narrowed to 4 um, and the AGC load is switched at its source with its gate pulled down.
+
+Amplitude low at the top of the range
+-------------------------------------
+
+At VTUNE = 0.9 V the integrators sink a systematic output current of about 4.7 uA at 22 uA of tuning current, which puts OUTI about 57 mV above vcmf and OUTQ 37 mV below it. The shared crest and trough holds take the higher crest and the lower trough, so the loop reads the centre difference as amplitude and settles at 170 to 179 mV at tt. The regenerative OTA's own systematic output current is 57 nA there. This is left to the integrators' headroom at the bounded full-scale current.
