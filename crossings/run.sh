@@ -7,7 +7,7 @@ cd "$root" || exit 1
 out=build/crossings
 mkdir -p "$out"
 
-benches="ref integ tune_block detector"
+benches="ref tuneconv integ detector pd"
 corners="ss_cold_high ff_hot_low ss_passive_low ff_passive_high"
 failed=0
 

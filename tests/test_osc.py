@@ -6,17 +6,19 @@ from westwind import osc
 def test_deck_sets_vtune_stop_and_clock(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    text = osc.deck(tmp_path, 0.61234, "12u", 70).read_text()
+    text = osc.deck(tmp_path, 0.61234, "12u", 70, True).read_text()
     assert ".param vtune=0.612340 clock_cycles=70" in text
     assert "\ntran 5n 12u\n" in text and "tran 5n 46u" not in text
     assert ".include top.spice" in text and "circuits/westwind_iq.spice" not in text
-    assert "rshunt" not in text
+    assert "search_mhz" in text
 
 
-def test_deck_with_shunt(tmp_path, monkeypatch):
+def test_deck_without_search_drops_its_measurement(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "h")
     monkeypatch.setenv("SIGNOFF_NETLIST", "n")
-    assert "rshunt=1e12" in osc.deck(tmp_path, 0.5, "46u", 260, shunt=True).read_text()
+    text = osc.deck(tmp_path, 0.2, "36u", 260, False).read_text()
+    assert "meas tran" not in text and "search_mhz" not in text and "fsearch" not in text
+    assert "wrdata osc.dat" in text
 
 
 def test_deck_fails_on_changed_template(tmp_path, monkeypatch):
@@ -26,18 +28,19 @@ def test_deck_fails_on_changed_template(tmp_path, monkeypatch):
     template.write_text(osc.DECK.read_text().replace("tran 5n 46u", "tran 5n 40u"))
     monkeypatch.setattr(osc, "DECK", template)
     with pytest.raises(osc.BenchError):
-        osc.deck(tmp_path, 0.5, "12u", 70)
+        osc.deck(tmp_path, 0.5, "12u", 70, True)
 
 
 def test_search_steps_towards_target(tmp_path, monkeypatch):
     # a linear tuning curve of 10 MHz/V through 2 MHz at 0.5 V
     calls = []
 
-    def fake(folder, vtune, stop, cycles):
+    def fake(folder, vtune, stop, cycles, searching=False):
+        assert searching
         calls.append(vtune)
-        return 2.0 + 10.0 * (vtune - 0.5), vtune
+        return 2.0 + 10.0 * (vtune - 0.5)
 
-    monkeypatch.setattr(osc, "simulate_nudged", fake)
+    monkeypatch.setattr(osc, "simulate", fake)
     assert osc.search(tmp_path) == pytest.approx(0.5, abs=1e-3)
     assert calls[0] == osc.VTUNE_START and len(calls) <= osc.SEARCH_RUNS
 

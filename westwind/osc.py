@@ -25,8 +25,8 @@ FINAL_CYCLES = 260
 CLOSE_ENOUGH = 0.005
 TUNE_ENDS = (("low", 0.2), ("high", 0.9))
 TUNE_STOP = "36u"
-NUDGE = 0.0005
 MINUTES = 20
+SEARCH_LINES = re.compile(r"^(meas tran (vmid|tfirst|tlast) .*|let fsearch = .*|echo \"search_mhz .*)\n", re.M)
 
 
 class BenchError(Exception):
@@ -61,7 +61,7 @@ def prepare(folder):
     (folder / "top.spice").write_text(top.replace(include, cosim))
 
 
-def deck(folder, vtune, stop, cycles, shunt=False):
+def deck(folder, vtune, stop, cycles, searching):
     text = DECK.read_text()
     header = "\n".join([
         f".include {environment('SIGNOFF_HEADER')}",
@@ -74,19 +74,24 @@ def deck(folder, vtune, stop, cycles, shunt=False):
         (r"^\.param vtune=\S+ clock_cycles=\S+$", f".param vtune={vtune:.6f} clock_cycles={cycles}"),
         (r"^tran 5n 46u$", f"tran 5n {stop}"),
     ]
-    if shunt:
-        replacements.append((r"^\.option method=gear reltol=1e-4$", ".option method=gear reltol=1e-4 rshunt=1e12"))
     for pattern, value in replacements:
         text, count = re.subn(pattern, lambda match: value, text, flags=re.M)
         if count != 1:
             raise BenchError(f"{DECK}: expected one line matching {pattern}")
-    path = folder / f"osc_{stop}_{vtune:.4f}{'_shunt' if shunt else ''}.sp"
+
+    # the in-deck frequency is only for the search; a long wake is measured from its waveforms, and at
+    # the slow ends of the range its fixed window may hold too few cycles
+    if not searching:
+        text, count = SEARCH_LINES.subn("", text)
+        if count != 5:
+            raise BenchError(f"{DECK}: expected the five lines of the search measurement")
+    path = folder / f"osc_{stop}_{vtune:.4f}.sp"
     path.write_text(text)
     return path
 
 
-def simulate(folder, vtune, stop, cycles, shunt=False):
-    path = deck(folder, vtune, stop, cycles, shunt)
+def simulate(folder, vtune, stop, cycles, searching=False):
+    path = deck(folder, vtune, stop, cycles, searching)
     log = path.with_suffix(".log")
     with log.open("w") as stream:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
@@ -94,6 +99,8 @@ def simulate(folder, vtune, stop, cycles, shunt=False):
     text = log.read_text()
     if result.returncode != 0 or re.search(r"^\s*error", text, re.M | re.I):
         raise BenchError(f"ngspice failed on {path.name}, see {log}")
+    if not searching:
+        return None
     found = re.findall(r"^search_mhz\s+(\S+)$", text, re.M)
     try:
         return float(found[-1])
@@ -101,25 +108,12 @@ def simulate(folder, vtune, stop, cycles, shunt=False):
         raise BenchError(f"{log}: no search frequency") from None
 
 
-def simulate_nudged(folder, vtune, stop, cycles):
-    # the kit's models now and then fail the power-down operating point; a 0.5 mV nudge of vtune, and
-    # then 1 Tohm shunts on every node (about 1 pA each), give the solver another start
-    attempts = [(vtune, False), (vtune + NUDGE, False), (vtune, True)]
-    for value, shunt in attempts:
-        try:
-            return simulate(folder, value, stop, cycles, shunt), value
-        except BenchError as error:
-            print(f"retry: {error}", file=sys.stderr)
-            failure = error
-    raise failure
-
-
 def search(folder):
     vtune, slope = VTUNE_START, SLOPE_START
     last = None
     for _ in range(SEARCH_RUNS):
         # the clock runs only until the clamps open, which is all that frequency needs
-        frequency, vtune = simulate_nudged(folder, vtune, SEARCH_STOP, SEARCH_CYCLES)
+        frequency = simulate(folder, vtune, SEARCH_STOP, SEARCH_CYCLES, searching=True)
         print(f"search: vtune {vtune:.4f} V gives {frequency:.4f} MHz", file=sys.stderr)
         if last and abs(vtune - last[0]) > 1e-4:
             slope = max((frequency - last[1]) / (vtune - last[0]), 1.0)
@@ -132,7 +126,7 @@ def search(folder):
 
 def wake_at_2mhz(folder):
     vtune = search(folder)
-    _, vtune = simulate_nudged(folder, vtune, "46u", FINAL_CYCLES)
+    simulate(folder, vtune, "46u", FINAL_CYCLES)
     figures = post.osc_figures(post.read_waveforms(folder / "osc.dat"), 1e-6)
     figures["vtune_v"] = vtune
     post.emit(figures)
@@ -143,7 +137,7 @@ def wake_at_ends(folder):
     failed = []
     for prefix, vtune in TUNE_ENDS:
         try:
-            simulate_nudged(folder, vtune, TUNE_STOP, FINAL_CYCLES)
+            simulate(folder, vtune, TUNE_STOP, FINAL_CYCLES)
             data = folder / f"tune_{prefix}.dat"
             (folder / "osc.dat").replace(data)
             figures, problems = post.tune_figures(post.read_waveforms(data), prefix)
