@@ -16,22 +16,26 @@ xreg vdda vssa outi outq gi gq grefi grefq iregen_i iregen_q vagc vagcref_rc pd_
 xamp vdda vssa vref outi outq ib_amp iregen_i iregen_q pd_a pdb_a clamp_a clampb_a vcm vcmf vclampi vatt vagc vagcref vagcref_rc amplitude_control
 
 * estimated wire loads between blocks
+* The integrators' ports sit on the left edge of the drawn cell, so the nets that leave it run about 40 um
+* to the regenerative pair and the converter and about 150 um to the amplitude control, at 0.15 fF/um.
 xw_pd pd_a vssa cparasitic c=40f
 xw_pdb pdb_a vssa cparasitic c=40f
 xw_clamp clamp_a vssa cparasitic c=40f
 xw_clampb clampb_a vssa cparasitic c=40f
-xw_gi gi vssa cparasitic c=20f
-xw_gq gq vssa cparasitic c=20f
-xw_grefi grefi vssa cparasitic c=20f
-xw_grefq grefq vssa cparasitic c=20f
+xw_gi gi vssa cparasitic c=10f
+xw_gq gq vssa cparasitic c=10f
+xw_grefi grefi vssa cparasitic c=10f
+xw_grefq grefq vssa cparasitic c=10f
 xw_vagc vagc vssa cparasitic c=20f
 xw_vagcref_rc vagcref_rc vssa cparasitic c=20f
 xw_vcm vcm vssa cparasitic c=30f
 xw_vcmf vcmf vssa cparasitic c=30f
+xw_vclampi vclampi vssa cparasitic c=30f
+xw_vatt vatt vssa cparasitic c=30f
 xw_outi outi vssa cparasitic c=60f
 xw_outq outq vssa cparasitic c=60f
-xw_itune_i itune_i vssa cparasitic c=20f
-xw_itune_q itune_q vssa cparasitic c=20f
+xw_itune_i itune_i vssa cparasitic c=10f
+xw_itune_q itune_q vssa cparasitic c=10f
 xw_iregen_i iregen_i vssa cparasitic c=20f
 xw_iregen_q iregen_q vssa cparasitic c=20f
 .ends westwind_iq
