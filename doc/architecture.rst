@@ -48,11 +48,27 @@ The detector's small-signal pole, I_bleed/(2 pi C_hold n UT), is fixed in absolu
 Tuning current
 --------------
 
-The pedestal is derived from the constant-gm reference, so f_low goes as 1/(RC) and rises by about 19% with res and cap at their low ends (0.915 MHz at tt becomes about 1.09 MHz). The pedestal is cut so that f_low at tt is 0.80 MHz or less.
+The converter turns VTUNE into the tuning current of each integrator tail (itune_i, itune_q) and an equal current for each regenerative tail (iregen_i, iregen_q). A pedestal of one twentieth of the constant-gm reference keeps the oscillation alive at the bottom of the range, where it gives 0.40 uA at tt. Above it a degenerated NMOS leg adds current in proportion to VTUNE less its threshold.
 
-The full-scale current must be bounded without the spread of the constant-gm reference, whose current is 1.3 to 1.4 times typical at ff_hot. The converter leg passes through a limiting device whose current is set by VREF across an rppd resistor, which spreads by about 10% over corners. The bound is chosen from tune_high at ss_cold, and the converter slope is set so that it reaches the bound near 0.9 V at ss_cold and earlier at tt and ff_hot.
+The full-scale current is bounded without the spread of the constant-gm reference, whose current is 1.3 to 1.4 times typical at ff_hot. The leg passes through a thick-oxide limiting device whose replica carries a current set by VREF across an rppd resistor, so the bound spreads about as rppd does (about 10%). The bound is 11.2 uA at tt, and the current at VTUNE = 1.2 V is at most 1.15 times that at 0.9 V at every corner.
 
-The integrator input pair, diode loads, tail and output mirrors are widened so that every device keeps 50 mV of VDS above saturation at the bound, with the outputs at VCM -+ 230 mV, at ss_cold, at ff_hot, and at the crossing of ff, 85 C and 1.08 V. The integrator block bench is fed from the tune converter at VTUNE = 0.9 V for this check.
+.. list-table::
+   :header-rows: 1
+
+   * - Tuning current
+     - Integrator Gm
+     - Loss at OUTI
+   * - 0.40 uA (VTUNE = 0.2 V)
+     - 25 uS
+     - 1.4 uS
+   * - 2.3 uA
+     - 80 uS
+     - 6.3 uS
+   * - 11.2 uA (VTUNE = 0.9 V)
+     - 181 uS
+     - 23.7 uS
+
+The end currents come from the integ bench at tt, the Gm and loss from AC runs of the integrators at tt with ideal bias. The integrator OTA mirrors its diode loads three times into the output, so the tail needs a third of the current for the same Gm. The tail is a thick-oxide device, 240/1 um, and the NMOS output mirror is thick-oxide as well, because their lower output conductance reduces both the loss and the even-order distortion of the single-ended output. The stack keeps at least 50 mV of VDS above saturation at the bound with the outputs at VCM -+ 230 mV, at every corner and at ff, 85 C and 1.08 V (integrator_vds_margin rows).
 
 Supplies
 --------
@@ -64,4 +80,6 @@ VREF present before VDDA must not reach VDDA. The string top switches, and the c
 Drawn core
 ----------
 
-The integrators cell is drawn: two OTAs beside one common-centroid cap_cmim array with a ring of dummies, the attenuator capacitors and rhigh resistors matched between I and Q and between signal and reference arms, and the four attenuator nets short, shielded by VSSA and away from OUTI and OUTQ (5 fF or less from each output to the other's attenuator node). R2 is set from the extracted capacitance of the attenuator nets.
+The integrators cell is drawn by layout/integrators.py, a KLayout script that places the kit's PCells one at a time. Each OTA is one row: the input pair as a common-centroid ABBA quad, the NMOS output mirror interdigitated, and the PMOS loads and mirrors in the order P3 P4 P1 P2 P4 P3. The 32 integrating units and their dummies form one cap_cmim array of 10 by 6 units with a ring of dummies, the I and Q columns arranged IIQQQQII and joined by TM1 sheets, with grounded TM1 shield lines at every boundary between I and Q. The four attenuator arms (signal and reference, I and Q) are built alike, with rhigh resistors of straight 50 um segments and capacitors at a pitch of 15 um, and their nets run short on their own metal channels away from OUTI and OUTQ.
+
+The extracted coupling from OUTI to OUTQ is 3.0 fF, from OUTQ to the I attenuator node 0.34 fF and from OUTI to the Q node 0.84 fF. The wiring adds 55 to 62 fF to each attenuator node, about 4% of the capacitive arm to ground, so R2 (250 um of rhigh) gives R1 C1 within about 7% of R2 C2 with the gate loads counted. The mismatch sets only a pole and zero near 150 kHz, far below the oscillation. Every macro bench simulates the extracted cell, with the fingers of each transistor merged into one device, and the estimated wire loads of the nets that leave the cell follow its ports on the left edge.

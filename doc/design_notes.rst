@@ -200,3 +200,13 @@ Amplitude low at the top of the range
 -------------------------------------
 
 At VTUNE = 0.9 V the integrators sink a systematic output current of about 4.7 uA at 22 uA of tuning current, which puts OUTI about 57 mV above vcmf and OUTQ 37 mV below it. The shared crest and trough holds take the higher crest and the lower trough, so the loop reads the centre difference as amplitude and settles at 170 to 179 mV at tt. The regenerative OTA's own systematic output current is 57 nA there. This is left to the integrators' headroom at the bounded full-scale current.
+
+Frequency window of the search at the slow end
+----------------------------------------------
+
+The tune run at ss_cold failed at VTUNE = 0.2 V although the macro oscillated. Every wake deck carried the search's own frequency measurement, which counts three rising crossings of the mean of OUTI over 8 to 12 us. At 0.4 MHz that window holds less than two cycles and the mean sat 220 mV above VCM, so the third crossing never came, ngspice reported an error, and the run was retried and failed. Only the search runs now carry that measurement, and the wakes at the ends and at 2 MHz are measured from their waveforms.
+
+Power-up run shorter than the wake
+----------------------------------
+
+After the bench clock was given a fixed window from 90% of the second ramp, the VDDA-first case still ended at 207 us, about 1.5 us before READY, and the bench reported no READY edge. Both cases now run to 221 us.

@@ -13,7 +13,7 @@ RAMP = 100e-6
 FIRST_START = 1e-6
 
 # each case: name, the supply that rises first, and the end of the run
-CASES = (("vdda_first", "vdda", "207u"), ("vddd_first", "vddd", "221u"))
+CASES = (("vdda_first", "vdda", "221u"), ("vddd_first", "vddd", "221u"))
 VREF_FIGURES = ("vref_vdda_mv", "vref_current_ua")
 MINUTES = 20
 

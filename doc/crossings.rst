@@ -1,0 +1,202 @@
+Crossings
+=========
+
+Written by crossings/run.sh (make crossings) from the schematic. Each block's shortest bench ran once at each crossing of the specification's ranges, as defined in crossings/crossings.toml, with no mismatch. The lines below are the figures and row verdicts that signoff sim printed, failures included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, supply, temperature, passives
+   * - ss_cold_high
+     - ss, 1.32 V, -40 C, res and cap typical
+   * - ff_hot_low
+     - ff, 1.08 V, 85 C, res and cap typical
+   * - ss_passive_low
+     - ss, 1.2 V, 27 C, res and cap at their low ends (bcs)
+   * - ff_passive_high
+     - ff, 1.2 V, 27 C, res and cap at their high ends (wcs)
+
+ss_cold_high
+------------
+
+ref (pass):
+
+::
+
+   ref ss_cold_high: t_start_us=0.31765, t_start_pd_us=0.31765, t_start_ramp_us=0, ibias_ua=1.5159, t_bias_ok_us=0.039382, ok_ramp_fraction=0.95945, ok_vdda_v=1.0481
+   row reference_startup, met on the schematic: 0.31765 us (at most 3) at ss_cold_high
+   row bias_ok_supply, met on the schematic: 1.04808 V (at least 0.95, at most 1.05) at ss_cold_high
+
+tuneconv (pass):
+
+::
+
+   tuneconv ss_cold_high: ipd_bias=-1.4536e-11, ipd_conv=-5.5792e-11, ipd_shift=-3.1226e-11, ipd_shiftd=-1.8789e-12, ipd_out=5.9556e-12, iref_pd=-2.4253e-13, itune_high=1.122e-05, itune_over=1.2112e-05, itune_mid=1.4204e-06, itune_low=2.9807e-07, itune_zero=2.9472e-07, itq_mid=1.4204e-06, iri_mid=1.4352e-06, irq_mid=1.4352e-06, iconv_mid=-1.1572e-05, ibias_mid=-1.1179e-05, iref_mid=-1.2677e-05, out_high=0.7393, itune_low_ua=0.29807, itune_mid_ua=1.4204, itune_high_ua=11.22, itune_over_ua=12.111, itune_ratio=1.0794, span=37.643, converter_low_pct=1.1261, output_spread_pct=1.0411, v_out_high=0.7393, t_settle_us=0.45977, idd_converter_ua=11.572, idd_bias_ua=11.179 and 8 more
+
+integ (pass):
+
+::
+
+   integ ss_cold_high: itune_low_ua=0.29469, itune_mid_ua=0.5819, itune_full_ua=11.22, itune_over_ua=12.111, itune_ratio=1.0794, vds_margin_mv=65.151, gm_low_us=24.293, gm_mid_us=40.249, gm_full_us=226.76, gm_over_us=235.54, gm_span=9.3345
+   row integrator_vds_margin, met on the schematic: 65.1512 mV (at least 50) at ss_cold_high
+   row integrator_vds_margin_low_supply, met on the schematic: 73.1764 mV (at least 50) at ss_cold_high vdd=1.08
+   row tuning_current_ratio, met on the schematic: 1.07942 (at most 1.15) at ss_cold_high
+
+detector (pass):
+
+::
+
+   detector ss_cold_high: i_base=8.4761e-10, i_high=-1.7267e-09, i_centre=3.4498e-10, sum_before=-0.33138, sum_cycle2=-0.3606, sum_after=-0.36245, vcm_mean=0.54694, vcmf_mean=0.55124, error_pct=1.6463, centre_gain=0.097624, fall_tracked_pct=94.053, follower_offset_mv=4.3022
+   row detector_error, met on the schematic: 1.64629 % (at least -5, at most 5) at ss_cold_high
+   row detector_error_1mhz, met on the schematic: 2.86081 % (at least -5, at most 5) at ss_cold_high fdet=1000000.0 itune=1u
+   row detector_error_4mhz, met on the schematic: 0.551847 % (at least -5, at most 5) at ss_cold_high fdet=4000000.0 itune=22u
+   row detector_fall, met on the schematic: 94.0532 % (at least 80) at ss_cold_high
+   row detector_centre, met on the schematic: 0.0976241 (at least -0.1, at most 0.1) at ss_cold_high
+
+pd (pass):
+
+::
+
+   pd ss_cold_high: ivdda=-1.2578e-09, ivdda_split=-1.0651e-09, ivdda_absent=-1.1472e-09, ipd_na=1.2578, ipd_split_na=1.0651, ipd_vddd_absent_na=1.1473
+   row powerdown_current, met on the schematic: 1.25776 nA (at most 250) at ss_cold_high
+   row powerdown_split_supplies, met on the schematic: 1.0651 nA (at most 250) at ss_cold_high
+   row powerdown_vddd_absent, met on the schematic: 1.14725 nA (at most 250) at ss_cold_high
+
+ff_hot_low
+----------
+
+ref (exit 1):
+
+::
+
+   ref ff_hot_low: t_start_us=0.356, t_start_pd_us=0.356, t_start_ramp_us=0, ibias_ua=2.4381, t_bias_ok_us=0.056727, ok_ramp_fraction=0.97852, ok_vdda_v=0.9405
+   row reference_startup, met on the schematic: 0.356004 us (at most 3) at ff_hot_low
+   row bias_ok_supply, missed on the schematic: 0.940502 V (at least 0.95, at most 1.05) at ff_hot_low
+
+tuneconv (pass):
+
+::
+
+   tuneconv ff_hot_low: ipd_bias=-6.8339e-09, ipd_conv=-1.9938e-08, ipd_shift=-2.9515e-09, ipd_shiftd=-4.6189e-10, ipd_out=2.7172e-09, iref_pd=-6.3601e-09, itune_high=1.1219e-05, itune_over=1.1464e-05, itune_mid=7.4554e-06, itune_low=5.7252e-07, itune_zero=5.1192e-07, itq_mid=7.4554e-06, iri_mid=7.5221e-06, irq_mid=7.5221e-06, iconv_mid=-3.6488e-05, ibias_mid=-1.7109e-05, iref_mid=-1.2547e-05, out_high=0.5461, itune_low_ua=0.57252, itune_mid_ua=7.4554, itune_high_ua=11.219, itune_over_ua=11.464, itune_ratio=1.0219, span=19.595, converter_low_pct=10.585, output_spread_pct=0.89463, v_out_high=0.5461, t_settle_us=0.4368, idd_converter_ua=36.488, idd_bias_ua=17.109 and 8 more
+
+integ (pass):
+
+::
+
+   integ ff_hot_low: itune_low_ua=0.5666, itune_mid_ua=5.9373, itune_full_ua=11.219, itune_over_ua=11.464, itune_ratio=1.0219, vds_margin_mv=87.435, gm_low_us=28.37, gm_mid_us=118.54, gm_full_us=161.6, gm_over_us=163.22, gm_span=5.6961
+   row integrator_vds_margin, met on the schematic: 87.4348 mV (at least 50) at ff_hot_low
+   row integrator_vds_margin_low_supply, met on the schematic: 87.4348 mV (at least 50) at ff_hot_low vdd=1.08
+   row tuning_current_ratio, met on the schematic: 1.0219 (at most 1.15) at ff_hot_low
+
+detector (exit 1):
+
+::
+
+   detector ff_hot_low: i_base=-3.4691e-09, i_high=-6.4427e-09, i_centre=-2.7855e-09, sum_before=-0.0032644, sum_cycle2=-0.03109, sum_after=-0.031888, vcm_mean=0.54757, vcmf_mean=0.54723, error_pct=-5.8331, centre_gain=-0.11494, fall_tracked_pct=97.211, follower_offset_mv=-0.3469
+   row detector_error, missed on the schematic: -5.83314 % (at least -5, at most 5) at ff_hot_low
+   row detector_error_1mhz, met on the schematic: -3.50108 % (at least -5, at most 5) at ff_hot_low fdet=1000000.0 itune=1u
+   row detector_error_4mhz, missed on the schematic: -7.82245 % (at least -5, at most 5) at ff_hot_low fdet=4000000.0 itune=22u
+   row detector_fall, met on the schematic: 97.2109 % (at least 80) at ff_hot_low
+   row detector_centre, missed on the schematic: -0.11494 (at least -0.1, at most 0.1) at ff_hot_low
+
+pd (pass):
+
+::
+
+   pd ff_hot_low: ivdda=-1.4753e-07, ivdda_split=-1.4757e-07, ivdda_absent=-1.4891e-07, ipd_na=147.53, ipd_split_na=147.57, ipd_vddd_absent_na=148.91
+   row powerdown_current, met on the schematic: 147.525 nA (at most 250) at ff_hot_low
+   row powerdown_split_supplies, met on the schematic: 147.57 nA (at most 250) at ff_hot_low
+   row powerdown_vddd_absent, met on the schematic: 148.907 nA (at most 250) at ff_hot_low
+
+ss_passive_low
+--------------
+
+ref (exit 1):
+
+::
+
+   ref ss_passive_low: t_start_us=0.35251, t_start_pd_us=0.35251, t_start_ramp_us=0, ibias_ua=2.307, t_bias_ok_us=0.057478, ok_ramp_fraction=0.99327, ok_vdda_v=1.1362
+   row reference_startup, met on the schematic: 0.352512 us (at most 3) at ss_passive_low
+   row bias_ok_supply, missed on the schematic: 1.13625 V (at least 0.95, at most 1.05) at ss_passive_low
+
+tuneconv (pass):
+
+::
+
+   tuneconv ss_passive_low: ipd_bias=-2.3877e-11, ipd_conv=-1.115e-10, ipd_shift=-2.9631e-11, ipd_shiftd=-2.4761e-12, ipd_out=1.4909e-11, iref_pd=-4.6491e-12, itune_high=1.1599e-05, itune_over=1.2196e-05, itune_mid=3.0268e-06, itune_low=4.6188e-07, itune_zero=4.5828e-07, itq_mid=3.0268e-06, iri_mid=3.0579e-06, irq_mid=3.0579e-06, iconv_mid=-1.8066e-05, ibias_mid=-1.6355e-05, iref_mid=-1.4186e-05, out_high=0.69198, itune_low_ua=0.46188, itune_mid_ua=3.0268, itune_high_ua=11.598, itune_over_ua=12.196, itune_ratio=1.0515, span=25.111, converter_low_pct=0.77959, output_spread_pct=1.0267, v_out_high=0.69198, t_settle_us=0.47457, idd_converter_ua=18.066, idd_bias_ua=16.355 and 8 more
+
+integ (exit 1):
+
+::
+
+   integ ss_passive_low: itune_low_ua=0.45845, itune_mid_ua=1.6975, itune_full_ua=11.598, itune_over_ua=12.196, itune_ratio=1.0515, vds_margin_mv=37.657, gm_low_us=26.718, gm_mid_us=63.924, gm_full_us=180.72, gm_over_us=185.06, gm_span=6.7642
+   row integrator_vds_margin, missed on the schematic: 37.6574 mV (at least 50) at ss_passive_low
+   row integrator_vds_margin_low_supply, missed on the schematic: 42.6009 mV (at least 50) at ss_passive_low vdd=1.08
+   row tuning_current_ratio, met on the schematic: 1.05151 (at most 1.15) at ss_passive_low
+
+detector (pass):
+
+::
+
+   detector ss_passive_low: i_base=-1.1789e-09, i_high=-3.9332e-09, i_centre=-1.2387e-09, sum_before=-0.25116, sum_cycle2=-0.27992, sum_after=-0.2808, vcm_mean=0.54645, vcmf_mean=0.5496, error_pct=-2.1402, centre_gain=0.010853, fall_tracked_pct=97.036, follower_offset_mv=3.1511
+   row detector_error, met on the schematic: -2.14021 % (at least -5, at most 5) at ss_passive_low
+   row detector_error_1mhz, met on the schematic: 0.0362452 % (at least -5, at most 5) at ss_passive_low fdet=1000000.0 itune=1u
+   row detector_error_4mhz, met on the schematic: -3.87643 % (at least -5, at most 5) at ss_passive_low fdet=4000000.0 itune=22u
+   row detector_fall, met on the schematic: 97.0362 % (at least 80) at ss_passive_low
+   row detector_centre, met on the schematic: 0.0108528 (at least -0.1, at most 0.1) at ss_passive_low
+
+pd (pass):
+
+::
+
+   pd ss_passive_low: ivdda=-3.1332e-09, ivdda_split=-2.0011e-09, ivdda_absent=-1.788e-09, ipd_na=3.1332, ipd_split_na=2.0011, ipd_vddd_absent_na=1.7879
+   row powerdown_current, met on the schematic: 3.13315 nA (at most 250) at ss_passive_low
+   row powerdown_split_supplies, met on the schematic: 2.00108 nA (at most 250) at ss_passive_low
+   row powerdown_vddd_absent, met on the schematic: 1.78795 nA (at most 250) at ss_passive_low
+
+ff_passive_high
+---------------
+
+ref (exit 1):
+
+::
+
+   ref ff_passive_high: t_start_us=0.34413, t_start_pd_us=0.34413, t_start_ramp_us=0, ibias_ua=1.7149, t_bias_ok_us=0.043546, ok_ramp_fraction=0.9449, ok_vdda_v=0.84847
+   row reference_startup, met on the schematic: 0.344133 us (at most 3) at ff_passive_high
+   row bias_ok_supply, missed on the schematic: 0.848465 V (at least 0.95, at most 1.05) at ff_passive_high
+
+tuneconv (pass):
+
+::
+
+   tuneconv ff_passive_high: ipd_bias=-8.5627e-10, ipd_conv=-2.3567e-09, ipd_shift=-5.7694e-10, ipd_shiftd=-5.4264e-11, ipd_out=3.0099e-10, iref_pd=-6.7278e-10, itune_high=1.0835e-05, itune_over=1.1301e-05, itune_mid=6.1082e-06, itune_low=3.7124e-07, itune_zero=3.5641e-07, itq_mid=6.1082e-06, iri_mid=6.1707e-06, irq_mid=6.1707e-06, iconv_mid=-3.0912e-05, ibias_mid=-1.2331e-05, iref_mid=-1.1361e-05, out_high=0.59435, itune_low_ua=0.37124, itune_mid_ua=6.1082, itune_high_ua=10.835, itune_over_ua=11.301, itune_ratio=1.043, span=29.186, converter_low_pct=3.9957, output_spread_pct=1.0232, v_out_high=0.59435, t_settle_us=0.41888, idd_converter_ua=30.912, idd_bias_ua=12.331 and 8 more
+
+integ (pass):
+
+::
+
+   integ ff_passive_high: itune_low_ua=0.3624, itune_mid_ua=4.4808, itune_full_ua=10.835, itune_over_ua=11.301, itune_ratio=1.043, vds_margin_mv=113.19, gm_low_us=24.614, gm_mid_us=124.82, gm_full_us=196.03, gm_over_us=200.05, gm_span=7.964
+   row integrator_vds_margin, met on the schematic: 113.192 mV (at least 50) at ff_passive_high
+   row integrator_vds_margin_low_supply, met on the schematic: 96.9096 mV (at least 50) at ff_passive_high vdd=1.08
+   row tuning_current_ratio, met on the schematic: 1.04304 (at most 1.15) at ff_passive_high
+
+detector (pass):
+
+::
+
+   detector ff_passive_high: i_base=-7.1109e-10, i_high=-3.2261e-09, i_centre=-9.139e-10, sum_before=-0.083838, sum_cycle2=-0.11255, sum_after=-0.1139, vcm_mean=0.54782, vcmf_mean=0.54993, error_pct=-1.4137, centre_gain=0.040321, fall_tracked_pct=95.536, follower_offset_mv=2.1036
+   row detector_error, met on the schematic: -1.41368 % (at least -5, at most 5) at ff_passive_high
+   row detector_error_1mhz, met on the schematic: 0.17824 % (at least -5, at most 5) at ff_passive_high fdet=1000000.0 itune=1u
+   row detector_error_4mhz, met on the schematic: -3.24254 % (at least -5, at most 5) at ff_passive_high fdet=4000000.0 itune=22u
+   row detector_fall, met on the schematic: 95.5361 % (at least 80) at ff_passive_high
+   row detector_centre, met on the schematic: 0.040321 (at least -0.1, at most 0.1) at ff_passive_high
+
+pd (pass):
+
+::
+
+   pd ff_passive_high: ivdda=-1.8807e-08, ivdda_split=-1.8595e-08, ivdda_absent=-2.0029e-08, ipd_na=18.807, ipd_split_na=18.595, ipd_vddd_absent_na=20.029
+   row powerdown_current, met on the schematic: 18.8066 nA (at most 250) at ff_passive_high
+   row powerdown_split_supplies, met on the schematic: 18.595 nA (at most 250) at ff_passive_high
+   row powerdown_vddd_absent, met on the schematic: 20.0294 nA (at most 250) at ff_passive_high
