@@ -43,6 +43,18 @@ done
     echo "     - ss, 1.2 V, 27 C, res and cap at their low ends (bcs)"
     echo "   * - ff_passive_high"
     echo "     - ff, 1.2 V, 27 C, res and cap at their high ends (wcs)"
+
+    # every row missed or not measured, in one list ahead of the details
+    echo
+    echo "Rows missed"
+    echo "-----------"
+    echo
+    misses=$(cat "$out"/*.log | grep -E "^row [^,]*, (missed|not measured)")
+    if [ -n "$misses" ]; then
+        echo "$misses" | sed 's/^row /- /'
+    else
+        echo "None."
+    fi
     for corner in $corners; do
         echo
         echo "$corner"
