@@ -34,12 +34,12 @@ cready ready 0 1p
 .option method=gear reltol=1e-4
 
 .control
-save v(outi) v(outq) v(ready) v(xdut.clamp_a) i(vdda)
+save v(outi) v(outq) v(ready) v(xdut.clamp_a) v(xdut.vcm) i(vdda)
 tran 5n 46u
-meas tran vmid avg v(outi) from=8u to=12u
-meas tran tfirst when v(outi)=$&vmid rise=1 from=8u
-meas tran tlast when v(outi)=$&vmid rise=3 from=8u
-let fsearch = 2/(tlast - tfirst)/1e6
+* one period after release, so that 0.5 MHz still fits in a 14 us search run at ss_cold
+meas tran tfirst when v(outi)=v(xdut.vcm) rise=1 from=6u
+meas tran tlast when v(outi)=v(xdut.vcm) rise=2 from=6u
+let fsearch = 1/(tlast - tfirst)/1e6
 echo "search_mhz $&fsearch"
 let clamp = v(xdut.clamp_a)
 set wr_singlescale

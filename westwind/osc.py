@@ -19,14 +19,14 @@ VTUNE_START = 0.48
 VTUNE_RANGE = (0.2, 0.9)
 SLOPE_START = 10.0
 SEARCH_RUNS = 3
-SEARCH_STOP = "12u"
+SEARCH_STOP = "14u"
 SEARCH_CYCLES = 70
 FINAL_CYCLES = 260
 CLOSE_ENOUGH = 0.005
 TUNE_ENDS = (("low", 0.2), ("high", 0.9))
 TUNE_STOP = "36u"
 MINUTES = 20
-SEARCH_LINES = re.compile(r"^(meas tran (vmid|tfirst|tlast) .*|let fsearch = .*|echo \"search_mhz .*)\n", re.M)
+SEARCH_LINES = re.compile(r"^(\* one period after release.*|meas tran (tfirst|tlast) .*|let fsearch = .*|echo \"search_mhz .*)\n", re.M)
 
 
 class BenchError(Exception):
@@ -84,7 +84,7 @@ def deck(folder, vtune, stop, cycles, searching):
     if not searching:
         text, count = SEARCH_LINES.subn("", text)
         if count != 5:
-            raise BenchError(f"{DECK}: expected the five lines of the search measurement")
+            raise BenchError(f"{DECK}: expected the comment and four lines of the search measurement")
     path = folder / f"osc_{stop}_{vtune:.4f}.sp"
     path.write_text(text)
     return path
