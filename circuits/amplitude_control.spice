@@ -299,4 +299,9 @@ xfc3 vcmf fcd fc_s vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xfc_nsw fc_s pdb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch in the branch
 xfo_off vcmf pd vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; holds the output at ground in power-down
 xcfo vcmf vssa cap_cmim w=36.5u l=36.5u   ; 2 pF, dominant pole of the follower
+* string tap onto vcmf while clamped
+* The follower alone slews the clamped OUTQ and its own 2 pF too slowly at ss_cold, so OUTQ was still
+* 60 mV below the centre at release.
+xsvf_n vcm clamp vcmf vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; about 46 kohm of string behind it, so the switch is small
+xsvf_p vcm clampb vcmf vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; as xsvf_n
 .ends amplitude_control

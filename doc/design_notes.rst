@@ -210,3 +210,8 @@ Power-up run shorter than the wake
 ----------------------------------
 
 After the bench clock was given a fixed window from 90% of the second ramp, the VDDA-first case still ended at 207 us, about 1.5 us before READY, and the bench reported no READY edge. Both cases now run to 221 us.
+
+OUTQ short of the centre at release
+-----------------------------------
+
+At ss_cold OUTI - OUTQ stood at 237 mV when the clamps opened, against 190 to 210 mV. OUTQ is clamped to vcmf, the output of the centre follower, which slews the clamped node, its 2 pF and the reference arms at about 0.12 V/us there, so OUTQ was still about 60 mV below the centre after 4 us. A switch now joins vcmf to the string tap while the clamps are closed, and the split is 199.4 mV at ss_cold (osc bench).
