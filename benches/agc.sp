@@ -26,7 +26,7 @@ cready ready 0 1p
 
 .control
 save v(outi) v(outq) v(xdut.vcm)
-tran 5n 48u
+tran 5n 50u
 let vcm = v(xdut.vcm)
 set wr_singlescale
 set wr_vecnames

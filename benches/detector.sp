@@ -24,8 +24,8 @@ rclb clampb_src clampb 1k
 xload_tune ib_tune ib_tune 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.7u pd=4.7u
 iregi vdda iregen_i {itune}
 iregq vdda iregen_q {itune}
-xload_ri iregen_i iregen_i 0 0 sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xload_rq iregen_q iregen_q 0 0 sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xload_ri iregen_i iregen_i 0 0 sg13_hv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
+xload_rq iregen_q iregen_q 0 0 sg13_hv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
 xarm_i vatt vcmf 0 rhigh w=0.5u l=687u
 xarm_q vatt vcmf 0 rhigh w=0.5u l=687u
 csteer vagcref_rc 0 0.3p

@@ -53,7 +53,7 @@ xrb19 b18 b19 vssa rppd w=1u l=36u
 xrb20 b19 vssa vssa rppd w=1u l=36u
 
 * string c: steering reference and wake preset
-* The preset is 11.7 squares above vagcref, 16 mV at 1 V, near the settled vagc over the tuning range.
+* The preset is 13.2 squares above vagcref, 18 mV at 1 V, near the settled vagc over the tuning range.
 xsc_top vref sgate sc_top vref sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xsa_top
 xrc1 sc_top c1 vssa rppd w=1u l=36u
 xrc2 c1 c2 vssa rppd w=1u l=36u
@@ -62,7 +62,7 @@ xrc4 c3 c4 vssa rppd w=1u l=36u
 xrc5 c4 c5 vssa rppd w=1u l=36u
 xrc6 c5 c6 vssa rppd w=1u l=36u
 xrc7 c6 vpreset vssa rppd w=1u l=36u
-xrc8 vpreset vagcref vssa rppd w=1u l=11.7u
+xrc8 vpreset vagcref vssa rppd w=1u l=13.2u
 xrc9 vagcref c7 vssa rppd w=1u l=36u
 xrc10 c7 c8 vssa rppd w=1u l=36u
 xrc11 c8 c9 vssa rppd w=1u l=36u
@@ -102,27 +102,10 @@ xpb1c pb1 pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xpb1d pb1 pb1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
 xpb1_off pb1 pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the diode off
 
-* regeneration floor, 0.6 uA into each regenerative tail
-* The integrator loss has a part that does not scale with the tuning current (the attenuator arms), so the
-* regenerative tail gets a fixed part too, and the settled vagc stays put down to the pedestal.
-xfl_sw fl_src pd vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; short switch, off in power-down
-xfli1 iregen_i pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
-xfli2 iregen_i pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
-xfli3 iregen_i pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
-xfli4 iregen_i pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
-xfli5 iregen_i pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
-xfli6 iregen_i pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
-xflq1 iregen_q pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
-xflq2 iregen_q pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
-xflq3 iregen_q pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
-xflq4 iregen_q pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
-xflq5 iregen_q pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
-xflq6 iregen_q pb1 fl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
-
 * bleed reference, a fixed unit plus a copy of the regenerative tail
 * The bleed grows with the tuning current, so the droop between peaks stays near 20 mV over the range and
 * the detector pole stays above the loop crossover, which grows with the loss.
-xbl_t pbl iregen_i blt_s vssa sg13_lv_nmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u   ; about 1/14 of the regenerative tail diode
+xbl_t pbl iregen_i blt_s vssa sg13_hv_nmos w=3.6u l=1u ng=1 as=1.22p ad=1.22p ps=7.88u pd=7.88u   ; thick oxide as the regenerative tail diode, 1/13 of it
 xbl_t_sw blt_s pdb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch in the branch
 xbl_f pbl ib_amp blf_s vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; one unit, 0.4 uA
 xbl_f_sw blf_s pdb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch in the branch

@@ -1,15 +1,20 @@
 .subckt regenerative_ota vdda vssa in ref out ireg vagc vagcref clamp clampb pd
 
 * tail bias
-xmd ireg ireg vssa vssa sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u   ; receives ireg, up to 30 uA at ff_hot
+* Thick-oxide mirrors, because a thin-oxide diode sits at 0.15 to 0.3 V while its copies see 0.45 to 0.55 V, and in
+* weak inversion that drain difference copied the low end 1.5 times high against 1.1 times at full scale.
+xmd ireg ireg vssa vssa sg13_hv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u   ; receives ireg, the density of the integrators' tail diode, so the converter sees one drain voltage on itune and iregen
 xmd_off ireg pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the gate at ground
 
 * steering pair, vagc against vagcref
 * Weak inversion up to the full-scale tail (below 70 nA a square at 11 uA a device), so the split is
-* tanh(dv/2nUT) at every tuning current and the settled vagc does not move with vtune.
+* tanh(dv/2nUT) at every tuning current. The loss outgrows the regeneration toward the top of the range, so the
+* split alone settles 10 mV higher at vtune 0.9 V than at 0.2 V. xrs_b degenerates the reference side only, and its
+* drop, which grows with the tail, moves the balance down by the same amount at the top.
 xms_a sa vagc ss vssa sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u   ; wide and short for weak inversion, 10 um fingers
-xms_b sb vagcref ss vssa sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u   ; as xms_a
-xmst ss ireg st vssa sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u   ; 1:1 of xmd, wide for vds at ss_cold with vagcref at 0.64 V
+xrs_b sbs ss vssa rppd w=1u l=11.2u   ; 2.9 kohm, see above
+xms_b sb vagcref sbs vssa sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u   ; as xms_a
+xmst ss ireg st vssa sg13_hv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u   ; 1:1 of xmd, wide for vds at ss_cold with vagcref at 0.64 V
 xmst_sw st clampb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; short switch, off while clamped, narrow for leakage
 xpa sa sa psd vdda sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u   ; wide, keeps sa high enough for xms_a at 1.08 V
 xpb sb sb psd vdda sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u   ; as xpa
@@ -22,12 +27,12 @@ xpa2 na sa psm vdda sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=
 xpb2 nb sb psm vdda sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u   ; 1:1 of xpb
 * short switches above the wide pmos, so that they do not leak across the supply in power-down
 xpsm_sw psm pd vdda vdda sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; as xpsd_sw, the same drop as the diodes see
-xna na na vssa vssa sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; tail mirror diode
-xnb nb nb vssa vssa sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; as xna
+xna na na vssa vssa sg13_hv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u   ; tail mirror diode
+xnb nb nb vssa vssa sg13_hv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u   ; as xna
 xna_off na clamp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the mirror off
 xnb_off nb clamp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the mirror off
-xta tsa na ta vssa sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; 1:1 of xna
-xtb tsb nb tb vssa sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; 1:1 of xnb
+xta tsa na ta vssa sg13_hv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u   ; 1:1 of xna
+xtb tsb nb tb vssa sg13_hv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u   ; 1:1 of xnb
 * short switches under the tails, because a long nmos stack alone leaks about 60 nA at ff, 85 C
 xta_sw ta clampb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; short switch, off while clamped, narrow for leakage
 xtb_sw tb clampb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xta_sw
