@@ -1,8 +1,8 @@
-.subckt regenerative_ota vdda vssa in ref out ireg vagc vagcref clamp clampb pd
+.subckt regenerative_ota vdda vssa in ref out ireg vagc vagcref clamp clampb pd pdb
 
 * tail bias
 * Thick-oxide mirrors, because a thin-oxide diode sits at 0.15 to 0.3 V while its copies see 0.45 to 0.55 V, and in
-* weak inversion that drain difference copied the low end 1.5 times high against 1.1 times at full scale.
+* weak inversion that drain difference copied the tail 1.8 times high at the low end and 1.14 times at full scale.
 xmd ireg ireg vssa vssa sg13_hv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u   ; receives ireg, the density of the integrators' tail diode, so the converter sees one drain voltage on itune and iregen
 xmd_off ireg pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the gate at ground
 
@@ -15,6 +15,10 @@ xms_a sa vagc ss vssa sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u
 xrs_b sbs ss vssa rppd w=1u l=11.2u   ; 2.9 kohm, see above
 xms_b sb vagcref sbs vssa sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u   ; as xms_a
 xmst ss ireg st vssa sg13_hv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u   ; 1:1 of xmd, wide for vds at ss_cold with vagcref at 0.64 V
+* The steering and pair tail nodes float between off devices in power-down, and with thick-oxide mirrors under
+* them the operating point at ss_cold found no solution. Each is pulled up to vdda, where the drains above them
+* rest, because a pull-down let the wide steering pair leak 1.5 uA a device at ff_hot.
+xss_on ss pdb vdda vdda sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; narrow and longer than minimum, leaks little into the tail while awake
 xmst_sw st clampb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; short switch, off while clamped, narrow for leakage
 xpa sa sa psd vdda sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u   ; wide, keeps sa high enough for xms_a at 1.08 V
 xpb sb sb psd vdda sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u   ; as xpa
@@ -36,6 +40,8 @@ xtb tsb nb tb vssa sg13_hv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=
 * short switches under the tails, because a long nmos stack alone leaks about 60 nA at ff, 85 C
 xta_sw ta clampb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; short switch, off while clamped, narrow for leakage
 xtb_sw tb clampb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xta_sw
+xtsa_on tsa pdb vdda vdda sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; as xss_on
+xtsb_on tsb pdb vdda vdda sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; as xss_on
 
 * pair a regenerates, pair b damps, drains crossed
 * Moderate inversion, so that the reach grows with the tuning current about like the integrator loss.
@@ -59,7 +65,7 @@ xn4 out n3 vssa vssa sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 xn3_off n3 clamp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the mirror off
 .ends regenerative_ota
 
-.subckt regenerative_pair vdda vssa outi outq gi gq grefi grefq iregen_i iregen_q vagc vagcref pd clamp clampb
-xreg_i vdda vssa gi grefi outi iregen_i vagc vagcref clamp clampb pd regenerative_ota
-xreg_q vdda vssa gq grefq outq iregen_q vagc vagcref clamp clampb pd regenerative_ota
+.subckt regenerative_pair vdda vssa outi outq gi gq grefi grefq iregen_i iregen_q vagc vagcref pd clamp clampb pdb
+xreg_i vdda vssa gi grefi outi iregen_i vagc vagcref clamp clampb pd pdb regenerative_ota
+xreg_q vdda vssa gq grefq outq iregen_q vagc vagcref clamp clampb pd pdb regenerative_ota
 .ends regenerative_pair

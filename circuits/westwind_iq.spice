@@ -12,7 +12,7 @@ xclamp_shift vdda vssa vddd vssd clamp_d clamp_a clampb_a level_shifter
 xbias vdda vssa pd_a pdb_a ib_tune ib_amp bias_ok bias_reference
 xtune vdda vssa vtune vref pd_a pdb_a ib_tune itune_i itune_q iregen_i iregen_q tune_converter
 xint vdda vssa outi outq gi gq grefi grefq vcmf vatt vclampi itune_i itune_q pd_a clamp_a clampb_a integrators
-xreg vdda vssa outi outq gi gq grefi grefq iregen_i iregen_q vagc vagcref_rc pd_a clamp_a clampb_a regenerative_pair
+xreg vdda vssa outi outq gi gq grefi grefq iregen_i iregen_q vagc vagcref_rc pd_a clamp_a clampb_a pdb_a regenerative_pair
 xamp vdda vssa vref outi outq ib_amp iregen_i iregen_q pd_a pdb_a clamp_a clampb_a vcm vcmf vclampi vatt vagc vagcref vagcref_rc amplitude_control
 
 * estimated wire loads between blocks

@@ -200,3 +200,37 @@ Amplitude low at the top of the range
 -------------------------------------
 
 At VTUNE = 0.9 V the integrators sink a systematic output current of about 4.7 uA at 22 uA of tuning current, which puts OUTI about 57 mV above vcmf and OUTQ 37 mV below it. The shared crest and trough holds take the higher crest and the lower trough, so the loop reads the centre difference as amplitude and settles at 170 to 179 mV at tt. The regenerative OTA's own systematic output current is 57 nA there. This is left to the integrators' headroom at the bounded full-scale current.
+
+Balance of vagc over the tuning range
+-------------------------------------
+
+With a regeneration floor of 0.6 uA and thin-oxide tail mirrors, vagc settled 7.0 mV above vagcref_rc at VTUNE = 0.2 V, 14.4 mV near 2 MHz and 23.7 mV at 0.9 V. A fast step of VTUNE from 0.2 V to 0.9 V left the steering 17 mV short while the loss grew 28 times, and the amplitude fell to 31.6 mV before the loop caught up.
+
+Operating-point runs of one regenerative OTA with ireg forced found the cause in the tail mirrors. The thin-oxide diodes (L = 2 um) sat at 0.15 to 0.28 V, while their copies xmst, xta and xtb saw 0.42 to 0.55 V on their drains. In weak inversion that difference raises the copies through DIBL, and the pair tails came out at 1.8 times the tuning current at VTUNE = 0.2 V, 1.5 times near 2 MHz and 1.14 times at 0.9 V. The low end therefore had about 60% more regeneration per microampere than the top.
+
+The changes below were tried on copies of the agc bench at tt with the extracted integrators. Each figure is the steering difference vagc - vagcref_rc in millivolts, averaged from 20 to 28 us. The first row comes from the agc and vtune_step runs of the merged design, and the last row is the circuit as kept.
+
+==================================================== ========== ========== ==========
+Change                                               VTUNE 0.2  VTUNE 0.5  VTUNE 0.9
+==================================================== ========== ========== ==========
+as merged                                            7.0        14.4       23.7
+regenerative pair w=57u l=0.28u, floor 0.2 uA        9.3        15.7       23.1
+thin-oxide mirrors at L = 8 um, no floor             13.3       18.4       24.5
+thick-oxide mirrors, no floor                        18.0       21.1       28.4
+thick-oxide mirrors, 3.6 kOhm under xms_b            17.0       16.8       15.1
+thick-oxide mirrors at 48 um, 2.9 kOhm under xms_b   17.0       17.3       17.9
+==================================================== ========== ========== ==========
+
+The wider regenerative pair changed little, because the pair was already in weak inversion. It was dropped, which also keeps the attenuator load that the integrators were trimmed against. Mirrors at L = 8 um still copied the low end 1.5 times high. Thick-oxide mirrors at the density of the integrators' tail diode sit at 0.55 to 0.7 V and copy the tuning current within 1 to 11%, and the floor is no longer needed, because the tail then scales with the loss down to the pedestal.
+
+The running oscillator still needs about 40% more net regeneration per microampere of tail at full scale than at the low end, more than the AC loss of the integrators predicts, so the steering pair alone settles 10 mV higher at the top. A resistor in the source of the reference device xms_b drops a voltage that grows with its share of the tail, about 0.4 mV at the low end and 9 mV at full scale with 2.9 kOhm, which cancels that rise. The preset follows the new balance at 18 mV. The bleed reference xbl_t and the detector bench's tail load use the thick-oxide diode too.
+
+Overshoot after a step of VREF
+------------------------------
+
+The agc bench gave 58.7% overshoot near 2 MHz against the 25% limit. A copy of that run with vagc, vint and vagcref_rc saved showed that the proportional path alone made the excess. Within 1 us of the step the steering difference rose by 1.5 mV through xrz, while vint moved by less than 0.1 mV, and the envelope grew by 17% in 1.5 us and passed its new level by 12 mV before the difference turned. The mirrors had copied the regenerative tails 1.5 times high at this point, and the plant gain with them. With the thick-oxide mirrors alone the copy gave 23%, with a wake preset 10 mV above the balance still decaying before the step. With the preset at the new balance and the same PI network, the agc bench gives 3.0% near 2 MHz.
+
+Power-down operating point with thick-oxide tails
+-------------------------------------------------
+
+With the thick-oxide tail mirrors the vtune_step run at ss_cold stopped at its power-down operating point (gmin and source stepping failed, then "timestep too small"). The steering tail node and the two pair tail nodes of each regenerative OTA float between off devices in power-down, and the thick-oxide devices under them leak almost nothing at -40 C. Whether the solver found a solution then depended on unrelated sizes, such as the width of xbl_t. Small NMOS devices to ground on these nodes let the operating point converge by gmin stepping alone, but the power-down current at ff_hot rose to 10 uA, because the wide, short steering devices then saw the full supply from their drains, which rest at VDDA, and leaked 1.5 uA each. The nodes are now pulled up to VDDA by small PMOS devices gated by pdb (xss_on, xtsa_on, xtsb_on), so no device above them has a drain-source voltage in power-down. The regenerative_pair cell gained the pdb port for them.
