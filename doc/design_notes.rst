@@ -221,16 +221,35 @@ thick-oxide mirrors, 3.6 kOhm under xms_b            17.0       16.8       15.1
 thick-oxide mirrors at 48 um, 2.9 kOhm under xms_b   17.0       17.3       17.9
 ==================================================== ========== ========== ==========
 
-The wider regenerative pair changed little, because the pair was already in weak inversion. It was dropped, which also keeps the attenuator load that the integrators were trimmed against. Mirrors at L = 8 um still copied the low end 1.5 times high. Thick-oxide mirrors at the density of the integrators' tail diode sit at 0.55 to 0.7 V and copy the tuning current within 1 to 11%, and the floor is no longer needed, because the tail then scales with the loss down to the pedestal.
+The wider regenerative pair changed little, because the pair was already in weak inversion. It was dropped, which also keeps the attenuator load that the integrators were trimmed against. Mirrors at L = 8 um still copied the low end 1.5 times high. Thick-oxide mirrors at the density of the integrators' tail diode sit at 0.5 to 0.65 V and copy the tuning current within 11%, and the floor is no longer needed, because the tail then scales with the loss down to the pedestal.
 
-The running oscillator still needs about 40% more net regeneration per microampere of tail at full scale than at the low end, more than the AC loss of the integrators predicts, so the steering pair alone settles 10 mV higher at the top. A resistor in the source of the reference device xms_b drops a voltage that grows with its share of the tail, about 0.4 mV at the low end and 9 mV at full scale with 2.9 kOhm, which cancels that rise. The preset follows the new balance at 18 mV. The bleed reference xbl_t and the detector bench's tail load use the thick-oxide diode too.
+With these mirrors the steering pair alone still settled 10 mV higher at VTUNE = 0.9 V than at 0.2 V, because the running oscillator needs relatively more regeneration at full scale than the AC loss of the integrators predicts. A resistor in the source of the reference device xms_b drops a voltage that grows with its share of the tail, about 0.4 mV at the low end and 9 mV at full scale with 2.9 kOhm, which cancels that rise. The preset follows the new balance at 18 mV. The bleed reference xbl_t and the detector bench's tail load use the thick-oxide diode too.
+
+With the balance flat, the vtune_step bench at tt gives a lowest cycle peak of 156.8 mV after the step up, against 31.6 mV before, and 186.5 mV after the step down, with settling times of 1.5 us and 1.0 us. At ff_hot the figures are 127.8 mV and 208.0 mV, settling in 5.8 us and 10.5 us.
 
 Overshoot after a step of VREF
 ------------------------------
 
-The agc bench gave 58.7% overshoot near 2 MHz against the 25% limit. A copy of that run with vagc, vint and vagcref_rc saved showed that the proportional path alone made the excess. Within 1 us of the step the steering difference rose by 1.5 mV through xrz, while vint moved by less than 0.1 mV, and the envelope grew by 17% in 1.5 us and passed its new level by 12 mV before the difference turned. The mirrors had copied the regenerative tails 1.5 times high at this point, and the plant gain with them. With the thick-oxide mirrors alone the copy gave 23%, with a wake preset 10 mV above the balance still decaying before the step. With the preset at the new balance and the same PI network, the agc bench gives 3.0% near 2 MHz.
+The agc bench gave 58.7% overshoot near 2 MHz against the 25% limit. A copy of that run with vagc, vint and vagcref_rc saved showed that the proportional path alone made the excess. Within 1 us of the step the steering difference rose by 1.5 mV through xrz, while vint moved by less than 0.1 mV, and the envelope grew by 17% in 1.5 us and passed its new level by 12 mV before the difference turned. The mirrors had copied the regenerative tails 1.5 times high at this point, and the plant gain with them. With the thick-oxide mirrors alone the copy gave 23%, with a wake preset 10 mV above the balance still decaying before the step. With the preset at the new balance and the same PI network, the agc bench at tt gives 1.7% near 2 MHz, 12.2% at VTUNE = 0.2 V and 4.6% at 0.9 V.
 
 Power-down operating point with thick-oxide tails
 -------------------------------------------------
 
-With the thick-oxide tail mirrors the vtune_step run at ss_cold stopped at its power-down operating point (gmin and source stepping failed, then "timestep too small"). The steering tail node and the two pair tail nodes of each regenerative OTA float between off devices in power-down, and the thick-oxide devices under them leak almost nothing at -40 C. Whether the solver found a solution then depended on unrelated sizes, such as the width of xbl_t. Small NMOS devices to ground on these nodes let the operating point converge by gmin stepping alone, but the power-down current at ff_hot rose to 10 uA, because the wide, short steering devices then saw the full supply from their drains, which rest at VDDA, and leaked 1.5 uA each. The nodes are now pulled up to VDDA by small PMOS devices gated by pdb (xss_on, xtsa_on, xtsb_on), so no device above them has a drain-source voltage in power-down. The regenerative_pair cell gained the pdb port for them.
+With the thick-oxide tail mirrors the vtune_step run at ss_cold stopped at its power-down operating point (gmin and source stepping failed, then "timestep too small"). The steering tail node and the two pair tail nodes of each regenerative OTA float between off devices in power-down, and the thick-oxide devices under them leak almost nothing at -40 C. Whether the solver found a solution then depended on unrelated sizes, such as the width of xbl_t. Small NMOS devices to ground on these nodes let the operating point converge by gmin stepping, but the power-down current at ff_hot rose to 10 uA, because the wide, short steering devices then saw the full supply from their drains, which rest at VDDA, and leaked 1.5 uA each. The nodes are now pulled up to VDDA by small PMOS devices gated by pdb (xss_on, xtsa_on, xtsb_on), so no device above them has a drain-source voltage in power-down. The regenerative_pair cell gained the pdb port for them. With the pull-ups, gmin and source stepping still fail at ss_cold, but the transient operating point completes in the agc, vtune_step and tune runs there. A node that keeps the stepping methods from converging has not been found.
+
+AGC settling at ss_cold
+-----------------------
+
+At ss_cold the agc bench gives 37.0% near 2 MHz and 33.1% at VTUNE = 0.2 V, against 25%, while VTUNE = 0.9 V gives 10.3% and every point at tt and ff_hot stays under 13%. The envelope does not ring. It rises for about 20 us after the step and is still rising in the final window, so the bench reads the slow approach as overshoot. Copies of the run with vagc saved, with xcagc at 7.5 pF and 5 pF, show why. The settled steering difference near 2 MHz rises from about 18 mV to 21 mV with the 10% larger amplitude at ss_cold, against 0.6 mV at tt, so the regeneration there loses reach with amplitude faster, probably because the 54 mV gate swing of the regenerative pair is a larger part of its 2nUT at -40 C. The error amplifier moved vagc by only 0.2 to 0.5 mV/us for that error, even with 7.5 pF.
+
+Three values of xcagc were tried on copies of the agc bench with the extracted integrators:
+
+=========== ============== ============== ========================================================
+xcagc       ss_cold, 0.5   ss_cold, 0.2   remarks
+=========== ============== ============== ========================================================
+15 pF       37.0%          33.1%          kept
+7.5 pF      32.2%          23.4%
+5 pF        34.6%          14.1%          tt 11.9% at 0.2 V and 0.3% at 0.9 V, but the wake rings
+=========== ============== ============== ========================================================
+
+With 5 pF the wake rings slowly (at tt and VTUNE = 0.2 V the envelope falls to 166 mV after release and reaches 214 mV at 24 us), which puts the READY rows at risk, and the 2 MHz row at ss_cold still misses. The capacitor stays at 15 pF. The remedy is more linear regeneration at the cold corner, so that the balance depends less on amplitude, or more error current with a matching cut of xrz, and both change the balance over the tuning range that the previous notes set.
