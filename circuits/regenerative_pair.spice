@@ -31,7 +31,7 @@ xpa2 na sa psm vdda sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=
 xpb2 nb sb psm vdda sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u   ; 1:1 of xpb
 * short switches above the wide pmos, so that they do not leak across the supply in power-down
 xpsm_sw psm pd vdda vdda sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; as xpsd_sw, the same drop as the diodes see
-xna na na vssa vssa sg13_hv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u   ; tail mirror diode
+xna na na vssa vssa sg13_hv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u   ; tail mirror diode, as xmd
 xnb nb nb vssa vssa sg13_hv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u   ; as xna
 xna_off na clamp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the mirror off
 xnb_off nb clamp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the mirror off
@@ -44,9 +44,9 @@ xtsa_on tsa pdb vdda vdda sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1
 xtsb_on tsb pdb vdda vdda sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; as xss_on
 
 * pair a regenerates, pair b damps, drains crossed
-* Moderate inversion, so that the reach grows with the tuning current about like the integrator loss.
+* Weak inversion over the range. A pair with 5.7 times the w/l at the same area moved the balance by less than 2 mV.
 * w*l is kept at 16 um2, because the gates load the integrators' attenuators.
-xma_in d2 in tsa vssa sg13_lv_nmos w=24u l=0.67u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u   ; w/l 36, moderate inversion from 0.2 to 8 uA a device
+xma_in d2 in tsa vssa sg13_lv_nmos w=24u l=0.67u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u   ; w/l 36 at the gate area the attenuators were trimmed for
 xma_ref d1 ref tsa vssa sg13_lv_nmos w=24u l=0.67u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u   ; as xma_in
 xmb_in d1 in tsb vssa sg13_lv_nmos w=24u l=0.67u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u   ; as xma_in
 xmb_ref d2 ref tsb vssa sg13_lv_nmos w=24u l=0.67u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u   ; as xma_in
