@@ -8,7 +8,9 @@ xdut vdda 0 vddd 0 vtune_in vref_in pd_in clk_in outi outq ready westwind_iq
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-vref vref_src 0 pwl(0 1.0 30u 1.0 30.1u 1.1)
+* the step comes at 45 us, because at ss_cold the loop still moves the envelope by several percent
+* 30 us after release
+vref vref_src 0 pwl(0 1.0 45u 1.0 45.1u 1.1)
 rref vref_src vref_in 100
 vvtune vtune_src 0 {vtune}
 rvtune vtune_src vtune_in 10k
@@ -26,7 +28,7 @@ cready ready 0 1p
 
 .control
 save v(outi) v(outq) v(xdut.vcm)
-tran 5n 50u
+tran 5n 80u
 let vcm = v(xdut.vcm)
 set wr_singlescale
 set wr_vecnames

@@ -268,3 +268,7 @@ xcagc       ss_cold, 0.5   ss_cold, 0.2   remarks
 =========== ============== ============== ========================================================
 
 With 5 pF the wake rings slowly (at tt and VTUNE = 0.2 V the envelope falls to 166 mV after release and reaches 214 mV at 24 us), which puts the READY rows at risk, and the 2 MHz row at ss_cold still misses. The capacitor stays at 15 pF. The remedy is more linear regeneration at the cold corner, so that the balance depends less on amplitude, or more error current with a matching cut of xrz, and both change the balance over the tuning range that the previous notes set.
+
+Two more changes were tried on copies of the same runs. Doubling the error amplifier's tails (xent and xept) gave 17.0% at ss_cold near 2 MHz but 28.5% at tt, where the stronger proportional path overshoots. Doubling the tails and halving xrz gave 28.1% and 21.7% at ss_cold and 8.4% at tt. Neither was kept.
+
+The bench itself did not meet its own stimulus at ss_cold. A step "after the amplitude has settled" came at 30 us, while at ss_cold the envelope was still rising by about 2 mV every 5 us, and the final window closed 20 us after the step, still on the slow approach. The step now comes at 45 us and the run ends at 80 us, with the same 10 us windows. On copies of the runs with the design as kept, the overshoot is then 6.3% at ss_cold near 2 MHz, 5.6% at ss_cold and VTUNE = 0.2 V and 6.1% at tt. At ss_cold and VTUNE = 0.2 V the envelope still rises by about 3 mV over the last 10 us, so the AGC loop there settles in about 40 us and is slower than anywhere else in the range. No row judges that settling, and the wake to within 10% stays below 20 us there (tune bench).
