@@ -36,10 +36,10 @@ cready ready 0 1p
 .control
 save v(outi) v(outq) v(ready) v(xdut.clamp_a) v(xdut.vcm) i(vdda)
 tran 5n 46u
-* one period after release, so that 0.5 MHz still fits in a 14 us search run at ss_cold
-meas tran tfirst when v(outi)=v(xdut.vcm) rise=1 from=6u
-meas tran tlast when v(outi)=v(xdut.vcm) rise=2 from=6u
-let fsearch = 1/(tlast - tfirst)/1e6
+* two periods from 10 us, once the wake has settled, so that 0.5 MHz still fits in a 16 us search run
+meas tran tfirst when v(outi)=v(xdut.vcm) rise=1 from=10u
+meas tran tlast when v(outi)=v(xdut.vcm) rise=3 from=10u
+let fsearch = 2/(tlast - tfirst)/1e6
 echo "search_mhz $&fsearch"
 let clamp = v(xdut.clamp_a)
 set wr_singlescale

@@ -204,7 +204,7 @@ At VTUNE = 0.9 V the integrators sink a systematic output current of about 4.7 u
 Frequency window of the search at the slow end
 ----------------------------------------------
 
-The tune run at ss_cold failed at VTUNE = 0.2 V although the macro oscillated. Every wake deck carried the search's own frequency measurement, which counts three rising crossings of the mean of OUTI over 8 to 12 us. At 0.4 MHz that window holds less than two cycles and the mean sat 220 mV above VCM, so the third crossing never came, ngspice reported an error, and the run was retried and failed. Only the search runs now carry that measurement, and the wakes at the ends and at 2 MHz are measured from their waveforms.
+The tune run at ss_cold failed at VTUNE = 0.2 V although the macro oscillated. Every wake deck carried the search's own frequency measurement, which counts three rising crossings of the mean of OUTI over 8 to 12 us. At 0.4 MHz that window holds less than two cycles and the mean sat 220 mV above VCM, so the third crossing never came, ngspice reported an error, and the run was retried and failed. Only the search runs now carry that measurement, and the wakes at the ends and at 2 MHz are measured from their waveforms. The same window failed the search itself at ss_cold, where VTUNE = 0.48 V gives 0.5 MHz. A first fix timed one period from release in a 14 us run, but that period read up to 6% away from the settled frequency, and two mismatch samples ended at 2.11 and 2.12 MHz. The search now times two periods of OUTI against VCM from 10 us in a 16 us run.
 
 Power-up run shorter than the wake
 ----------------------------------

@@ -19,14 +19,14 @@ VTUNE_START = 0.48
 VTUNE_RANGE = (0.2, 0.9)
 SLOPE_START = 10.0
 SEARCH_RUNS = 3
-SEARCH_STOP = "14u"
+SEARCH_STOP = "16u"
 SEARCH_CYCLES = 70
 FINAL_CYCLES = 260
 CLOSE_ENOUGH = 0.005
 TUNE_ENDS = (("low", 0.2), ("high", 0.9))
 TUNE_STOP = "36u"
 MINUTES = 20
-SEARCH_LINES = re.compile(r"^(\* one period after release.*|meas tran (tfirst|tlast) .*|let fsearch = .*|echo \"search_mhz .*)\n", re.M)
+SEARCH_LINES = re.compile(r"^(\* two periods from 10 us.*|meas tran (tfirst|tlast) .*|let fsearch = .*|echo \"search_mhz .*)\n", re.M)
 
 
 class BenchError(Exception):
