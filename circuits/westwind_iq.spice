@@ -6,7 +6,13 @@
 xpd_buf pd_d pd vddd vssd sg13g2_buf_1
 xpd_shift vdda vssa vddd vssd pd_d pd_a pdb_a level_shifter
 xseq vddd vssd clk pd bias_ok clamp_d ready wake_sequencer_cosim
-xclamp_shift vdda vssa vddd vssd clamp_d clamp_a clampb_a level_shifter
+xclamp_shift vdda vssa vddd vssd clamp_d clamp_s clampb_s level_shifter
+
+* clamped whenever powered down
+* The sequencer's outputs start low until its first event, so without this the operating point is solved
+* unclamped in power-down, with the clamp-gated holds open and many nodes resting on leakage.
+xclamp_nor clampb_a clamp_s pd_a vdda vssa sg13g2_nor2_1
+xclamp_inv clamp_a clampb_a vdda vssa sg13g2_inv_1
 
 * analog blocks
 xbias vdda vssa pd_a pdb_a ib_tune ib_amp bias_ok bias_reference

@@ -250,7 +250,7 @@ The agc bench gave 58.7% overshoot near 2 MHz against the 25% limit. A copy of t
 Power-down operating point with thick-oxide tails
 -------------------------------------------------
 
-With the thick-oxide tail mirrors the vtune_step run at ss_cold stopped at its power-down operating point (gmin and source stepping failed, then "timestep too small"). The steering tail node and the two pair tail nodes of each regenerative OTA float between off devices in power-down, and the thick-oxide devices under them leak almost nothing at -40 C. Whether the solver found a solution then depended on unrelated sizes, such as the width of xbl_t. Small NMOS devices to ground on these nodes let the operating point converge by gmin stepping, but the power-down current at ff_hot rose to 10 uA, because the wide, short steering devices then saw the full supply from their drains, which rest at VDDA, and leaked 1.5 uA each. The nodes are now pulled up to VDDA by small PMOS devices gated by pdb (xss_on, xtsa_on, xtsb_on), so no device above them has a drain-source voltage in power-down. The regenerative_pair cell gained the pdb port for them. With the pull-ups, gmin and source stepping still fail at ss_cold, but the transient operating point completes in the agc, vtune_step and tune runs there. A node that keeps the stepping methods from converging has not been found.
+With the thick-oxide tail mirrors the vtune_step run at ss_cold stopped at its power-down operating point (gmin and source stepping failed, then "timestep too small"). The steering tail node and the two pair tail nodes of each regenerative OTA float between off devices in power-down, and the thick-oxide devices under them leak almost nothing at -40 C. Whether the solver found a solution then depended on unrelated sizes, such as the width of xbl_t. Small NMOS devices to ground on these nodes let the operating point converge by gmin stepping, but the power-down current at ff_hot rose to 10 uA, because the wide, short steering devices then saw the full supply from their drains, which rest at VDDA, and leaked 1.5 uA each. The nodes are now pulled up to VDDA by small PMOS devices gated by pdb (xss_on, xtsa_on, xtsb_on), so no device above them has a drain-source voltage in power-down. The regenerative_pair cell gained the pdb port for them. With the pull-ups, gmin and source stepping still failed at ss_cold, and only the transient operating point completed. The cause was the clamp. The sequencer's outputs stand low at the operating point until its first event, so the macro was solved unclamped in power-down, with every hold gated by clamp or clampb open and 44 nodes resting between off devices. The clamp that reaches the analog blocks is now the OR of the sequencer's clamp and pd_a, in two standard cells on VDDA, so the macro is clamped whenever it is powered down. The pd operating point at ss_cold then converges by gmin stepping, with only the nodes inside switched branches left between rails.
 
 AGC settling at ss_cold
 -----------------------
