@@ -1,49 +1,30 @@
 Architecture
 ============
 
-westwind-iq is the quadrature transconductance-amplifier-capacitor loop of Rodriguez-Vazquez et al., "On the Design of Voltage-Controlled Sinusoidal Oscillators Using OTA's" (Section III-A), with its amplitude held by automatic gain control and no limiter (Section IV-B). Two OTA-C integrators, one inverting, form a lossless loop with w0 = Gm/C. A steerable regenerative OTA on each integrator node cancels the loss of that node, and a trough detector with a replica drives a PI integrator that steers both regenerative OTAs until the damping returns to zero. The block diagram and ports are in the README.
+westwind-iq is the quadrature transconductance-amplifier-capacitor loop of Rodriguez-Vazquez et al., "On the Design of Voltage-Controlled Sinusoidal Oscillators Using OTA's" (Section III-A), with its amplitude held by automatic gain control and no limiter (Section IV-B). Two OTA-C integrators, one inverting, form a lossless loop with w0 = Gm/C. A steerable regenerative OTA on each integrator node cancels the loss of that node, and crest and trough detectors, each against its own replica, drive a PI integrator that steers both regenerative OTAs until the damping returns to zero. The block diagram and ports are in the README.
 
-This page gives the design as changed for the whole tuning range. The figures quoted from the first circuit come from its sign-off run on the schematic, or from AC runs of the integrators and regenerative_pair cells at tt with ideal bias (integrator loss at OUTI, regeneration at OUTI for OUTI driven alone).
+The figures below come from the benches named beside them, at tt unless a corner is given, with the extracted integrators in every macro bench.
 
-Loss and regeneration across the range
---------------------------------------
+Regeneration across the range
+-----------------------------
 
-The loss that the regeneration must cancel is mostly the output conductance of the integrator OTA, seen at each node together with the attenuator's resistive arm and the regenerative OTA's own output conductance. In the first circuit it grows much faster than the regeneration available per volt of steering.
+The loss that the regeneration must cancel is mostly the output conductance of the integrator OTA, seen at each node together with the attenuator's resistive arm and the regenerative OTA's own output conductance. It grows with the tuning current about as itune^0.6, from 1.4 uS at the bottom of the range to 23.7 uS at the top (see the table under Tuning current).
 
-.. list-table::
-   :header-rows: 1
+Each regenerative OTA takes a tail equal to the tuning current (iregen) from the converter. Thick-oxide mirrors at the current density of the integrators' tail diode copy it into the steering pair, because thin-oxide mirrors in weak inversion copied the low end up to 1.8 times high through the drain voltage of their copies. The steering pair (vagc against vagcref_rc) runs in weak inversion at every tuning current, so its split is tanh(dV/2nUT) whatever the tail, and it divides the tail between a regenerating pair and a damping pair with crossed drains. The regeneration per volt of vagc then scales with the tail, and so about with the loss. The running oscillator needs a little more regeneration at full scale than the AC loss predicts, and a 2.9 kOhm resistor under the reference side of the steering pair, whose drop grows with that side's share of the tail, takes this up.
 
-   * - Tuning current
-     - Integrator Gm
-     - Loss at OUTI
-     - Regeneration per volt of vagc near balance
-   * - 1 uA (pedestal)
-     - 44 uS
-     - 3.8 uS
-     - 100 uS/V
-   * - 5 uA (2 MHz)
-     - 81 uS
-     - 8.8 uS
-     - 150 uS/V
-   * - 22 uA (full scale)
-     - 145 uS
-     - 23.4 uS
-     - 166 uS/V
+The settled steering difference vagc - vagcref_rc is 17.0 mV at VTUNE = 0.2 V, 17.3 mV near 2 MHz and 17.9 mV at 0.9 V (copies of the agc bench). The wake preset sits at 18 mV. Because the balance hardly moves, a 100 ns step of VTUNE across the whole range leaves the loop nearly at its new balance, and the lowest cycle peak after the step up is 157 mV at tt (vtune_step bench).
 
-The loss grows about as itune^0.6. The steering pair (W/L of 0.5 in strong inversion) splits less per volt as its tail grows, which nearly cancels the growth of the regenerative pairs' gm, so the regeneration per volt grows as itune^0.16. The settled vagc must then move by about 115 mV over the range, further than the AGC integrator can follow at release.
+AGC loop
+--------
 
-The steering pair moves to weak inversion (inversion coefficient below 0.1 at the full-scale tail), so its split is tanh(dV/2nUT) whatever the tail current, and the regenerative pairs stay in moderate inversion, where their gm grows about as itune^0.6, like the loss. The regeneration per volt of vagc then scales with the loss, and the fraction of the reach needed to cancel it stays nearly constant over VTUNE. The target is a settled vagc within 30 mV over VTUNE 0.2 to 0.9 V at each corner. The reach at balance is about twice the loss at every point of the range, so that the oscillation restarts after a fast VTUNE step.
-
-With the steering slope three to five times steeper, the AGC integrator's gain falls in proportion. The loop crossover then scales with the regeneration (about itune^0.6) and w0 with Gm (about itune^0.4), so crossover in cycles changes by less than a factor of two over the range. The PI zero is placed for the low end, and the margin is checked at both ends. The vagc preset at release stays within the loop's reach at both ends because the settled vagc no longer moves.
+The error amplifier takes the trough pair (NMOS, 6.25 nA tail) and the folded crest pair (PMOS) into one load, and drives a PI network of 500 kOhm (xrz) and 15 pF (xcagc) that returns to vagcref. The capacitor returns to vagcref, and the steering reference passes an equal rhigh into an equal gate load (vagcref_rc), so a step of VREF moves vagc with its reference and changes only the amplitude reference. The PI zero sits near 21 kHz. At ss_cold and the bottom of the range the loop is slowest, and the envelope there takes about 40 us to settle after a 10% step of VREF.
 
 Centre and detector
 -------------------
 
-A step of VREF moves VCM, and so the centre of the oscillation, by 0.55 times the step. In the first circuit VCM settles in about 0.1 us and feeds the reference arms of every OTA, so the state is displaced from its new centre and the envelope jumps by up to 78 mV for a 21 mV step of the reference. The reference arms of the integrator and regenerative OTAs are therefore fed from a filtered and buffered VCM (vcmf). VCM passes an rhigh RC filter of about 5 us (five periods at 1 MHz) that carries no DC current, and a unity-gain follower with a long-channel NMOS input pair drives the reference arms from it. A switch shorts the filter while clamped, so the wake is unchanged. The converter's return tap is not filtered, because a step there moves every tail together and changes the frequency but not the damping.
+A step of VREF moves VCM, and so the centre of the oscillation, by 0.55 times the step. The reference arms of the integrators are therefore fed from a filtered and buffered centre (vcmf). VCM passes an rhigh RC filter of 5 us that carries no DC current, and a unity-gain follower with a long-channel NMOS input pair drives the reference arms from it. While the clamps are closed, a switch shorts the filter and another joins vcmf to the string tap, so the wake sees the centre at once and OUTQ, clamped to vcmf, reaches it before release.
 
-The centre of the oscillation then follows vcmf while the amplitude reference steps at once. The detector is therefore made insensitive to the centre. It holds the crest and the trough of the outputs, with NMOS followers for the crest and PMOS followers for the trough, each against its own replica at VCM + 200 mV and VCM - 200 mV scaled by VREF. The AGC error amplifier adds the two differences in one load, an NMOS pair for the trough side and a PMOS pair for the crest side, so its balance is the peak-to-peak amplitude and a shift of the centre, or a systematic offset of an output, cancels to the mismatch of the two pairs' weights.
-
-The detector's small-signal pole, I_bleed/(2 pi C_hold n UT), is fixed in absolute frequency, while the loop crossover grows with the regeneration. The crossover is therefore placed for the top of the range at the ff_hot bound, with the detector and ripple poles at least three times above it and the PI zero below the crossover at the bottom of the range. Droop and wake time are then checked at the bottom of the range. The detector row is held at 1 MHz and 4 MHz as well as 2 MHz.
+The detector holds the crest and the trough of both outputs, with NMOS followers for the crest and PMOS followers in their own wells for the trough, each against its own replica on a VREF tap (VCM + 200 mV and VCM - 200 mV). The error amplifier adds the two differences, so its balance is the peak-to-peak amplitude, and a shift of the centre cancels to the mismatch of the two pairs' weights (centre gain 0.036 at tt on the detector bench). The hold capacitors are bled by a fixed 0.4 uA and by a copy of the regenerative tail, so the droop between peaks stays near 20 mV over the range. The detector shows 96% of a 10% fall of a 2 MHz amplitude over the second cycle after the fall (detector bench).
 
 Tuning current
 --------------
@@ -74,6 +55,8 @@ Supplies
 --------
 
 The VDDA domain must be safe with VDDD absent. A small detector on VDDA, high while VDDD is absent, forces both latch nodes of each level shifter, with a PMOS pull-up on one and an NMOS pull-down on the other, into the power-down and clamped states. bias_ok also requires VDDA above about 1.0 V, from a detector that runs on the reference current and is off in power-down.
+
+The clamp that reaches the analog blocks is the OR of the sequencer's clamp and pd_a, so the macro is clamped whenever it is powered down, including at the operating point, where the sequencer's outputs still stand low.
 
 VREF present before VDDA must not reach VDDA. The string top switches, and the converter divider's switch, have their wells on VREF, and their gates are pulled to VREF through rhigh and pulled down by an NMOS on pdb_a only while awake, so they are off whenever VDDA is absent. The strings' bottom ends stay on VSSA in power-down, so every tap rests at ground and no tap floats.
 
