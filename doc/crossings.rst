@@ -17,6 +17,18 @@ Written by crossings/run.sh (make crossings) from the schematic. Each block's sh
    * - ff_passive_high
      - ff, 1.2 V, 27 C, res and cap at their high ends (wcs)
 
+Rows missed
+-----------
+
+- detector_error, missed on the schematic: -5.80929 % (at least -5, at most 5) at ff_hot_low
+- detector_error_4mhz, missed on the schematic: -7.72623 % (at least -5, at most 5) at ff_hot_low fdet=4000000.0 itune=22u
+- detector_centre, missed on the schematic: -0.113856 (at least -0.1, at most 0.1) at ff_hot_low
+- integrator_vds_margin, missed on the schematic: 37.6574 mV (at least 50) at ss_passive_low
+- integrator_vds_margin_low_supply, missed on the schematic: 42.6009 mV (at least 50) at ss_passive_low vdd=1.08
+- bias_ok_supply, missed on the schematic: 0.940502 V (at least 0.95, at most 1.05) at ff_hot_low
+- bias_ok_supply, missed on the schematic: 0.848465 V (at least 0.95, at most 1.05) at ff_passive_high
+- bias_ok_supply, missed on the schematic: 1.13625 V (at least 0.95, at most 1.05) at ss_passive_low
+
 ss_cold_high
 ------------
 
@@ -47,21 +59,21 @@ detector (pass):
 
 ::
 
-   detector ss_cold_high: i_base=8.4761e-10, i_high=-1.7267e-09, i_centre=3.4498e-10, sum_before=-0.33138, sum_cycle2=-0.3606, sum_after=-0.36245, vcm_mean=0.54694, vcmf_mean=0.55124, error_pct=1.6463, centre_gain=0.097624, fall_tracked_pct=94.053, follower_offset_mv=4.3022
-   row detector_error, met on the schematic: 1.64629 % (at least -5, at most 5) at ss_cold_high
-   row detector_error_1mhz, met on the schematic: 2.86081 % (at least -5, at most 5) at ss_cold_high fdet=1000000.0 itune=1u
-   row detector_error_4mhz, met on the schematic: 0.551847 % (at least -5, at most 5) at ss_cold_high fdet=4000000.0 itune=22u
-   row detector_fall, met on the schematic: 94.0532 % (at least 80) at ss_cold_high
-   row detector_centre, met on the schematic: 0.0976241 (at least -0.1, at most 0.1) at ss_cold_high
+   detector ss_cold_high: i_base=9.2154e-10, i_high=-1.6215e-09, i_centre=4.2673e-10, sum_before=-0.33971, sum_cycle2=-0.36954, sum_after=-0.3707, vcm_mean=0.54694, vcmf_mean=0.55124, error_pct=1.8119, centre_gain=0.097285, fall_tracked_pct=96.247, follower_offset_mv=4.302
+   row detector_error, met on the schematic: 1.81186 % (at least -5, at most 5) at ss_cold_high
+   row detector_error_1mhz, met on the schematic: 2.93294 % (at least -5, at most 5) at ss_cold_high fdet=1000000.0 itune=1u
+   row detector_error_4mhz, met on the schematic: 0.671542 % (at least -5, at most 5) at ss_cold_high fdet=4000000.0 itune=22u
+   row detector_fall, met on the schematic: 96.2466 % (at least 80) at ss_cold_high
+   row detector_centre, met on the schematic: 0.097285 (at least -0.1, at most 0.1) at ss_cold_high
 
 pd (pass):
 
 ::
 
-   pd ss_cold_high: ivdda=-1.2578e-09, ivdda_split=-1.0651e-09, ivdda_absent=-1.1472e-09, ipd_na=1.2578, ipd_split_na=1.0651, ipd_vddd_absent_na=1.1473
-   row powerdown_current, met on the schematic: 1.25776 nA (at most 250) at ss_cold_high
-   row powerdown_split_supplies, met on the schematic: 1.0651 nA (at most 250) at ss_cold_high
-   row powerdown_vddd_absent, met on the schematic: 1.14725 nA (at most 250) at ss_cold_high
+   pd ss_cold_high: ivdda=-8.0418e-10, ivdda_split=-8.0007e-10, ivdda_absent=-9.7509e-10, ipd_na=0.80419, ipd_split_na=0.80007, ipd_vddd_absent_na=0.97509
+   row powerdown_current, met on the schematic: 0.804185 nA (at most 250) at ss_cold_high
+   row powerdown_split_supplies, met on the schematic: 0.800072 nA (at most 250) at ss_cold_high
+   row powerdown_vddd_absent, met on the schematic: 0.975091 nA (at most 250) at ss_cold_high
 
 ff_hot_low
 ----------
@@ -93,21 +105,21 @@ detector (exit 1):
 
 ::
 
-   detector ff_hot_low: i_base=-3.4691e-09, i_high=-6.4427e-09, i_centre=-2.7855e-09, sum_before=-0.0032644, sum_cycle2=-0.03109, sum_after=-0.031888, vcm_mean=0.54757, vcmf_mean=0.54723, error_pct=-5.8331, centre_gain=-0.11494, fall_tracked_pct=97.211, follower_offset_mv=-0.3469
-   row detector_error, missed on the schematic: -5.83314 % (at least -5, at most 5) at ff_hot_low
-   row detector_error_1mhz, met on the schematic: -3.50108 % (at least -5, at most 5) at ff_hot_low fdet=1000000.0 itune=1u
-   row detector_error_4mhz, missed on the schematic: -7.82245 % (at least -5, at most 5) at ff_hot_low fdet=4000000.0 itune=22u
-   row detector_fall, met on the schematic: 97.2109 % (at least 80) at ff_hot_low
-   row detector_centre, missed on the schematic: -0.11494 (at least -0.1, at most 0.1) at ff_hot_low
+   detector ff_hot_low: i_base=-3.4737e-09, i_high=-6.4635e-09, i_centre=-2.7929e-09, sum_before=0.0039038, sum_cycle2=-0.023728, sum_after=-0.024778, vcm_mean=0.54757, vcmf_mean=0.54723, error_pct=-5.8093, centre_gain=-0.11386, fall_tracked_pct=96.34, follower_offset_mv=-0.3474
+   row detector_error, missed on the schematic: -5.80929 % (at least -5, at most 5) at ff_hot_low
+   row detector_error_1mhz, met on the schematic: -3.7648 % (at least -5, at most 5) at ff_hot_low fdet=1000000.0 itune=1u
+   row detector_error_4mhz, missed on the schematic: -7.72623 % (at least -5, at most 5) at ff_hot_low fdet=4000000.0 itune=22u
+   row detector_fall, met on the schematic: 96.3396 % (at least 80) at ff_hot_low
+   row detector_centre, missed on the schematic: -0.113856 (at least -0.1, at most 0.1) at ff_hot_low
 
 pd (pass):
 
 ::
 
-   pd ff_hot_low: ivdda=-1.4753e-07, ivdda_split=-1.4757e-07, ivdda_absent=-1.4891e-07, ipd_na=147.53, ipd_split_na=147.57, ipd_vddd_absent_na=148.91
-   row powerdown_current, met on the schematic: 147.525 nA (at most 250) at ff_hot_low
-   row powerdown_split_supplies, met on the schematic: 147.57 nA (at most 250) at ff_hot_low
-   row powerdown_vddd_absent, met on the schematic: 148.907 nA (at most 250) at ff_hot_low
+   pd ff_hot_low: ivdda=-1.3651e-07, ivdda_split=-1.3651e-07, ivdda_absent=-1.3784e-07, ipd_na=136.51, ipd_split_na=136.51, ipd_vddd_absent_na=137.84
+   row powerdown_current, met on the schematic: 136.514 nA (at most 250) at ff_hot_low
+   row powerdown_split_supplies, met on the schematic: 136.514 nA (at most 250) at ff_hot_low
+   row powerdown_vddd_absent, met on the schematic: 137.844 nA (at most 250) at ff_hot_low
 
 ss_passive_low
 --------------
@@ -139,21 +151,21 @@ detector (pass):
 
 ::
 
-   detector ss_passive_low: i_base=-1.1789e-09, i_high=-3.9332e-09, i_centre=-1.2387e-09, sum_before=-0.25116, sum_cycle2=-0.27992, sum_after=-0.2808, vcm_mean=0.54645, vcmf_mean=0.5496, error_pct=-2.1402, centre_gain=0.010853, fall_tracked_pct=97.036, follower_offset_mv=3.1511
-   row detector_error, met on the schematic: -2.14021 % (at least -5, at most 5) at ss_passive_low
-   row detector_error_1mhz, met on the schematic: 0.0362452 % (at least -5, at most 5) at ss_passive_low fdet=1000000.0 itune=1u
-   row detector_error_4mhz, met on the schematic: -3.87643 % (at least -5, at most 5) at ss_passive_low fdet=4000000.0 itune=22u
-   row detector_fall, met on the schematic: 97.0362 % (at least 80) at ss_passive_low
-   row detector_centre, met on the schematic: 0.0108528 (at least -0.1, at most 0.1) at ss_passive_low
+   detector ss_passive_low: i_base=-1.1303e-09, i_high=-3.8756e-09, i_centre=-1.1855e-09, sum_before=-0.25421, sum_cycle2=-0.28305, sum_after=-0.28382, vcm_mean=0.54645, vcmf_mean=0.5496, error_pct=-2.0586, centre_gain=0.010057, fall_tracked_pct=97.425, follower_offset_mv=3.151
+   row detector_error, met on the schematic: -2.05859 % (at least -5, at most 5) at ss_passive_low
+   row detector_error_1mhz, met on the schematic: -0.0548589 % (at least -5, at most 5) at ss_passive_low fdet=1000000.0 itune=1u
+   row detector_error_4mhz, met on the schematic: -3.76074 % (at least -5, at most 5) at ss_passive_low fdet=4000000.0 itune=22u
+   row detector_fall, met on the schematic: 97.4253 % (at least 80) at ss_passive_low
+   row detector_centre, met on the schematic: 0.0100573 (at least -0.1, at most 0.1) at ss_passive_low
 
 pd (pass):
 
 ::
 
-   pd ss_passive_low: ivdda=-3.1332e-09, ivdda_split=-2.0011e-09, ivdda_absent=-1.788e-09, ipd_na=3.1332, ipd_split_na=2.0011, ipd_vddd_absent_na=1.7879
-   row powerdown_current, met on the schematic: 3.13315 nA (at most 250) at ss_passive_low
-   row powerdown_split_supplies, met on the schematic: 2.00108 nA (at most 250) at ss_passive_low
-   row powerdown_vddd_absent, met on the schematic: 1.78795 nA (at most 250) at ss_passive_low
+   pd ss_passive_low: ivdda=-1.1115e-09, ivdda_split=-1.1064e-09, ivdda_absent=-1.2649e-09, ipd_na=1.1115, ipd_split_na=1.1064, ipd_vddd_absent_na=1.2649
+   row powerdown_current, met on the schematic: 1.1115 nA (at most 250) at ss_passive_low
+   row powerdown_split_supplies, met on the schematic: 1.10643 nA (at most 250) at ss_passive_low
+   row powerdown_vddd_absent, met on the schematic: 1.26493 nA (at most 250) at ss_passive_low
 
 ff_passive_high
 ---------------
@@ -185,18 +197,18 @@ detector (pass):
 
 ::
 
-   detector ff_passive_high: i_base=-7.1109e-10, i_high=-3.2261e-09, i_centre=-9.139e-10, sum_before=-0.083838, sum_cycle2=-0.11255, sum_after=-0.1139, vcm_mean=0.54782, vcmf_mean=0.54993, error_pct=-1.4137, centre_gain=0.040321, fall_tracked_pct=95.536, follower_offset_mv=2.1036
-   row detector_error, met on the schematic: -1.41368 % (at least -5, at most 5) at ff_passive_high
-   row detector_error_1mhz, met on the schematic: 0.17824 % (at least -5, at most 5) at ff_passive_high fdet=1000000.0 itune=1u
-   row detector_error_4mhz, met on the schematic: -3.24254 % (at least -5, at most 5) at ff_passive_high fdet=4000000.0 itune=22u
-   row detector_fall, met on the schematic: 95.5361 % (at least 80) at ff_passive_high
-   row detector_centre, met on the schematic: 0.040321 (at least -0.1, at most 0.1) at ff_passive_high
+   detector ff_passive_high: i_base=-7.0997e-10, i_high=-3.2328e-09, i_centre=-9.143e-10, sum_before=-0.080105, sum_cycle2=-0.10862, sum_after=-0.11019, vcm_mean=0.54782, vcmf_mean=0.54993, error_pct=-1.4071, centre_gain=0.040495, fall_tracked_pct=94.78, follower_offset_mv=2.1031
+   row detector_error, met on the schematic: -1.40708 % (at least -5, at most 5) at ff_passive_high
+   row detector_error_1mhz, met on the schematic: 0.00108125 % (at least -5, at most 5) at ff_passive_high fdet=1000000.0 itune=1u
+   row detector_error_4mhz, met on the schematic: -3.17957 % (at least -5, at most 5) at ff_passive_high fdet=4000000.0 itune=22u
+   row detector_fall, met on the schematic: 94.7799 % (at least 80) at ff_passive_high
+   row detector_centre, met on the schematic: 0.0404955 (at least -0.1, at most 0.1) at ff_passive_high
 
 pd (pass):
 
 ::
 
-   pd ff_passive_high: ivdda=-1.8807e-08, ivdda_split=-1.8595e-08, ivdda_absent=-2.0029e-08, ipd_na=18.807, ipd_split_na=18.595, ipd_vddd_absent_na=20.029
-   row powerdown_current, met on the schematic: 18.8066 nA (at most 250) at ff_passive_high
-   row powerdown_split_supplies, met on the schematic: 18.595 nA (at most 250) at ff_passive_high
-   row powerdown_vddd_absent, met on the schematic: 20.0294 nA (at most 250) at ff_passive_high
+   pd ff_passive_high: ivdda=-2.0476e-08, ivdda_split=-2.0497e-08, ivdda_absent=-2.1509e-08, ipd_na=20.476, ipd_split_na=20.497, ipd_vddd_absent_na=21.509
+   row powerdown_current, met on the schematic: 20.4763 nA (at most 250) at ff_passive_high
+   row powerdown_split_supplies, met on the schematic: 20.4974 nA (at most 250) at ff_passive_high
+   row powerdown_vddd_absent, met on the schematic: 21.5086 nA (at most 250) at ff_passive_high
