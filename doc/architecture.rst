@@ -3,7 +3,7 @@ Architecture
 
 westwind-iq is the quadrature transconductance-amplifier-capacitor loop of Rodriguez-Vazquez et al., "On the Design of Voltage-Controlled Sinusoidal Oscillators Using OTA's" (Section III-A), with its amplitude held by automatic gain control and no limiter (Section IV-B). Two OTA-C integrators, one inverting, form a lossless loop with w0 = Gm/C. A steerable regenerative OTA on each integrator node cancels the loss of that node, and crest and trough detectors, each against its own replica, drive a PI integrator that steers both regenerative OTAs until the damping returns to zero. The block diagram and ports are in the README.
 
-The figures below come from the benches named beside them, at tt unless a corner is given, with the extracted integrators in every macro bench.
+The figures below come from the benches named beside them in the sign-off run, at tt unless a corner is given, with the extracted integrators in every macro bench and every other block from its schematic. Figures from copies of a bench say so.
 
 Regeneration across the range
 -----------------------------
@@ -12,7 +12,7 @@ The loss that the regeneration must cancel is mostly the output conductance of t
 
 Each regenerative OTA takes a tail equal to the tuning current (iregen) from the converter. Thick-oxide mirrors at the current density of the integrators' tail diode copy it into the steering pair, because thin-oxide mirrors in weak inversion copied the low end up to 1.8 times high through the drain voltage of their copies. The steering pair (vagc against vagcref_rc) runs in weak inversion at every tuning current, so its split is tanh(dV/2nUT) whatever the tail, and it divides the tail between a regenerating pair and a damping pair with crossed drains. The regeneration per volt of vagc then scales with the tail, and so about with the loss. The running oscillator needs a little more regeneration at full scale than the AC loss predicts, and a 2.9 kOhm resistor under the reference side of the steering pair, whose drop grows with that side's share of the tail, takes this up.
 
-The settled steering difference vagc - vagcref_rc is 17.0 mV at VTUNE = 0.2 V, 17.3 mV near 2 MHz and 17.9 mV at 0.9 V (copies of the agc bench). The wake preset sits at 18 mV. Because the balance hardly moves, a 100 ns step of VTUNE across the whole range leaves the loop nearly at its new balance, and the lowest cycle peak after the step up is 157 mV at tt (vtune_step bench).
+The settled steering difference vagc - vagcref_rc is 17.0 mV at VTUNE = 0.2 V, 17.3 mV near 2 MHz and 17.9 mV at 0.9 V (copies of the agc bench). The wake preset sits at 18 mV. Because the balance hardly moves, a 100 ns step of VTUNE across the whole range leaves the loop nearly at its new balance, and the lowest cycle peak after the step up is 160 mV at tt (vtune_step bench).
 
 AGC loop
 --------
@@ -24,7 +24,7 @@ Centre and detector
 
 A step of VREF moves VCM, and so the centre of the oscillation, by 0.55 times the step. The reference arms of the integrators are therefore fed from a filtered and buffered centre (vcmf). VCM passes an rhigh RC filter of 5 us that carries no DC current, and a unity-gain follower with a long-channel NMOS input pair drives the reference arms from it. While the clamps are closed, a switch shorts the filter and another joins vcmf to the string tap, so the wake sees the centre at once and OUTQ, clamped to vcmf, reaches it before release.
 
-The detector holds the crest and the trough of both outputs, with NMOS followers for the crest and PMOS followers in their own wells for the trough, each against its own replica on a VREF tap (VCM + 200 mV and VCM - 200 mV). The error amplifier adds the two differences, so its balance is the peak-to-peak amplitude, and a shift of the centre cancels to the mismatch of the two pairs' weights (centre gain 0.036 at tt on the detector bench). The hold capacitors are bled by a fixed 0.4 uA and by a copy of the regenerative tail, so the droop between peaks stays near 20 mV over the range. The detector shows 96% of a 10% fall of a 2 MHz amplitude over the second cycle after the fall (detector bench).
+The detector holds the crest and the trough of both outputs, with NMOS followers for the crest and PMOS followers in their own wells for the trough, each against its own replica on a VREF tap (VCM + 200 mV and VCM - 200 mV). The error amplifier adds the two differences, so its balance is the peak-to-peak amplitude, and a shift of the centre cancels to the mismatch of the two pairs' weights (centre gain 0.038 at tt on the detector bench). The hold capacitors are bled by a fixed 0.4 uA and by a copy of the regenerative tail, so the droop between peaks stays near 20 mV over the range. The detector shows 92% of a 10% fall of a 2 MHz amplitude over the second cycle after the fall (detector bench).
 
 Tuning current
 --------------

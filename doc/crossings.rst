@@ -20,9 +20,9 @@ Written by crossings/run.sh (make crossings) from the schematic. Each block's sh
 Rows missed
 -----------
 
-- detector_error, missed on the schematic: -5.80929 % (at least -5, at most 5) at ff_hot_low
-- detector_error_4mhz, missed on the schematic: -7.72623 % (at least -5, at most 5) at ff_hot_low fdet=4000000.0 itune=22u
-- detector_centre, missed on the schematic: -0.113856 (at least -0.1, at most 0.1) at ff_hot_low
+- detector_error, missed on the schematic: -5.82061 % (at least -5, at most 5) at ff_hot_low
+- detector_error_4mhz, missed on the schematic: -7.43167 % (at least -5, at most 5) at ff_hot_low fdet=4000000.0 itune=11u
+- detector_centre, missed on the schematic: -0.109139 (at least -0.1, at most 0.1) at ff_hot_low
 - integrator_vds_margin, missed on the schematic: 37.6574 mV (at least 50) at ss_passive_low
 - integrator_vds_margin_low_supply, missed on the schematic: 42.6009 mV (at least 50) at ss_passive_low vdd=1.08
 - bias_ok_supply, missed on the schematic: 0.940502 V (at least 0.95, at most 1.05) at ff_hot_low
@@ -59,12 +59,12 @@ detector (pass):
 
 ::
 
-   detector ss_cold_high: i_base=9.2154e-10, i_high=-1.6215e-09, i_centre=4.2673e-10, sum_before=-0.33971, sum_cycle2=-0.36954, sum_after=-0.3707, vcm_mean=0.54694, vcmf_mean=0.55124, error_pct=1.8119, centre_gain=0.097285, fall_tracked_pct=96.247, follower_offset_mv=4.302
-   row detector_error, met on the schematic: 1.81186 % (at least -5, at most 5) at ss_cold_high
+   detector ss_cold_high: i_base=8.1529e-10, i_high=-1.7823e-09, i_centre=3.0489e-10, sum_before=-0.32316, sum_cycle2=-0.35148, sum_after=-0.3543, vcm_mean=0.54694, vcmf_mean=0.55124, error_pct=1.5694, centre_gain=0.098246, fall_tracked_pct=90.959, follower_offset_mv=4.302
+   row detector_error, met on the schematic: 1.56935 % (at least -5, at most 5) at ss_cold_high
    row detector_error_1mhz, met on the schematic: 2.93294 % (at least -5, at most 5) at ss_cold_high fdet=1000000.0 itune=1u
-   row detector_error_4mhz, met on the schematic: 0.671542 % (at least -5, at most 5) at ss_cold_high fdet=4000000.0 itune=22u
-   row detector_fall, met on the schematic: 96.2466 % (at least 80) at ss_cold_high
-   row detector_centre, met on the schematic: 0.097285 (at least -0.1, at most 0.1) at ss_cold_high
+   row detector_error_4mhz, met on the schematic: 0.610303 % (at least -5, at most 5) at ss_cold_high fdet=4000000.0 itune=11u
+   row detector_fall, met on the schematic: 90.9594 % (at least 80) at ss_cold_high
+   row detector_centre, met on the schematic: 0.098246 (at least -0.1, at most 0.1) at ss_cold_high
 
 pd (pass):
 
@@ -105,12 +105,12 @@ detector (exit 1):
 
 ::
 
-   detector ff_hot_low: i_base=-3.4737e-09, i_high=-6.4635e-09, i_centre=-2.7929e-09, sum_before=0.0039038, sum_cycle2=-0.023728, sum_after=-0.024778, vcm_mean=0.54757, vcmf_mean=0.54723, error_pct=-5.8093, centre_gain=-0.11386, fall_tracked_pct=96.34, follower_offset_mv=-0.3474
-   row detector_error, missed on the schematic: -5.80929 % (at least -5, at most 5) at ff_hot_low
+   detector ff_hot_low: i_base=-3.5136e-09, i_high=-6.5319e-09, i_centre=-2.8548e-09, sum_before=0.021714, sum_cycle2=-0.0051236, sum_after=-0.0070923, vcm_mean=0.54757, vcmf_mean=0.54723, error_pct=-5.8206, centre_gain=-0.10914, fall_tracked_pct=93.166, follower_offset_mv=-0.3474
+   row detector_error, missed on the schematic: -5.82061 % (at least -5, at most 5) at ff_hot_low
    row detector_error_1mhz, met on the schematic: -3.7648 % (at least -5, at most 5) at ff_hot_low fdet=1000000.0 itune=1u
-   row detector_error_4mhz, missed on the schematic: -7.72623 % (at least -5, at most 5) at ff_hot_low fdet=4000000.0 itune=22u
-   row detector_fall, met on the schematic: 96.3396 % (at least 80) at ff_hot_low
-   row detector_centre, missed on the schematic: -0.113856 (at least -0.1, at most 0.1) at ff_hot_low
+   row detector_error_4mhz, missed on the schematic: -7.43167 % (at least -5, at most 5) at ff_hot_low fdet=4000000.0 itune=11u
+   row detector_fall, met on the schematic: 93.1657 % (at least 80) at ff_hot_low
+   row detector_centre, missed on the schematic: -0.109139 (at least -0.1, at most 0.1) at ff_hot_low
 
 pd (pass):
 
@@ -151,12 +151,12 @@ detector (pass):
 
 ::
 
-   detector ss_passive_low: i_base=-1.1303e-09, i_high=-3.8756e-09, i_centre=-1.1855e-09, sum_before=-0.25421, sum_cycle2=-0.28305, sum_after=-0.28382, vcm_mean=0.54645, vcmf_mean=0.5496, error_pct=-2.0586, centre_gain=0.010057, fall_tracked_pct=97.425, follower_offset_mv=3.151
-   row detector_error, met on the schematic: -2.05859 % (at least -5, at most 5) at ss_passive_low
+   detector ss_passive_low: i_base=-1.2506e-09, i_high=-4.0414e-09, i_centre=-1.3161e-09, sum_before=-0.23774, sum_cycle2=-0.26589, sum_after=-0.26749, vcm_mean=0.54645, vcmf_mean=0.5496, error_pct=-2.2406, centre_gain=0.01174, fall_tracked_pct=94.622, follower_offset_mv=3.151
+   row detector_error, met on the schematic: -2.24061 % (at least -5, at most 5) at ss_passive_low
    row detector_error_1mhz, met on the schematic: -0.0548589 % (at least -5, at most 5) at ss_passive_low fdet=1000000.0 itune=1u
-   row detector_error_4mhz, met on the schematic: -3.76074 % (at least -5, at most 5) at ss_passive_low fdet=4000000.0 itune=22u
-   row detector_fall, met on the schematic: 97.4253 % (at least 80) at ss_passive_low
-   row detector_centre, met on the schematic: 0.0100573 (at least -0.1, at most 0.1) at ss_passive_low
+   row detector_error_4mhz, met on the schematic: -3.71122 % (at least -5, at most 5) at ss_passive_low fdet=4000000.0 itune=11u
+   row detector_fall, met on the schematic: 94.6223 % (at least 80) at ss_passive_low
+   row detector_centre, met on the schematic: 0.0117404 (at least -0.1, at most 0.1) at ss_passive_low
 
 pd (pass):
 
@@ -197,12 +197,12 @@ detector (pass):
 
 ::
 
-   detector ff_passive_high: i_base=-7.0997e-10, i_high=-3.2328e-09, i_centre=-9.143e-10, sum_before=-0.080105, sum_cycle2=-0.10862, sum_after=-0.11019, vcm_mean=0.54782, vcmf_mean=0.54993, error_pct=-1.4071, centre_gain=0.040495, fall_tracked_pct=94.78, follower_offset_mv=2.1031
-   row detector_error, met on the schematic: -1.40708 % (at least -5, at most 5) at ff_passive_high
+   detector ff_passive_high: i_base=-7.3423e-10, i_high=-3.2858e-09, i_centre=-9.5724e-10, sum_before=-0.061728, sum_cycle2=-0.088757, sum_after=-0.091941, vcm_mean=0.54782, vcmf_mean=0.54993, error_pct=-1.4387, centre_gain=0.0437, fall_tracked_pct=89.462, follower_offset_mv=2.1031
+   row detector_error, met on the schematic: -1.43875 % (at least -5, at most 5) at ff_passive_high
    row detector_error_1mhz, met on the schematic: 0.00108125 % (at least -5, at most 5) at ff_passive_high fdet=1000000.0 itune=1u
-   row detector_error_4mhz, met on the schematic: -3.17957 % (at least -5, at most 5) at ff_passive_high fdet=4000000.0 itune=22u
-   row detector_fall, met on the schematic: 94.7799 % (at least 80) at ff_passive_high
-   row detector_centre, met on the schematic: 0.0404955 (at least -0.1, at most 0.1) at ff_passive_high
+   row detector_error_4mhz, met on the schematic: -2.77419 % (at least -5, at most 5) at ff_passive_high fdet=4000000.0 itune=11u
+   row detector_fall, met on the schematic: 89.4616 % (at least 80) at ff_passive_high
+   row detector_centre, met on the schematic: 0.0436999 (at least -0.1, at most 0.1) at ff_passive_high
 
 pd (pass):
 

@@ -271,4 +271,13 @@ With 5 pF the wake rings slowly (at tt and VTUNE = 0.2 V the envelope falls to 1
 
 Two more changes were tried on copies of the same runs. Doubling the error amplifier's tails (xent and xept) gave 17.0% at ss_cold near 2 MHz but 28.5% at tt, where the stronger proportional path overshoots. Doubling the tails and halving xrz gave 28.1% and 21.7% at ss_cold and 8.4% at tt. Neither was kept.
 
-The bench itself did not meet its own stimulus at ss_cold. A step "after the amplitude has settled" came at 30 us, while at ss_cold the envelope was still rising by about 2 mV every 5 us, and the final window closed 20 us after the step, still on the slow approach. The step now comes at 45 us and the run ends at 80 us, with the same 10 us windows. On copies of the runs with the design as kept, the overshoot is then 6.3% at ss_cold near 2 MHz, 5.6% at ss_cold and VTUNE = 0.2 V and 6.1% at tt. At ss_cold and VTUNE = 0.2 V the envelope still rises by about 3 mV over the last 10 us, so the AGC loop there settles in about 40 us and is slower than anywhere else in the range. No row judges that settling, and the wake to within 10% stays below 20 us there (tune bench).
+The bench itself did not meet its own stimulus at ss_cold. A step "after the amplitude has settled" came at 30 us, while at ss_cold the envelope was still rising by about 2 mV every 5 us, and the final window closed 20 us after the step, still on the slow approach. The step now comes at 45 us and the run ends at 80 us, with the same 10 us windows. On copies of the runs with the design as kept, the overshoot is then 6.3% at ss_cold near 2 MHz, 5.6% at ss_cold and VTUNE = 0.2 V and 6.1% at tt. At ss_cold and VTUNE = 0.2 V the envelope still rises by about 3 mV over the last 10 us, so the AGC loop there settles in about 40 us and is slower than anywhere else in the range. No row judges that settling, and the wake to within 10% stays below 20 us there (16.9 us, tune bench in the sign-off run).
+
+Rows missed at the crossings of the ranges
+------------------------------------------
+
+`make crossings` runs the shortest block benches on the schematic at ss, -40 C, 1.32 V, at ff, 85 C, 1.08 V, and with the passives against the transistors. Three blocks miss rows there, and each stays listed with its cause.
+
+The supply sense of bias_reference trips at 1.136 V of VDDA with ss devices and res at its low end, and at 0.848 V with ff devices and res at its high end. The sense drop is the reference current across rppd, and the beta multiplier in strong inversion gives a current that goes as 1/(beta R^2), so the drop goes as 1/(beta R) and both corners push it the same way. A sense that tracks only a junction or a PTAT voltage would need a reference of another form, which changes every bias current of the macro, and it has not been tried.
+
+The integrator VDS margin falls to 37.7 mV with ss devices and res at its low end, because the full-scale bound is VREF across rppd and rises as rppd falls. The detector at ff, 85 C and 1.08 V reads -5.8% at 2 MHz and -7.4% at 4 MHz, with a centre gain of -0.109. The error grows with the bleed current (-3.8% at 1 MHz and 1 uA, -7.4% at 4 MHz and 11 uA), and the centre follower's offset there is only -0.35 mV. No copy of the bench has been run at that crossing yet, so the cause is not known.

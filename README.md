@@ -1,8 +1,8 @@
 # westwind-iq
 
-westwind-iq is a quadrature sine-wave VCO macro for an impedance-measurement chip on IHP SG13G2. It gives I and Q sines of 200 mV peak about VCM = 0.55 V, tunable from 1 to 4 MHz by VTUNE, from one analog supply of 1.08 to 1.32 V, over -40 to 85 C. It powers down to a few nanoamperes and wakes to a regulated amplitude under the control of its own sequencer.
+westwind-iq is a quadrature sine-wave VCO macro for an impedance-measurement chip on IHP SG13G2. It gives I and Q sines of 200 mV peak about VCM = 0.55 V, tunable from 1 to 4 MHz by VTUNE, from one analog supply of 1.08 to 1.32 V, over -40 to 85 C. It powers down to under 250 nA and wakes to a regulated amplitude under the control of its own sequencer.
 
-The oscillator is the quadrature transconductance-amplifier-capacitor loop of Rodriguez-Vazquez et al., "On the Design of Voltage-Controlled Sinusoidal Oscillators Using OTA's" (Section III-A). Two OTA-C integrators, one of them inverting, form a lossless loop with w0 = Gm/C. The amplitude is held by automatic gain control with no limiter (Section IV-B). A steerable regenerative OTA on each integrator node sets the damping, and a trough detector with an offset-matched replica drives a PI integrator that steers both regenerative OTAs until the damping returns to zero.
+The oscillator is the quadrature transconductance-amplifier-capacitor loop of Rodriguez-Vazquez et al., "On the Design of Voltage-Controlled Sinusoidal Oscillators Using OTA's" (Section III-A). Two OTA-C integrators, one of them inverting, form a lossless loop with w0 = Gm/C. The amplitude is held by automatic gain control with no limiter (Section IV-B). A steerable regenerative OTA on each integrator node sets the damping, and crest and trough detectors, each against its own replica, drive a PI integrator that steers both regenerative OTAs until the damping returns to zero.
 
 ## Block diagram
 
@@ -22,8 +22,9 @@ The oscillator is the quadrature transconductance-amplifier-capacitor loop of Ro
                                     +---+--------+----+         | vagc
                                         |OUTI    |OUTQ   +------+------------+
                                         +--------+------>| amplitude_control |
-                                                         | trough detector,  |
-                                                         | replica, strings, |
+                                                         | crest and trough  |
+                                                         | detectors against |
+                                                         | replicas, strings,|
                                                          | AGC integrator    |
                                                          +-------------------+
 ```
@@ -35,7 +36,7 @@ The oscillator is the quadrature transconductance-amplifier-capacitor loop of Ro
 | VDDA, VSSA | supply | analog supply, 1.08 to 1.32 V |
 | VDDD, VSSD | supply | sequencer and interface cells, 1.08 to 1.32 V, independent of VDDA |
 | VTUNE | input | 0.2 to 0.9 V, a gate |
-| VREF | input | 1.0 V bench reference, loaded by the rppd strings (about 20 uA) only while awake |
+| VREF | input | 1.0 V bench reference, loaded by resistor strings only while awake |
 | PD | input | power-down, active high, asynchronous, VDDD level |
 | CLK | input | 10 MHz clock for the sequencer |
 | OUTI, OUTQ | output | quadrature sines about VCM, 200 mV peak, for 1 pF each |
@@ -43,53 +44,94 @@ The oscillator is the quadrature transconductance-amplifier-capacitor loop of Ro
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of this revision (`signoff run signoff/westwind.toml`, 16.6 minutes on 8 cores, longest single run 11 minutes for tune at ff_hot), on the schematic (transistors with junction areas and estimated wire loads, the sequencer in Icarus through d_cosim), at tt, ss_cold and ff_hot, with ten fixed-seed mismatch samples at ss_cold. No layout has been drawn yet, so no figure is from an extracted layout, and none is from a model, although the specification names the extracted integrators for the tuning and phase rows. The run writes every row at every corner to build/signoff/westwind/spec/table.md, and the rows still open stand in signoff/pending with their reasons.
+Every figure below was printed by the sign-off run of `.ci/run` on a clean clone of this revision (`signoff run signoff/westwind.toml`, RUNTIME on 8 cores, longest single run 5.3 minutes for one ss_cold mismatch sample of the osc bench). The corners are tt (typical, 1.2 V, 27 C), ss_cold (slow, 1.08 V, -40 C) and ff_hot (fast, 1.32 V, 85 C), and the ten mismatch samples have fixed seeds at ss_cold. The Source column tells what was simulated. "Extracted" is the whole macro with the drawn integrators cell extracted by Magic through signoff, its transistor fingers merged, and every other block from its schematic with junction areas and estimated wire loads. signoff marks these rows "on the schematic", because the other blocks are not drawn. "Schematic" is a block bench on the schematic alone. The sequencer runs in Icarus through d_cosim in every macro bench. The run also writes every row at every corner to build/signoff/westwind/spec/table.md.
 
-| Figure | Limit | Result | Corner | Status |
-|---|---|---|---|---|
-| Frequency at 2 MHz, tt (function_typ) | 1.9 to 2.1 MHz | 2.006 MHz | tt | met |
-| Frequency at 2 MHz (function) | 1.9 to 2.1 MHz | 2.002 to 2.017 MHz | all | met |
-| Frequency at VTUNE = 0.2 V (tune_low) | at most 1.0 MHz | 0.915 (tt), 0.768 (ss_cold), 1.10 (ff_hot) | all | pending |
-| Frequency at VTUNE = 0.9 V (tune_high) | at least 4.0 MHz | 4.18 (tt), 4.20 (ss_cold), no oscillation (ff_hot) | all | pending |
-| Amplitude of OUTI, OUTQ | 170 to 230 mV | 208.2 to 219.3 mV | all | met |
-| Amplitude, 10 mismatch samples | 160 to 240 mV | 195.6 to 226.7 mV | ss_cold | met |
-| THD of OUTI, OUTQ | at most 1% | 0.61 to 0.83% | all | met |
-| THD, stretch | at most 0.5% | 0.75% | tt | missed (stretch) |
-| I/Q phase error | within 3 deg | -0.25 to -0.34 deg | all | met |
-| Wake time | at most 30 us | 5.8 to 10.2 us | all | met |
-| Supply current at 2 MHz | at most 500 uA | 202 uA | tt | met |
-| Power-down current | at most 250 nA | 125 nA | ff_hot | met |
-| Power-down current, VDDD 1.08 V under VDDA 1.32 V | at most 250 nA | 124 nA | ff_hot | met |
-| AGC overshoot after a 10% VREF step | at most 25% | 54.5 to 191% | all | pending |
-| Reference start-up | at most 3 us | 0.26 to 0.29 us | all | met |
-| Detector against replica | within 5% | -3.4 to +2.0% | all | met |
-| OUTI - OUTQ at release | 190 to 210 mV | 192.2 to 193.6 mV | all | met |
-| READY after settling | at least 0 us | 9.0 to 13.4 us | all | met |
-| Settled amplitude at the ends of the range | 170 to 230 mV | 11 mV at 0.9 V (tt), none at ff_hot | all | pending |
-| Sequencer bench failures, unknown outputs | 0 | 0, 0 | Icarus | met |
-| Model against transistors | within 3% | no model yet | all | pending |
-| Sequencer flow: violations, slack | 0, at least 0 ns | no flow yet | - | pending |
+| Figure (row) | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Frequency near VTUNE for 2 MHz (function, function_typ) | 1.9 to 2.1 MHz | 1.985 | 1.981 | 2.005 | extracted |
+| Frequency at VTUNE = 0.2 V (tune_low) | at most 1.0 MHz | 0.579 | 0.393 | 0.857 | extracted |
+| Frequency at VTUNE = 0.9 V (tune_high) | at least 4.0 MHz | 4.623 | 4.428 | 4.734 | extracted |
+| Peak of OUTI, OUTQ (amplitude_i, amplitude_q) | 170 to 230 mV | 194.4, 194.7 | 192.3, 192.4 | 195.2, 195.6 | extracted |
+| Lowest and highest cycle peak, ten samples (amplitude_mismatch) | 160 to 240 mV | | 178.2 to 201.5 | | extracted |
+| THD of OUTI, OUTQ (thd_i, thd_q) | at most 1% | 0.21, 0.39 | 0.75, 0.58 | 0.20, 0.47 | extracted |
+| I/Q phase error (phase_error) | within 3 deg | -0.75 | -0.70 | -0.84 | extracted |
+| Wake time from PD low (wake_time) | at most 30 us | 8.9 | 10.7 | 6.0 | extracted |
+| VDDA current at 2 MHz (supply_current) | at most 500 uA | 144.3 | | | extracted |
+| Power-down current (powerdown_current) | at most 250 nA | | | 157.9 | extracted |
+| Power-down current, VDDD 1.08 V under VDDA 1.32 V (powerdown_split_supplies) | at most 250 nA | | | 160.3 | extracted |
+| Power-down current, VDDD absent (powerdown_vddd_absent) | at most 250 nA | | | 160.5 | extracted |
+| AGC overshoot after a 10% VREF step, near 2 MHz (agc_stability) | at most 25% | 5.3 | 6.5 | 6.0 | extracted |
+| The same at VTUNE = 0.2 V, 0.9 V (agc_stability_low, _high) | at most 25% | 0.6, 1.8 | 5.6, 6.3 | 4.7, 0.8 | extracted |
+| Settled peak at VTUNE = 0.2 V, least and most (tune_low_amplitude) | 170 to 230 mV | 199.4, 203.5 | 178.0, 182.4 | 207.0, 208.5 | extracted |
+| Settled peak at VTUNE = 0.9 V, least and most (tune_high_amplitude) | 170 to 230 mV | 191.0, 192.6 | 185.9, 188.1 | 188.7, 190.2 | extracted |
+| Lowest cycle peak after a VTUNE step up, down (vtune_step_*_min_peak) | at least 100 mV | 160.1, 207.2 | 151.8, 188.9 | 130.2, 186.4 | extracted |
+| Settling within 10% after the step up, down (vtune_step_*_settle) | at most 30 us | 1.5, 0.7 | 1.3, 0.7 | 5.3, 10.1 | extracted |
+| OUTI - OUTQ at release (release_split) | 190 to 210 mV | 196.9 | 199.5 | 195.2 | extracted |
+| READY after settling near 2 MHz, at 0.2 V, at 0.9 V (ready_after_settling*) | at least 0 us | 10.4, 12.5, 12.3 | 8.9, 2.7, 11.3 | 13.3, 12.3, 12.7 | extracted |
+| Power-up, READY after settling, worse order (powerup_ready_after_settling) | at least 0 us | 11.0 | 9.2 | 12.0 | extracted |
+| Power-up, wake from the end of the second ramp, worse order (powerup_wake_time) | at most 30 us | -1.9 | -0.1 | -2.9 | extracted |
+| VREF first: VDDA on 1 MOhm, VREF current (vref_first_vdda, _current) | at most 100 mV, 1 uA | 0.002, 0.0005 | 0.0002, 0.000002 | 0.31, 0.042 | extracted |
+| Reference start-up (reference_startup) | at most 3 us | 0.34 | 0.40 | 0.32 | schematic |
+| VDDA at which bias_ok rises (bias_ok_supply) | 0.95 to 1.05 V | 0.986 | 1.021 | 1.002 | schematic |
+| Integrator VDS margin at full scale (integrator_vds_margin) | at least 50 mV | 76.2 | 81.0 | 69.0 | schematic |
+| The same at 1.08 V (integrator_vds_margin_low_supply) | at least 50 mV | | | 75.5 | schematic |
+| Tuning current at 1.2 V over 0.9 V (tuning_current_ratio) | at most 1.15 | 1.045 | 1.044 | 1.040 | schematic |
+| Detector error at 2, 1 and 4 MHz (detector_error*) | within 5% | -1.8, -0.1, -3.2 | -1.9, -1.0, -3.5 | -0.6, 2.6, -2.3 | schematic |
+| Detector share of a 10% fall (detector_fall) | at least 80% | 92.1 | 83.0 | 97.0 | schematic |
+| Detector centre gain (detector_centre) | within 0.1 | 0.038 | -0.007 | -0.009 | schematic |
+| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
+| Model against transistors (model_frequency) | within 3% | not built | | | pending |
+| Sequencer flow: violations, slack slow and fast (sequencer_*) | 0, at least 0 ns | not built | | | pending |
+
+The stretch rows are printed and gate nothing. THD at tt is 0.39% against the stretch 0.5% (met), and VTUNE = 0.2 V gives 0.579, 0.393 and 0.857 MHz against the stretch 0.5 MHz (missed at tt and ff_hot).
+
+The integrators cell alone has its own configuration, signoff/integrators.toml, with DRC, LVS, its extracted netlist, its area (50975 um²) and the Gm of the block at the 2 MHz tail current. It ends in SIGNOFF PASS in the same run. `make rules` measures LU.b and the wide-metal spacing rules of the specification on the drawn GDS with the project's own script.
+
+The blocks were also run at the crossings of the ranges (ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, and passives against transistors) by `make crossings`, outside CI. Its record is in doc/crossings.rst. Three blocks miss rows there: the supply sense of bias_ok trips at 0.848 to 1.136 V, the integrator VDS margin falls to 37.7 mV with ss devices and low resistors, and the detector reads -7.4% at 4 MHz at ff, 85 C and 1.08 V. These stay listed in signoff/pending, and doc/design_notes.rst gives their causes where known.
+
+## Open items
+
+The run ends in SIGNOFF OPEN. Only the model row and the three flow rows fail, and they stand in signoff/pending with the parts not yet built: the Verilog-A model and its bench, the sequencer's OpenROAD flow, three of the four planted faults and the datasheet. signoff/pending also lists the rows that miss at the crossings of the ranges. `.ci/run` prints the whole list at its end.
+
+## Layout
+
+![integrators cell](doc/integrators_layout.png)
+
+The integrators cell (256 by 199 um) is drawn by layout/integrators.py, a short KLayout script that places the kit's PCells one at a time. The two OTAs have common-centroid input quads and interdigitated mirrors, the 32 integrating units sit in one common-centroid cap_cmim array with a ring of dummies, and the four attenuator arms are matched and kept short and shielded, away from OUTI and OUTQ. doc/architecture.rst gives the extracted coupling figures. No GDS is committed, and CI builds it from the script before sign-off.
 
 ## Use
 
-Two commands on a fresh machine with this kind's tools (ngspice 45, Icarus Verilog, the IHP SG13G2 PDK under PDK_ROOT and the `signoff` command):
+Two commands on a fresh machine of this kind (ngspice 45, Icarus Verilog, KLayout, Magic and Netgen, the IHP SG13G2 PDK under PDK_ROOT, and the `signoff` command):
 
 | Command | What it does |
 |---|---|
-| `make proof` | builds the sequencer and runs the 2 MHz proof at typical (`signoff sim signoff/westwind.toml osc --corner tt`), printing its figures |
-| `bash .ci/run` | installs the Python packages, builds everything, runs the pytest tests and `signoff run` on every configuration in signoff/, and prints the open items |
+| `make proof` | builds the sequencer, draws and extracts the integrators, and runs the 2 MHz proof at typical (`signoff sim signoff/westwind.toml osc --corner tt --samples 0`), printing its figures |
+| `bash .ci/run` | installs its packages, runs the pytest tests, the layout rule script and `signoff run` on every configuration in signoff/, and prints the open items |
 
 The project needs `signoff`, the sign-off tool of this workplace, which judges the benches against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items that stand in signoff/pending, with their reasons.
+
+Other make targets:
+
+| Target | What it does |
+|---|---|
+| `make gds` | writes build/gds/integrators.gds from layout/integrators.py |
+| `make extract` | extracts the integrators through signoff and merges the fingers of each transistor |
+| `make rules` | measures LU.b and the wide-metal spacing on the drawn cell |
+| `make picture` | redraws doc/integrators_layout.png |
+| `make unit` | the pytest tests |
+| `make crossings` | runs the shortest block benches at the crossings of the ranges and rewrites doc/crossings.rst (about 15 minutes on 8 cores) |
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the top level westwind_iq.spice |
+| layout/ | the KLayout script of the integrators cell and its snapshot script |
 | rtl/ | wake_sequencer.sv |
 | tb/ | the sequencer's self-checking testbench and its run script |
 | benches/ | ngspice decks for the sign-off benches |
-| westwind/ | measurements (THD, phase, cycle peaks, settling) and the osc trim search, in Python |
-| tests/ | pytest tests of the measurements, with their input cases in tests/cases/ |
-| signoff/ | the locked limits, the project configuration and the pending list |
-| doc/ | design review and design notes |
+| westwind/ | measurements (THD, phase, cycle peaks, settling), the osc trim search, the finger merge of the extracted netlist and the layout rule script, in Python |
+| crossings/ | the crossing corners and their run script |
+| tests/ | pytest tests, with their input cases in tests/cases/ and the patches of planted faults in tests/faults/ |
+| signoff/ | the locked limits, the project configurations and the pending list |
+| doc/ | architecture, design review, design notes and the crossings record |
