@@ -2,7 +2,7 @@ westwind-iq detector: quadrature sines against the replicas, amplitude, centre a
 
 .param fdet=2e6 itune=2.5u
 
-xbias vdda 0 pd pdb ib_tune ib_amp bias_ok bias_reference
+xbias vdda 0 vref_in pd pdb ib_tune ib_amp bias_ok bias_reference
 xamp vdda 0 vref_in outi outq ib_amp iregen_i iregen_q pd pdb clamp clampb vcm vcmf vclampi vatt vagc vagcref vagcref_rc amplitude_control
 
 vdda vdda 0 {vdd}

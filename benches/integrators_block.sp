@@ -23,7 +23,7 @@ vvcl vcl_src 0 0.75
 vt_low vt_src_low 0 0.2
 rt_low vt_src_low vtune_low 10k
 rref_low vref_src vref_low 1k
-xb_low vdda 0 pd pdb ib_low iba_low ok_low bias_reference
+xb_low vdda 0 vref_src pd pdb ib_low iba_low ok_low bias_reference
 xba_low iba_low iba_low 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xc_low vdda 0 vtune_low vref_low pd pdb ib_low ti_low tq_low ri_low rq_low tune_converter
 vsi_low ti_low it_i_low 0
@@ -44,7 +44,7 @@ xwrq_low grq_low 0 cparasitic c=20f
 vt_mid vt_src_mid 0 0.5
 rt_mid vt_src_mid vtune_mid 10k
 rref_mid vref_src vref_mid 1k
-xb_mid vdda 0 pd pdb ib_mid iba_mid ok_mid bias_reference
+xb_mid vdda 0 vref_src pd pdb ib_mid iba_mid ok_mid bias_reference
 xba_mid iba_mid iba_mid 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xc_mid vdda 0 vtune_mid vref_mid pd pdb ib_mid ti_mid tq_mid ri_mid rq_mid tune_converter
 vsi_mid ti_mid it_i_mid 0
@@ -65,7 +65,7 @@ xwrq_mid grq_mid 0 cparasitic c=20f
 vt_full vt_src_full 0 0.9
 rt_full vt_src_full vtune_full 10k
 rref_full vref_src vref_full 1k
-xb_full vdda 0 pd pdb ib_full iba_full ok_full bias_reference
+xb_full vdda 0 vref_src pd pdb ib_full iba_full ok_full bias_reference
 xba_full iba_full iba_full 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xc_full vdda 0 vtune_full vref_full pd pdb ib_full ti_full tq_full ri_full rq_full tune_converter
 vsi_full ti_full it_i_full 0
@@ -86,7 +86,7 @@ xwrq_full grq_full 0 cparasitic c=20f
 vt_over vt_src_over 0 1.2
 rt_over vt_src_over vtune_over 10k
 rref_over vref_src vref_over 1k
-xb_over vdda 0 pd pdb ib_over iba_over ok_over bias_reference
+xb_over vdda 0 vref_src pd pdb ib_over iba_over ok_over bias_reference
 xba_over iba_over iba_over 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xc_over vdda 0 vtune_over vref_over pd pdb ib_over ti_over tq_over ri_over rq_over tune_converter
 vsi_over ti_over it_i_over 0
@@ -109,7 +109,7 @@ xwrq_over grq_over 0 cparasitic c=20f
 vt_edge vt_src_edge 0 1.2
 rt_edge vt_src_edge vtune_edge 10k
 rref_edge vref_src vref_edge 1k
-xb_edge vdda 0 pd pdb ib_edge iba_edge ok_edge bias_reference
+xb_edge vdda 0 vref_src pd pdb ib_edge iba_edge ok_edge bias_reference
 xba_edge iba_edge iba_edge 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xc_edge vdda 0 vtune_edge vref_edge pd pdb ib_edge ti_edge tq_edge ri_edge rq_edge tune_converter
 vsi_edge ti_edge nb_up 0

@@ -5,6 +5,8 @@ bias_reference start-up after power-down release and after a slow supply ramp
 .option method=gear reltol=1e-4
 
 vddd vddd 0 {vddd}
+vref vref_src 0 1.0
+rref vref_src vref 100
 
 * release from power-down
 * The loads copy the cascoded input diode of tune_converter and a plain diode for ib_amp.
@@ -15,7 +17,7 @@ rpd pd_source pd1 2k
 rpdb pdb_source pdb1 2k
 cpd pd1 0 20f
 cpdb pdb1 0 20f
-xrelease vdda1 0 pd1 pdb1 tune1 amp1 ok1 bias_reference
+xrelease vdda1 0 vref pd1 pdb1 tune1 amp1 ok1 bias_reference
 vprobe1 tune1 tune_load1 0
 xtunec1 tune_load1 tune_load1 tune_foot1 0 sg13_lv_nmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xtune1 tune_foot1 tune_load1 0 0 sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -30,7 +32,7 @@ rpd2 pd2 0 2k
 rpdb2 vdda2 pdb2 2k
 cpd2 pd2 0 20f
 cpdb2 pdb2 0 20f
-xramp vdda2 0 pd2 pdb2 tune2 amp2 ok2 bias_reference
+xramp vdda2 0 vref pd2 pdb2 tune2 amp2 ok2 bias_reference
 vprobe2 tune2 tune_load2 0
 xtunec2 tune_load2 tune_load2 tune_foot2 0 sg13_lv_nmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xtune2 tune_foot2 tune_load2 0 0 sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -38,7 +40,19 @@ xamp2 amp2 amp2 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 xbuf2 flag2 ok2 vddd 0 sg13g2_buf_1
 cflag2 flag2 0 10f
 
-.save vprobe1#branch vprobe2#branch flag1 flag2 vddd vdda2
+* ramp up and partly down, for the lower trip of the supply sense
+vdda3 vdda3 0 pwl(0 0 8u {vdd} 9u {vdd} 24u 0.6)
+rpd3 pd3 0 2k
+rpdb3 vdda3 pdb3 2k
+cpd3 pd3 0 20f
+cpdb3 pdb3 0 20f
+xfall vdda3 0 vref pd3 pdb3 tune3 amp3 ok3 bias_reference
+xtunec3 tune3 tune3 tune_foot3 0 sg13_lv_nmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xtune3 tune_foot3 tune3 0 0 sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xamp3 amp3 amp3 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+cok3 ok3 0 10f
+
+.save vprobe1#branch vprobe2#branch flag1 flag2 vddd vdda2 vdda3 ok3
 .control
 tran 5n 24u
 if length(time) < 2
@@ -97,6 +111,13 @@ if first2 > 0
 end
 let ibias_ua = final1 * 1e6
 
+* lower trip, the last vdda3 at which the flag is still high on the way down
+let high3 = (v(ok3) gt 0.5*v(vdda3)) * (time ge 9e-6)
+let ok_fall_vdda_v = vecmin(v(vdda3) + 10*(1 - high3))
+if ok_fall_vdda_v > 9
+  let ok_fall_vdda_v = 99
+end
+
 echo "t_start_us = $&t_start_us"
 echo "t_start_pd_us = $&t_start_pd_us"
 echo "t_start_ramp_us = $&t_start_ramp_us"
@@ -104,5 +125,6 @@ echo "ibias_ua = $&ibias_ua"
 echo "t_bias_ok_us = $&t_bias_ok_us"
 echo "ok_ramp_fraction = $&ok_ramp_fraction"
 echo "ok_vdda_v = $&ok_vdda_v"
+echo "ok_fall_vdda_v = $&ok_fall_vdda_v"
 .endc
 .end

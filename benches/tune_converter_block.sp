@@ -27,7 +27,7 @@ rtune tune_source vtune 10k
 vref ref_source 0 1.0
 rref ref_source vref 1k
 
-xbias vdda_bias 0 pd pdb ib_tune ib_amp bias_ok bias_reference
+xbias vdda_bias 0 vref pd pdb ib_tune ib_amp bias_ok bias_reference
 xamp ib_amp ib_amp 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xflag flag bias_ok vddd 0 sg13g2_buf_1
 xconv vdda_conv 0 vtune vref pd pdb ib_tune itune_i itune_q iregen_i iregen_q tune_converter

@@ -1,4 +1,4 @@
-.subckt bias_reference vdda vssa pd pdb ib_tune ib_amp bias_ok
+.subckt bias_reference vdda vssa vref pd pdb ib_tune ib_amp bias_ok
 
 * beta multiplier
 * xm1 and xm2 are cascoded from ng because the kit's NMOS in weak inversion gains about 30% per volt of drain voltage, even at L = 6 um.
@@ -50,19 +50,60 @@ xdtt det pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.
 xdts det st vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ beats the copy while st is only 0.45 V
 
 * supply sense
-* bias_ok also needs vdda above about 1.0 V. The sense node sits at vdda less the drop of the reference
-* current on xrv, and the comparator needs two weak-inversion junctions (xnl on xnf) to sink its unit copy,
-* so the falling junctions and the rising drop leave the trip within 1.0 V +- 25 mV over corners.
-* Below the trip the sink is in triode, the sense node stays low and the flag reads low.
-xsv sv pd vdda vdda sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ L = 0.3 um for leakage, since xvt holds its drain low in power-down
-xrv sv sense vssa rppd w=0.5u l=500u $ sets the trip, 0.5 V of drop at tt
-xvk sense ng vssa vssa sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xm1, sinks the reference current
-xvt sense pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, holds the comparator gate low in power-down
+* bias_ok also needs vdda above vref. Equal rhigh dividers put 0.7 vdda and 0.7 vref on a weak-inversion
+* pair, so the trip is the divider ratio times vref, whatever the devices and the resistor corner.
+* Once vdda is good, xdvh shorts the two lowest units of the vref divider, so it clears only below 0.89 vref.
+* A 10% step of vref at 1.08 V must not reset the sequencer.
+* The vdda divider opens at the top in power-down, so its tap rests at vssa and the pair's gate does not
+* leak (about 60 nA at ff_hot with the tap at vdda). The vref divider opens at the bottom instead, so no
+* device on it joins vref to vdda.
+xdvat sat pd vdda vdda sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ L = 0.3 um for leakage, 0.3% of the divider
+xdva1 sat sa9 vssa rhigh w=0.5u l=36u $ unit of ten, about 100 kohm, 1.2 uA from vdda while awake
+xdva2 sa9 sa8 vssa rhigh w=0.5u l=36u $ unit
+xdva3 sa8 sense_a vssa rhigh w=0.5u l=36u $ unit
+xdva4 sense_a sa6 vssa rhigh w=0.5u l=36u $ unit, tap at 0.7
+xdva5 sa6 sa5 vssa rhigh w=0.5u l=36u $ unit
+xdva6 sa5 sa4 vssa rhigh w=0.5u l=36u $ unit
+xdva7 sa4 sa3 vssa rhigh w=0.5u l=36u $ unit
+xdva8 sa3 sa2 vssa rhigh w=0.5u l=36u $ unit
+xdva9 sa2 sa1 vssa rhigh w=0.5u l=36u $ unit
+xdva10 sa1 vssa vssa rhigh w=0.5u l=36u $ unit
+xdvr1 vref sr9 vssa rhigh w=0.5u l=36u $ as xdva1, 1.0 uA from vref while awake
+xdvr2 sr9 sr8 vssa rhigh w=0.5u l=36u $ unit
+xdvr3 sr8 sense_r vssa rhigh w=0.5u l=36u $ unit
+xdvr4 sense_r sr6 vssa rhigh w=0.5u l=36u $ unit, tap at 0.7
+xdvr5 sr6 sr5 vssa rhigh w=0.5u l=36u $ unit
+xdvr6 sr5 sr4 vssa rhigh w=0.5u l=36u $ unit
+xdvr7 sr4 sr3 vssa rhigh w=0.5u l=36u $ unit
+xdvr8 sr3 sr2 vssa rhigh w=0.5u l=36u $ unit
+xdvr9 sr2 sr1 vssa rhigh w=0.5u l=36u $ unit
+xdvr10 sr1 srb vssa rhigh w=0.5u l=36u $ unit
+xdvh sr2 supply_good srb vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ hysteresis, tap at 5 of 8 units while vdda is good
+xdvrs srb pdb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ short switch, 0.1% of the bottom leg
+
+* comparator
+xvk ctail ng vssa vssa sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xm1, the reference current as tail
+xvt ctail pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, holds the tail low in power-down
+xca cmp sense_a ctail vssa sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ weak inversion, offset near 1 mV
+xcb cdio sense_r ctail vssa sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as xca
 xsl sl pd vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xsa
-xpl supply_low pg sl vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit copy, the threshold current
-xnl supply_low sense foot vssa sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ weak inversion, L = 2 um keeps the trip flat over corners
-xnf foot foot vssa vssa sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ as xnl, second junction of the threshold
-xlt supply_low pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, holds the flag low in power-down
+xpcd cdio cdio sl vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror load
+xpcm cmp cdio sl vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xpcd
+* A pair starved of headroom below about 0.7 V must read as supply low, so cmp has a small pull-up.
+xcpu cmp pg sl vdda sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one sixteenth of the reference current, 7 mV of trip
+xlt cmp pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, holds cmp low in power-down
+
+* second stage
+* cmp falls only to the pair's tail, 0.6 V at 1.32 V, so a common-source stage makes the rail-to-rail level.
+xgs supply_ok cmp vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ beats the sink with cmp at 0.3 V, the lower trip, but not on a starved pair near 0.6 V
+xgk supply_ok ng vssa vssa sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xm1, sinks the reference current
+* supply_low is held high in power-down, so every wake starts from the upper trip
+xgin1 supply_low supply_ok gn vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
+xgin2 gn pdb vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
+xgip1 supply_low supply_ok vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
+xgip2 supply_low pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
+xghn supply_good supply_low vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
+xghp supply_good supply_low vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
 
 * flag
 xi1n okb det vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, low leakage

@@ -15,7 +15,7 @@ xclamp_nor clampb_a clamp_s pd_a vdda vssa sg13g2_nor2_1
 xclamp_inv clamp_a clampb_a vdda vssa sg13g2_inv_1
 
 * analog blocks
-xbias vdda vssa pd_a pdb_a ib_tune ib_amp bias_ok bias_reference
+xbias vdda vssa vref pd_a pdb_a ib_tune ib_amp bias_ok bias_reference
 xtune vdda vssa vtune vref pd_a pdb_a ib_tune itune_i itune_q iregen_i iregen_q tune_converter
 xint vdda vssa outi outq gi gq grefi grefq vcmf vatt vclampi itune_i itune_q pd_a clamp_a clampb_a integrators
 xreg vdda vssa outi outq gi gq grefi grefq iregen_i iregen_q vagc vagcref_rc pd_a clamp_a clampb_a pdb_a regenerative_pair

@@ -273,11 +273,18 @@ Two more changes were tried on copies of the same runs. Doubling the error ampli
 
 The bench itself did not meet its own stimulus at ss_cold. A step "after the amplitude has settled" came at 30 us, while at ss_cold the envelope was still rising by about 2 mV every 5 us, and the final window closed 20 us after the step, still on the slow approach. The step now comes at 45 us and the run ends at 80 us, with the same 10 us windows. On copies of the runs with the design as kept, the overshoot is then 6.3% at ss_cold near 2 MHz, 5.6% at ss_cold and VTUNE = 0.2 V and 6.1% at tt. At ss_cold and VTUNE = 0.2 V the envelope still rises by about 3 mV over the last 10 us, so the AGC loop there settles in about 40 us and is slower than anywhere else in the range. No row judges that settling, and the wake to within 10% stays below 20 us there (16.9 us, tune bench in the sign-off run).
 
+Supply sense against the resistor corner
+----------------------------------------
+
+The crossings run found the supply sense of bias_reference at 1.136 V of VDDA with ss devices and res at its low end, above the lowest supply, so the macro would not have woken there at 1.08 V, and at 0.848 V with ff devices and res at its high end. The sense drop was the reference current across rppd, and the beta multiplier in strong inversion gives a current that goes as 1/(beta R^2), so the drop went as 1/(beta R) and the device and resistor corners pushed it the same way. The three forms tried earlier (see Supply condition for bias_ok) all compared a drop or a current of the reference with junctions.
+
+The sense now compares 0.7 VDDA with 0.7 VREF, from two equal rhigh dividers, on a weak-inversion NMOS pair whose tail is a copy of the reference current. A PMOS common-source stage and an inverter bring the comparator to full swing. The trip is the divider ratio times VREF, and the ref bench gives 1.010 to 1.026 V at tt, ss_cold, ff_hot and the four crossings.
+
+The first version opened both dividers at the bottom in power-down, and the power-down current at ff_hot rose from 158 nA to 238 nA. The tap then rested at VDDA, and the gate of the 16 um² input device leaked about 60 nA through the tunnelling current of the thin oxide. The VDDA divider now opens at the top, so its tap rests at VSSA, and the power-down current is 174 nA (pd bench at ff_hot). The VREF divider still opens at the bottom, so that no device on it joins VREF to VDDA, and its tap costs about 10 nA of VREF current in power-down. Holding the comparator output high in power-down, to turn off the common-source stage, was tried and dropped, because the mirror device then conducted backwards from that node into the VREF side of the pair and drew 23 uA.
+
 Rows missed at the crossings of the ranges
 ------------------------------------------
 
-`make crossings` runs the shortest block benches on the schematic at ss, -40 C, 1.32 V, at ff, 85 C, 1.08 V, and with the passives against the transistors. Three blocks miss rows there, and each stays listed with its cause.
-
-The supply sense of bias_reference trips at 1.136 V of VDDA with ss devices and res at its low end, and at 0.848 V with ff devices and res at its high end. The sense drop is the reference current across rppd, and the beta multiplier in strong inversion gives a current that goes as 1/(beta R^2), so the drop goes as 1/(beta R) and both corners push it the same way. A sense that tracks only a junction or a PTAT voltage would need a reference of another form, which changes every bias current of the macro, and it has not been tried.
+`make crossings` runs the shortest block benches on the schematic at ss, -40 C, 1.32 V, at ff, 85 C, 1.08 V, and with the passives against the transistors. Two blocks still miss rows there, and each stays listed with its cause. The third, the supply sense, is mended in the note above.
 
 The integrator VDS margin falls to 37.7 mV with ss devices and res at its low end, because the full-scale bound is VREF across rppd and rises as rppd falls. The detector at ff, 85 C and 1.08 V reads -5.8% at 2 MHz and -7.4% at 4 MHz, with a centre gain of -0.109. The error grows with the bleed current (-3.8% at 1 MHz and 1 uA, -7.4% at 4 MHz and 11 uA), and the centre follower's offset there is only -0.35 mV. No copy of the bench has been run at that crossing yet, so the cause is not known.
