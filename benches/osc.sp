@@ -36,7 +36,7 @@ cready ready 0 1p
 .control
 save v(outi) v(outq) v(ready) v(xdut.clamp_a) v(xdut.vcm) i(vdda)
 tran 5n 46u
-* two periods from 10 us, once the wake has settled, so that 0.5 MHz still fits in a 16 us search run
+* two periods from 10 us, once the wake has settled, so that 0.35 MHz still fits in a 19 us search run
 meas tran tfirst when v(outi)=v(xdut.vcm) rise=1 from=10u
 meas tran tlast when v(outi)=v(xdut.vcm) rise=3 from=10u
 let fsearch = 2/(tlast - tfirst)/1e6

@@ -54,7 +54,7 @@ The end currents come from the integ bench at tt, the Gm and loss from AC runs o
 Supplies
 --------
 
-The VDDA domain must be safe with VDDD absent. A small detector on VDDA, high while VDDD is absent, forces both latch nodes of each level shifter, with a PMOS pull-up on one and an NMOS pull-down on the other, into the power-down and clamped states. bias_ok also requires VDDA above VREF. Two equal rhigh dividers put 0.7 VDDA and 0.7 VREF on a weak-inversion comparator, so the trip follows only the divider ratio and VREF, and it stays within 1.01 to 1.03 V over the corners and the crossings of the resistor corner against the devices (ref bench). VREF must therefore be valid before VDDA reaches 1.0 V. The VDDA divider opens at the top in power-down and the VREF divider at the bottom, so neither carries its divider current and no device joins VREF to VDDA.
+The VDDA domain must be safe with VDDD absent. A small detector on VDDA, high while VDDD is absent, forces both latch nodes of each level shifter, with a PMOS pull-up on one and an NMOS pull-down on the other, into the power-down and clamped states. bias_ok also requires VDDA above VREF. Two equal rhigh dividers put 0.7 VDDA and 0.7 VREF on a weak-inversion comparator, so the trip follows only the divider ratio and VREF, and it rises at 1.014 to 1.019 V over the corners and the crossings of the resistor corner against the devices (ref bench). Once VDDA is good, the VREF tap is lowered to 0.625 VREF, so the flag clears only below about 0.9 V and a 10% step of VREF at 1.08 V does not reset the sequencer. VREF must therefore be valid before PD is released, and before VDDA reaches 0.6 V while PD is low. The VDDA divider opens at the top in power-down and the VREF divider at the bottom, so neither carries its divider current and no device joins VREF to VDDA.
 
 The clamp that reaches the analog blocks is the OR of the sequencer's clamp and pd_a, so the macro is clamped whenever it is powered down, including at the operating point, where the sequencer's outputs still stand low.
 

@@ -204,7 +204,7 @@ At VTUNE = 0.9 V the integrators sink a systematic output current of about 4.7 u
 Frequency window of the search at the slow end
 ----------------------------------------------
 
-The tune run at ss_cold failed at VTUNE = 0.2 V although the macro oscillated. Every wake deck carried the search's own frequency measurement, which counts three rising crossings of the mean of OUTI over 8 to 12 us. At 0.4 MHz that window holds less than two cycles and the mean sat 220 mV above VCM, so the third crossing never came, ngspice reported an error, and the run was retried and failed. Only the search runs now carry that measurement, and the wakes at the ends and at 2 MHz are measured from their waveforms. The same window failed the search itself at ss_cold, where VTUNE = 0.48 V gives 0.5 MHz. A first fix timed one period from release in a 14 us run, but that period read up to 6% away from the settled frequency, and two mismatch samples ended at 2.11 and 2.12 MHz. The search now times two periods of OUTI against VCM from 10 us in a 16 us run.
+The tune run at ss_cold failed at VTUNE = 0.2 V although the macro oscillated. Every wake deck carried the search's own frequency measurement, which counts three rising crossings of the mean of OUTI over 8 to 12 us. At 0.4 MHz that window holds less than two cycles and the mean sat 220 mV above VCM, so the third crossing never came, ngspice reported an error, and the run was retried and failed. Only the search runs now carry that measurement, and the wakes at the ends and at 2 MHz are measured from their waveforms. The same window failed the search itself at ss_cold, where VTUNE = 0.48 V gives 0.5 MHz. A first fix timed one period from release in a 14 us run, but that period read up to 6% away from the settled frequency, and two mismatch samples ended at 2.11 and 2.12 MHz. The search now times two periods of OUTI against VCM from 10 us in a 16 us run. The devices added for the supply sense changed the mismatch draws of the samples (sample 1 gives 0.476 MHz at the first search point, against 0.471 MHz before), and two ss_cold samples then oscillated below about 0.45 MHz at the first search point (VTUNE = 0.48 V), so their third crossing fell after 16 us. The search run now ends at 19 us, which holds two periods down to 0.35 MHz.
 
 Power-up run shorter than the wake
 ----------------------------------
@@ -278,9 +278,11 @@ Supply sense against the resistor corner
 
 The crossings run found the supply sense of bias_reference at 1.136 V of VDDA with ss devices and res at its low end, above the lowest supply, so the macro would not have woken there at 1.08 V, and at 0.848 V with ff devices and res at its high end. The sense drop was the reference current across rppd, and the beta multiplier in strong inversion gives a current that goes as 1/(beta R^2), so the drop went as 1/(beta R) and the device and resistor corners pushed it the same way. The three forms tried earlier (see Supply condition for bias_ok) all compared a drop or a current of the reference with junctions.
 
-The sense now compares 0.7 VDDA with 0.7 VREF, from two equal rhigh dividers, on a weak-inversion NMOS pair whose tail is a copy of the reference current. A PMOS common-source stage and an inverter bring the comparator to full swing. The trip is the divider ratio times VREF, and the ref bench gives 1.010 to 1.026 V at tt, ss_cold, ff_hot and the four crossings.
+The sense now compares 0.7 VDDA with 0.7 VREF, from two equal rhigh dividers, on a weak-inversion NMOS pair whose tail is a copy of the reference current. A PMOS common-source stage and a NAND with pdb bring the comparator to full swing. The trip is the divider ratio times VREF.
 
-The first version opened both dividers at the bottom in power-down, and the power-down current at ff_hot rose from 158 nA to 238 nA. The tap then rested at VDDA, and the gate of the 16 um² input device leaked about 60 nA through the tunnelling current of the thin oxide. The VDDA divider now opens at the top, so its tap rests at VSSA, and the power-down current is 174 nA (pd bench at ff_hot). The VREF divider still opens at the bottom, so that no device on it joins VREF to VDDA, and its tap costs about 10 nA of VREF current in power-down. Holding the comparator output high in power-down, to turn off the common-source stage, was tried and dropped, because the mirror device then conducted backwards from that node into the VREF side of the pair and drew 23 uA.
+Without hysteresis the trip followed VREF one for one, so the 10% step of VREF in the agc bench would have moved it to about 1.11 V at ss_cold, above the 1.08 V supply, and the sequencer would have reset with the oscillator running. Once VDDA is good, a switch now shorts the two lowest units of the VREF divider, so the flag clears only below about 0.9 VREF. A first form shorted two upper units of the VDDA divider instead, but the comparator output then fell only to about 0.5 V, the common-source stage lost to its sink, and the lower trip sat at 0.92 to 0.97 V. With the hysteresis on the VREF side the flag also latched high at 0.6 V of a slow ramp at tt, because the pair has no headroom there and the common-source device, then 4 um wide, beat its sink. A pull-up of one sixteenth of the reference current on the comparator output and a 2 um common-source device keep the flag low there. The ref bench gives an upper trip of 1.014 to 1.019 V and a lower trip of 0.899 to 0.912 V at tt, ss_cold, ff_hot and the four crossings.
+
+The first version opened both dividers at the bottom in power-down, and the power-down current at ff_hot rose from 158 nA to 238 nA. The tap then rested at VDDA, and the gate of the 16 um² input device leaked about 60 nA through the tunnelling current of the thin oxide. The VDDA divider now opens at the top, so its tap rests at VSSA, and the power-down current is 173 nA (pd bench at ff_hot). About 10 nA of the rise is the common-source stage's sink, which stands across VDDA in power-down. The VREF divider still opens at the bottom, so that no device on it joins VREF to VDDA, and its tap costs about 10 nA of VREF current in power-down. Holding the comparator output high in power-down, to turn off the common-source stage, was tried and dropped, because the mirror device then conducted backwards from that node into the VREF side of the pair and drew 23 uA.
 
 Rows missed at the crossings of the ranges
 ------------------------------------------

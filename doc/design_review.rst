@@ -194,3 +194,38 @@ The changes in the architecture reference were read before they were built, by h
      - medium
      - Switch gates pulled to VREF through rhigh and pulled down only while awake, wells on VREF, and both latch nodes forced while VDDD is absent.
      - macro power-up bench with VREF present before VDDA and VDDD
+
+Review of the supply sense against VREF
+---------------------------------------
+
+The first form of the VREF comparison (no hysteresis, both dividers open at the bottom in power-down) was read before the macro runs, by hand arithmetic on the netlists. No simulation was run for this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The trip follows VREF one for one. The 10% step of VREF in the agc bench puts it at about 1.11 to 1.13 V, above 1.08 V at ss_cold, so bias_ok falls, the sequencer resets and the clamps close on the running oscillator.
+     - high
+     - Hysteresis. Once VDDA is good the VREF tap falls from 0.7 to 0.625 of VREF, so the flag clears only below about 0.9 VREF.
+     - agc_stability, agc_stability_low and agc_stability_high at ss_cold, lower trip printed by the ref bench
+   * - 28
+     - With VREF absent, or rising below VDDA (a reference made on VDDA), the sense never reads the supply as low, and bias_ok rises near 0.6 V as in finding 20.
+     - high
+     - Not removed. VREF is a reference input that must be valid before PD is released, and before VDDA reaches 0.6 V while PD is low. The README's pin table states this condition.
+     - not covered by a bench, every bench holds VREF at 1.0 V from the start
+   * - 29
+     - In power-down the common-source stage's sink stands alone across VDDA, about 10 nA at ff_hot. The pd run found a larger path as well: the VDDA divider's tap rests at VDDA and leaks about 60 nA through the input device's gate.
+     - low
+     - The VDDA divider opens at the top, so the tap rests at VSSA. Holding the comparator output high instead, as suggested, drew 23 uA backwards through the mirror and was dropped, so the sink's 10 nA remains.
+     - powerdown_current, powerdown_split_supplies and powerdown_vddd_absent at ff_hot
+   * - 30
+     - With no hysteresis and a gain near 10^4, a slow ramp with 1 mV of ripple makes bias_ok chatter for about 15 us at the trip.
+     - low
+     - The hysteresis of finding 27, about 110 mV.
+     - lower trip printed by the ref bench

@@ -36,7 +36,7 @@ The oscillator is the quadrature transconductance-amplifier-capacitor loop of Ro
 | VDDA, VSSA | supply | analog supply, 1.08 to 1.32 V |
 | VDDD, VSSD | supply | sequencer and interface cells, 1.08 to 1.32 V, independent of VDDA |
 | VTUNE | input | 0.2 to 0.9 V, a gate |
-| VREF | input | 1.0 V bench reference, loaded by resistor strings only while awake |
+| VREF | input | 1.0 V reference, loaded by resistor strings only while awake. It must be valid before PD is released, and before VDDA reaches 0.6 V while PD is low, because the macro wakes only with VDDA above VREF |
 | PD | input | power-down, active high, asynchronous, VDDD level |
 | CLK | input | 10 MHz clock for the sequencer |
 | OUTI, OUTQ | output | quadrature sines about VCM, 200 mV peak, for 1 pF each |
@@ -87,7 +87,7 @@ The stretch rows are printed and gate nothing. THD at tt is 0.39% against the st
 
 The integrators cell alone has its own configuration, signoff/integrators.toml, with DRC, LVS, its extracted netlist, its area (50975 um²) and the Gm of the block at the 2 MHz tail current. It ends in SIGNOFF PASS in the same run. `make rules` measures LU.b and the wide-metal spacing rules of the specification on the drawn GDS with the project's own script.
 
-The blocks were also run at the crossings of the ranges (ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, and passives against transistors) by `make crossings`, outside CI. Its record is in doc/crossings.rst. Three blocks miss rows there: the supply sense of bias_ok trips at 0.848 to 1.136 V, the integrator VDS margin falls to 37.7 mV with ss devices and low resistors, and the detector reads -7.4% at 4 MHz at ff, 85 C and 1.08 V. These stay listed in signoff/pending, and doc/design_notes.rst gives their causes where known.
+The blocks were also run at the crossings of the ranges (ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, and passives against transistors) by `make crossings`, outside CI. Its record is in doc/crossings.rst. Two blocks miss rows there: the integrator VDS margin falls to 37.7 mV with ss devices and low resistors, and the detector reads -7.4% at 4 MHz at ff, 85 C and 1.08 V. These stay listed in signoff/pending, and doc/design_notes.rst gives their causes where known. The supply sense, which missed there before, now compares VDDA with VREF and trips at 1.014 to 1.019 V at every corner and crossing.
 
 ## Open items
 
