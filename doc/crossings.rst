@@ -20,14 +20,11 @@ Written by crossings/run.sh (make crossings) from the schematic. Each block's sh
 Rows missed
 -----------
 
-- detector_error, missed on the schematic: -5.82061 % (at least -5, at most 5) at ff_hot_low
-- detector_error_4mhz, missed on the schematic: -7.43167 % (at least -5, at most 5) at ff_hot_low fdet=4000000.0 itune=11u
-- detector_centre, missed on the schematic: -0.109139 (at least -0.1, at most 0.1) at ff_hot_low
+- detector_error, missed on the schematic: -5.82123 % (at least -5, at most 5) at ff_hot_low
+- detector_error_4mhz, missed on the schematic: -7.43178 % (at least -5, at most 5) at ff_hot_low fdet=4000000.0 itune=11u
+- detector_centre, missed on the schematic: -0.109166 (at least -0.1, at most 0.1) at ff_hot_low
 - integrator_vds_margin, missed on the schematic: 37.6574 mV (at least 50) at ss_passive_low
 - integrator_vds_margin_low_supply, missed on the schematic: 42.6009 mV (at least 50) at ss_passive_low vdd=1.08
-- bias_ok_supply, missed on the schematic: 0.940502 V (at least 0.95, at most 1.05) at ff_hot_low
-- bias_ok_supply, missed on the schematic: 0.848465 V (at least 0.95, at most 1.05) at ff_passive_high
-- bias_ok_supply, missed on the schematic: 1.13625 V (at least 0.95, at most 1.05) at ss_passive_low
 
 ss_cold_high
 ------------
@@ -36,61 +33,61 @@ ref (pass):
 
 ::
 
-   ref ss_cold_high: t_start_us=0.31765, t_start_pd_us=0.31765, t_start_ramp_us=0, ibias_ua=1.5159, t_bias_ok_us=0.039382, ok_ramp_fraction=0.95945, ok_vdda_v=1.0481
-   row reference_startup, met on the schematic: 0.31765 us (at most 3) at ss_cold_high
-   row bias_ok_supply, met on the schematic: 1.04808 V (at least 0.95, at most 1.05) at ss_cold_high
+   ref ss_cold_high: t_start_us=0.29241, t_start_pd_us=0.29241, t_start_ramp_us=0, ibias_ua=1.5159, t_bias_ok_us=0.056457, ok_ramp_fraction=0.96712, ok_vdda_v=1.0148, ok_fall_vdda_v=0.89935
+   row reference_startup, met on the schematic: 0.292407 us (at most 3) at ss_cold_high
+   row bias_ok_supply, met on the schematic: 1.01478 V (at least 0.95, at most 1.05) at ss_cold_high
 
 tuneconv (pass):
 
 ::
 
-   tuneconv ss_cold_high: ipd_bias=-1.4536e-11, ipd_conv=-5.5792e-11, ipd_shift=-3.1226e-11, ipd_shiftd=-1.8789e-12, ipd_out=5.9556e-12, iref_pd=-2.4253e-13, itune_high=1.122e-05, itune_over=1.2112e-05, itune_mid=1.4204e-06, itune_low=2.9807e-07, itune_zero=2.9472e-07, itq_mid=1.4204e-06, iri_mid=1.4352e-06, irq_mid=1.4352e-06, iconv_mid=-1.1572e-05, ibias_mid=-1.1179e-05, iref_mid=-1.2677e-05, out_high=0.7393, itune_low_ua=0.29807, itune_mid_ua=1.4204, itune_high_ua=11.22, itune_over_ua=12.111, itune_ratio=1.0794, span=37.643, converter_low_pct=1.1261, output_spread_pct=1.0411, v_out_high=0.7393, t_settle_us=0.45977, idd_converter_ua=11.572, idd_bias_ua=11.179 and 8 more
+   tuneconv ss_cold_high: ipd_bias=-5.0326e-11, ipd_conv=-5.5795e-11, ipd_shift=-3.1519e-11, ipd_shiftd=-1.8792e-12, ipd_out=5.9556e-12, iref_pd=-3.7831e-10, itune_high=1.121e-05, itune_over=1.2098e-05, itune_mid=1.4246e-06, itune_low=2.9807e-07, itune_zero=2.9472e-07, itq_mid=1.4246e-06, iri_mid=1.4395e-06, irq_mid=1.4395e-06, iconv_mid=-1.1584e-05, ibias_mid=-1.2443e-05, iref_mid=-1.357e-05, out_high=0.73926, itune_low_ua=0.29807, itune_mid_ua=1.4246, itune_high_ua=11.21, itune_over_ua=12.098, itune_ratio=1.0793, span=37.607, converter_low_pct=1.1258, output_spread_pct=1.0423, v_out_high=0.73925, t_settle_us=0.46088, idd_converter_ua=11.584, idd_bias_ua=12.443 and 8 more
 
 integ (pass):
 
 ::
 
-   integ ss_cold_high: itune_low_ua=0.29469, itune_mid_ua=0.5819, itune_full_ua=11.22, itune_over_ua=12.111, itune_ratio=1.0794, vds_margin_mv=65.151, gm_low_us=24.293, gm_mid_us=40.249, gm_full_us=226.76, gm_over_us=235.54, gm_span=9.3345
+   integ ss_cold_high: itune_low_ua=0.29469, itune_mid_ua=0.5819, itune_full_ua=11.22, itune_over_ua=12.111, itune_ratio=1.0794, vds_margin_mv=65.151, gm_low_us=24.292, gm_mid_us=40.249, gm_full_us=226.76, gm_over_us=235.54, gm_span=9.3345
    row integrator_vds_margin, met on the schematic: 65.1512 mV (at least 50) at ss_cold_high
-   row integrator_vds_margin_low_supply, met on the schematic: 73.1764 mV (at least 50) at ss_cold_high vdd=1.08
+   row integrator_vds_margin_low_supply, met on the schematic: 73.1762 mV (at least 50) at ss_cold_high vdd=1.08
    row tuning_current_ratio, met on the schematic: 1.07942 (at most 1.15) at ss_cold_high
 
 detector (pass):
 
 ::
 
-   detector ss_cold_high: i_base=8.1529e-10, i_high=-1.7823e-09, i_centre=3.0489e-10, sum_before=-0.32316, sum_cycle2=-0.35148, sum_after=-0.3543, vcm_mean=0.54694, vcmf_mean=0.55124, error_pct=1.5694, centre_gain=0.098246, fall_tracked_pct=90.959, follower_offset_mv=4.302
-   row detector_error, met on the schematic: 1.56935 % (at least -5, at most 5) at ss_cold_high
-   row detector_error_1mhz, met on the schematic: 2.93294 % (at least -5, at most 5) at ss_cold_high fdet=1000000.0 itune=1u
-   row detector_error_4mhz, met on the schematic: 0.610303 % (at least -5, at most 5) at ss_cold_high fdet=4000000.0 itune=11u
+   detector ss_cold_high: i_base=8.1508e-10, i_high=-1.7822e-09, i_centre=3.0481e-10, sum_before=-0.32319, sum_cycle2=-0.3515, sum_after=-0.35432, vcm_mean=0.54689, vcmf_mean=0.55119, error_pct=1.5691, centre_gain=0.098232, fall_tracked_pct=90.959, follower_offset_mv=4.3023
+   row detector_error, met on the schematic: 1.56911 % (at least -5, at most 5) at ss_cold_high
+   row detector_error_1mhz, met on the schematic: 2.9328 % (at least -5, at most 5) at ss_cold_high fdet=1000000.0 itune=1u
+   row detector_error_4mhz, met on the schematic: 0.609896 % (at least -5, at most 5) at ss_cold_high fdet=4000000.0 itune=11u
    row detector_fall, met on the schematic: 90.9594 % (at least 80) at ss_cold_high
-   row detector_centre, met on the schematic: 0.098246 (at least -0.1, at most 0.1) at ss_cold_high
+   row detector_centre, met on the schematic: 0.0982322 (at least -0.1, at most 0.1) at ss_cold_high
 
 pd (pass):
 
 ::
 
-   pd ss_cold_high: ivdda=-8.0418e-10, ivdda_split=-8.0007e-10, ivdda_absent=-9.7509e-10, ipd_na=0.80419, ipd_split_na=0.80007, ipd_vddd_absent_na=0.97509
-   row powerdown_current, met on the schematic: 0.804185 nA (at most 250) at ss_cold_high
-   row powerdown_split_supplies, met on the schematic: 0.800072 nA (at most 250) at ss_cold_high
-   row powerdown_vddd_absent, met on the schematic: 0.975091 nA (at most 250) at ss_cold_high
+   pd ss_cold_high: ivdda=-8.4029e-10, ivdda_split=-8.3619e-10, ivdda_absent=-1.0112e-09, ipd_na=0.84029, ipd_split_na=0.83619, ipd_vddd_absent_na=1.0111
+   row powerdown_current, met on the schematic: 0.840286 nA (at most 250) at ss_cold_high
+   row powerdown_split_supplies, met on the schematic: 0.836189 nA (at most 250) at ss_cold_high
+   row powerdown_vddd_absent, met on the schematic: 1.01115 nA (at most 250) at ss_cold_high
 
 ff_hot_low
 ----------
 
-ref (exit 1):
+ref (pass):
 
 ::
 
-   ref ff_hot_low: t_start_us=0.356, t_start_pd_us=0.356, t_start_ramp_us=0, ibias_ua=2.4381, t_bias_ok_us=0.056727, ok_ramp_fraction=0.97852, ok_vdda_v=0.9405
-   row reference_startup, met on the schematic: 0.356004 us (at most 3) at ff_hot_low
-   row bias_ok_supply, missed on the schematic: 0.940502 V (at least 0.95, at most 1.05) at ff_hot_low
+   ref ff_hot_low: t_start_us=0.31768, t_start_pd_us=0.31768, t_start_ramp_us=0, ibias_ua=2.4381, t_bias_ok_us=0.085192, ok_ramp_fraction=1.0056, ok_vdda_v=1.0181, ok_fall_vdda_v=0.90964
+   row reference_startup, met on the schematic: 0.317676 us (at most 3) at ff_hot_low
+   row bias_ok_supply, met on the schematic: 1.01806 V (at least 0.95, at most 1.05) at ff_hot_low
 
 tuneconv (pass):
 
 ::
 
-   tuneconv ff_hot_low: ipd_bias=-6.8339e-09, ipd_conv=-1.9938e-08, ipd_shift=-2.9515e-09, ipd_shiftd=-4.6189e-10, ipd_out=2.7172e-09, iref_pd=-6.3601e-09, itune_high=1.1219e-05, itune_over=1.1464e-05, itune_mid=7.4554e-06, itune_low=5.7252e-07, itune_zero=5.1192e-07, itq_mid=7.4554e-06, iri_mid=7.5221e-06, irq_mid=7.5221e-06, iconv_mid=-3.6488e-05, ibias_mid=-1.7109e-05, iref_mid=-1.2547e-05, out_high=0.5461, itune_low_ua=0.57252, itune_mid_ua=7.4554, itune_high_ua=11.219, itune_over_ua=11.464, itune_ratio=1.0219, span=19.595, converter_low_pct=10.585, output_spread_pct=0.89463, v_out_high=0.5461, t_settle_us=0.4368, idd_converter_ua=36.488, idd_bias_ua=17.109 and 8 more
+   tuneconv ff_hot_low: ipd_bias=-2.0667e-08, ipd_conv=-1.9938e-08, ipd_shift=-2.9577e-09, ipd_shiftd=-4.6189e-10, ipd_out=2.7172e-09, iref_pd=-2.1603e-08, itune_high=1.1203e-05, itune_over=1.1447e-05, itune_mid=7.4591e-06, itune_low=5.7286e-07, itune_zero=5.1193e-07, itq_mid=7.4591e-06, iri_mid=7.5258e-06, irq_mid=7.5258e-06, iconv_mid=-3.6496e-05, ibias_mid=-1.859e-05, iref_mid=-1.3736e-05, out_high=0.54601, itune_low_ua=0.57286, itune_mid_ua=7.4591, itune_high_ua=11.203, itune_over_ua=11.447, itune_ratio=1.0219, span=19.556, converter_low_pct=10.636, output_spread_pct=0.89472, v_out_high=0.54602, t_settle_us=0.44186, idd_converter_ua=36.496, idd_bias_ua=18.59 and 8 more
 
 integ (pass):
 
@@ -105,38 +102,38 @@ detector (exit 1):
 
 ::
 
-   detector ff_hot_low: i_base=-3.5136e-09, i_high=-6.5319e-09, i_centre=-2.8548e-09, sum_before=0.021714, sum_cycle2=-0.0051236, sum_after=-0.0070923, vcm_mean=0.54757, vcmf_mean=0.54723, error_pct=-5.8206, centre_gain=-0.10914, fall_tracked_pct=93.166, follower_offset_mv=-0.3474
-   row detector_error, missed on the schematic: -5.82061 % (at least -5, at most 5) at ff_hot_low
-   row detector_error_1mhz, met on the schematic: -3.7648 % (at least -5, at most 5) at ff_hot_low fdet=1000000.0 itune=1u
-   row detector_error_4mhz, missed on the schematic: -7.43167 % (at least -5, at most 5) at ff_hot_low fdet=4000000.0 itune=11u
-   row detector_fall, met on the schematic: 93.1657 % (at least 80) at ff_hot_low
-   row detector_centre, missed on the schematic: -0.109139 (at least -0.1, at most 0.1) at ff_hot_low
+   detector ff_hot_low: i_base=-3.5135e-09, i_high=-6.5313e-09, i_centre=-2.8546e-09, sum_before=0.021684, sum_cycle2=-0.0051497, sum_after=-0.0071181, vcm_mean=0.54751, vcmf_mean=0.54716, error_pct=-5.8212, centre_gain=-0.10917, fall_tracked_pct=93.166, follower_offset_mv=-0.3468
+   row detector_error, missed on the schematic: -5.82123 % (at least -5, at most 5) at ff_hot_low
+   row detector_error_1mhz, met on the schematic: -3.76532 % (at least -5, at most 5) at ff_hot_low fdet=1000000.0 itune=1u
+   row detector_error_4mhz, missed on the schematic: -7.43178 % (at least -5, at most 5) at ff_hot_low fdet=4000000.0 itune=11u
+   row detector_fall, met on the schematic: 93.1658 % (at least 80) at ff_hot_low
+   row detector_centre, missed on the schematic: -0.109166 (at least -0.1, at most 0.1) at ff_hot_low
 
 pd (pass):
 
 ::
 
-   pd ff_hot_low: ivdda=-1.3651e-07, ivdda_split=-1.3651e-07, ivdda_absent=-1.3784e-07, ipd_na=136.51, ipd_split_na=136.51, ipd_vddd_absent_na=137.84
-   row powerdown_current, met on the schematic: 136.514 nA (at most 250) at ff_hot_low
-   row powerdown_split_supplies, met on the schematic: 136.514 nA (at most 250) at ff_hot_low
-   row powerdown_vddd_absent, met on the schematic: 137.844 nA (at most 250) at ff_hot_low
+   pd ff_hot_low: ivdda=-1.5035e-07, ivdda_split=-1.5035e-07, ivdda_absent=-1.5168e-07, ipd_na=150.35, ipd_split_na=150.35, ipd_vddd_absent_na=151.68
+   row powerdown_current, met on the schematic: 150.353 nA (at most 250) at ff_hot_low
+   row powerdown_split_supplies, met on the schematic: 150.353 nA (at most 250) at ff_hot_low
+   row powerdown_vddd_absent, met on the schematic: 151.683 nA (at most 250) at ff_hot_low
 
 ss_passive_low
 --------------
 
-ref (exit 1):
+ref (pass):
 
 ::
 
-   ref ss_passive_low: t_start_us=0.35251, t_start_pd_us=0.35251, t_start_ramp_us=0, ibias_ua=2.307, t_bias_ok_us=0.057478, ok_ramp_fraction=0.99327, ok_vdda_v=1.1362
-   row reference_startup, met on the schematic: 0.352512 us (at most 3) at ss_passive_low
-   row bias_ok_supply, missed on the schematic: 1.13625 V (at least 0.95, at most 1.05) at ss_passive_low
+   ref ss_passive_low: t_start_us=0.29245, t_start_pd_us=0.29245, t_start_ramp_us=0, ibias_ua=2.307, t_bias_ok_us=0.06111, ok_ramp_fraction=0.97917, ok_vdda_v=1.0167, ok_fall_vdda_v=0.90871
+   row reference_startup, met on the schematic: 0.292448 us (at most 3) at ss_passive_low
+   row bias_ok_supply, met on the schematic: 1.01668 V (at least 0.95, at most 1.05) at ss_passive_low
 
 tuneconv (pass):
 
 ::
 
-   tuneconv ss_passive_low: ipd_bias=-2.3877e-11, ipd_conv=-1.115e-10, ipd_shift=-2.9631e-11, ipd_shiftd=-2.4761e-12, ipd_out=1.4909e-11, iref_pd=-4.6491e-12, itune_high=1.1599e-05, itune_over=1.2196e-05, itune_mid=3.0268e-06, itune_low=4.6188e-07, itune_zero=4.5828e-07, itq_mid=3.0268e-06, iri_mid=3.0579e-06, irq_mid=3.0579e-06, iconv_mid=-1.8066e-05, ibias_mid=-1.6355e-05, iref_mid=-1.4186e-05, out_high=0.69198, itune_low_ua=0.46188, itune_mid_ua=3.0268, itune_high_ua=11.598, itune_over_ua=12.196, itune_ratio=1.0515, span=25.111, converter_low_pct=0.77959, output_spread_pct=1.0267, v_out_high=0.69198, t_settle_us=0.47457, idd_converter_ua=18.066, idd_bias_ua=16.355 and 8 more
+   tuneconv ss_passive_low: ipd_bias=-1.7749e-10, ipd_conv=-1.1129e-10, ipd_shift=-3.0051e-11, ipd_shiftd=-2.4764e-12, ipd_out=1.4909e-11, iref_pd=-6.4845e-10, itune_high=1.1579e-05, itune_over=1.2174e-05, itune_mid=3.0348e-06, itune_low=4.6189e-07, itune_zero=4.5828e-07, itq_mid=3.0348e-06, iri_mid=3.066e-06, irq_mid=3.066e-06, iconv_mid=-1.809e-05, ibias_mid=-1.8092e-05, iref_mid=-1.5565e-05, out_high=0.69189, itune_low_ua=0.46189, itune_mid_ua=3.0348, itune_high_ua=11.579, itune_over_ua=12.174, itune_ratio=1.0514, span=25.07, converter_low_pct=0.78004, output_spread_pct=1.0275, v_out_high=0.69189, t_settle_us=0.47609, idd_converter_ua=18.09, idd_bias_ua=18.092 and 8 more
 
 integ (exit 1):
 
@@ -151,45 +148,45 @@ detector (pass):
 
 ::
 
-   detector ss_passive_low: i_base=-1.2506e-09, i_high=-4.0414e-09, i_centre=-1.3161e-09, sum_before=-0.23774, sum_cycle2=-0.26589, sum_after=-0.26749, vcm_mean=0.54645, vcmf_mean=0.5496, error_pct=-2.2406, centre_gain=0.01174, fall_tracked_pct=94.622, follower_offset_mv=3.151
-   row detector_error, met on the schematic: -2.24061 % (at least -5, at most 5) at ss_passive_low
-   row detector_error_1mhz, met on the schematic: -0.0548589 % (at least -5, at most 5) at ss_passive_low fdet=1000000.0 itune=1u
-   row detector_error_4mhz, met on the schematic: -3.71122 % (at least -5, at most 5) at ss_passive_low fdet=4000000.0 itune=11u
-   row detector_fall, met on the schematic: 94.6223 % (at least 80) at ss_passive_low
-   row detector_centre, met on the schematic: 0.0117404 (at least -0.1, at most 0.1) at ss_passive_low
+   detector ss_passive_low: i_base=-1.2509e-09, i_high=-4.0412e-09, i_centre=-1.3162e-09, sum_before=-0.23777, sum_cycle2=-0.26592, sum_after=-0.26752, vcm_mean=0.54638, vcmf_mean=0.54953, error_pct=-2.2414, centre_gain=0.011712, fall_tracked_pct=94.622, follower_offset_mv=3.1512
+   row detector_error, met on the schematic: -2.24145 % (at least -5, at most 5) at ss_passive_low
+   row detector_error_1mhz, met on the schematic: -0.0555211 % (at least -5, at most 5) at ss_passive_low fdet=1000000.0 itune=1u
+   row detector_error_4mhz, met on the schematic: -3.71187 % (at least -5, at most 5) at ss_passive_low fdet=4000000.0 itune=11u
+   row detector_fall, met on the schematic: 94.6221 % (at least 80) at ss_passive_low
+   row detector_centre, met on the schematic: 0.0117122 (at least -0.1, at most 0.1) at ss_passive_low
 
 pd (pass):
 
 ::
 
-   pd ss_passive_low: ivdda=-1.1115e-09, ivdda_split=-1.1064e-09, ivdda_absent=-1.2649e-09, ipd_na=1.1115, ipd_split_na=1.1064, ipd_vddd_absent_na=1.2649
-   row powerdown_current, met on the schematic: 1.1115 nA (at most 250) at ss_passive_low
-   row powerdown_split_supplies, met on the schematic: 1.10643 nA (at most 250) at ss_passive_low
-   row powerdown_vddd_absent, met on the schematic: 1.26493 nA (at most 250) at ss_passive_low
+   pd ss_passive_low: ivdda=-1.2656e-09, ivdda_split=-1.2605e-09, ivdda_absent=-1.4191e-09, ipd_na=1.2656, ipd_split_na=1.2605, ipd_vddd_absent_na=1.4191
+   row powerdown_current, met on the schematic: 1.26558 nA (at most 250) at ss_passive_low
+   row powerdown_split_supplies, met on the schematic: 1.26051 nA (at most 250) at ss_passive_low
+   row powerdown_vddd_absent, met on the schematic: 1.41906 nA (at most 250) at ss_passive_low
 
 ff_passive_high
 ---------------
 
-ref (exit 1):
+ref (pass):
 
 ::
 
-   ref ff_passive_high: t_start_us=0.34413, t_start_pd_us=0.34413, t_start_ramp_us=0, ibias_ua=1.7149, t_bias_ok_us=0.043546, ok_ramp_fraction=0.9449, ok_vdda_v=0.84847
-   row reference_startup, met on the schematic: 0.344133 us (at most 3) at ff_passive_high
-   row bias_ok_supply, missed on the schematic: 0.848465 V (at least 0.95, at most 1.05) at ff_passive_high
+   ref ff_passive_high: t_start_us=0.32332, t_start_pd_us=0.32332, t_start_ramp_us=0, ibias_ua=1.7149, t_bias_ok_us=0.099123, ok_ramp_fraction=0.99544, ok_vdda_v=1.0165, ok_fall_vdda_v=0.90281
+   row reference_startup, met on the schematic: 0.323316 us (at most 3) at ff_passive_high
+   row bias_ok_supply, met on the schematic: 1.01649 V (at least 0.95, at most 1.05) at ff_passive_high
 
 tuneconv (pass):
 
 ::
 
-   tuneconv ff_passive_high: ipd_bias=-8.5627e-10, ipd_conv=-2.3567e-09, ipd_shift=-5.7694e-10, ipd_shiftd=-5.4264e-11, ipd_out=3.0099e-10, iref_pd=-6.7278e-10, itune_high=1.0835e-05, itune_over=1.1301e-05, itune_mid=6.1082e-06, itune_low=3.7124e-07, itune_zero=3.5641e-07, itq_mid=6.1082e-06, iri_mid=6.1707e-06, irq_mid=6.1707e-06, iconv_mid=-3.0912e-05, ibias_mid=-1.2331e-05, iref_mid=-1.1361e-05, out_high=0.59435, itune_low_ua=0.37124, itune_mid_ua=6.1082, itune_high_ua=10.835, itune_over_ua=11.301, itune_ratio=1.043, span=29.186, converter_low_pct=3.9957, output_spread_pct=1.0232, v_out_high=0.59435, t_settle_us=0.41888, idd_converter_ua=30.912, idd_bias_ua=12.331 and 8 more
+   tuneconv ff_passive_high: ipd_bias=-2.8519e-09, ipd_conv=-2.3565e-09, ipd_shift=-5.8208e-10, ipd_shiftd=-5.4263e-11, ipd_out=3.0099e-10, iref_pd=-1.0062e-08, itune_high=1.0824e-05, itune_over=1.129e-05, itune_mid=6.1122e-06, itune_low=3.7127e-07, itune_zero=3.5641e-07, itq_mid=6.1122e-06, iri_mid=6.1748e-06, irq_mid=6.1748e-06, iconv_mid=-3.0925e-05, ibias_mid=-1.3496e-05, iref_mid=-1.2196e-05, out_high=0.5943, itune_low_ua=0.37127, itune_mid_ua=6.1122, itune_high_ua=10.824, itune_over_ua=11.29, itune_ratio=1.043, span=29.154, converter_low_pct=4.0038, output_spread_pct=1.0233, v_out_high=0.5943, t_settle_us=0.41963, idd_converter_ua=30.925, idd_bias_ua=13.496 and 8 more
 
 integ (pass):
 
 ::
 
    integ ff_passive_high: itune_low_ua=0.3624, itune_mid_ua=4.4808, itune_full_ua=10.835, itune_over_ua=11.301, itune_ratio=1.043, vds_margin_mv=113.19, gm_low_us=24.614, gm_mid_us=124.82, gm_full_us=196.03, gm_over_us=200.05, gm_span=7.964
-   row integrator_vds_margin, met on the schematic: 113.192 mV (at least 50) at ff_passive_high
+   row integrator_vds_margin, met on the schematic: 113.191 mV (at least 50) at ff_passive_high
    row integrator_vds_margin_low_supply, met on the schematic: 96.9096 mV (at least 50) at ff_passive_high vdd=1.08
    row tuning_current_ratio, met on the schematic: 1.04304 (at most 1.15) at ff_passive_high
 
@@ -197,18 +194,18 @@ detector (pass):
 
 ::
 
-   detector ff_passive_high: i_base=-7.3423e-10, i_high=-3.2858e-09, i_centre=-9.5724e-10, sum_before=-0.061728, sum_cycle2=-0.088757, sum_after=-0.091941, vcm_mean=0.54782, vcmf_mean=0.54993, error_pct=-1.4387, centre_gain=0.0437, fall_tracked_pct=89.462, follower_offset_mv=2.1031
-   row detector_error, met on the schematic: -1.43875 % (at least -5, at most 5) at ff_passive_high
-   row detector_error_1mhz, met on the schematic: 0.00108125 % (at least -5, at most 5) at ff_passive_high fdet=1000000.0 itune=1u
-   row detector_error_4mhz, met on the schematic: -2.77419 % (at least -5, at most 5) at ff_passive_high fdet=4000000.0 itune=11u
-   row detector_fall, met on the schematic: 89.4616 % (at least 80) at ff_passive_high
-   row detector_centre, met on the schematic: 0.0436999 (at least -0.1, at most 0.1) at ff_passive_high
+   detector ff_passive_high: i_base=-7.3441e-10, i_high=-3.2858e-09, i_centre=-9.5732e-10, sum_before=-0.06175, sum_cycle2=-0.088777, sum_after=-0.091961, vcm_mean=0.54778, vcmf_mean=0.54988, error_pct=-1.4392, centre_gain=0.043686, fall_tracked_pct=89.462, follower_offset_mv=2.1035
+   row detector_error, met on the schematic: -1.43925 % (at least -5, at most 5) at ff_passive_high
+   row detector_error_1mhz, met on the schematic: 0.00066439 % (at least -5, at most 5) at ff_passive_high fdet=1000000.0 itune=1u
+   row detector_error_4mhz, met on the schematic: -2.77465 % (at least -5, at most 5) at ff_passive_high fdet=4000000.0 itune=11u
+   row detector_fall, met on the schematic: 89.4617 % (at least 80) at ff_passive_high
+   row detector_centre, met on the schematic: 0.0436857 (at least -0.1, at most 0.1) at ff_passive_high
 
 pd (pass):
 
 ::
 
-   pd ff_passive_high: ivdda=-2.0476e-08, ivdda_split=-2.0497e-08, ivdda_absent=-2.1509e-08, ipd_na=20.476, ipd_split_na=20.497, ipd_vddd_absent_na=21.509
-   row powerdown_current, met on the schematic: 20.4763 nA (at most 250) at ff_passive_high
-   row powerdown_split_supplies, met on the schematic: 20.4974 nA (at most 250) at ff_passive_high
-   row powerdown_vddd_absent, met on the schematic: 21.5086 nA (at most 250) at ff_passive_high
+   pd ff_passive_high: ivdda=-2.2477e-08, ivdda_split=-2.2498e-08, ivdda_absent=-2.3509e-08, ipd_na=22.477, ipd_split_na=22.498, ipd_vddd_absent_na=23.509
+   row powerdown_current, met on the schematic: 22.4771 nA (at most 250) at ff_passive_high
+   row powerdown_split_supplies, met on the schematic: 22.4982 nA (at most 250) at ff_passive_high
+   row powerdown_vddd_absent, met on the schematic: 23.5095 nA (at most 250) at ff_passive_high
