@@ -143,17 +143,17 @@ Status of findings 17 to 21
 
 The figures below come from the sign-off run of this revision (extracted integrators in every macro bench, every other block from its schematic, tt, ss_cold and ff_hot).
 
-Finding 17 is removed. The steering pair runs in weak inversion, thick-oxide mirrors copy the tuning current into the regenerative tails, and a resistor under the reference side of the steering pair takes up the extra regeneration at full scale, so the settled steering difference is 17.0, 17.3 and 17.9 mV at VTUNE = 0.2, 0.5 and 0.9 V at tt (copies of the agc bench, in the design notes). The settled peaks at VTUNE = 0.9 V are 185.9 to 192.6 mV, tune_high is 4.43 MHz at worst (ss_cold), and the lowest cycle peak after a full-range VTUNE step up is 130.2 mV at worst (ff_hot) against 100 mV.
+Finding 17 is removed. The steering pair runs in weak inversion, thick-oxide mirrors copy the tuning current into the regenerative tails, and a resistor under the reference side of the steering pair takes up the extra regeneration at full scale, so the settled steering difference is 17.0, 17.3 and 17.9 mV at VTUNE = 0.2, 0.5 and 0.9 V at tt (copies of the agc bench, in the design notes). The settled peaks at VTUNE = 0.9 V are 185.9 to 192.6 mV, tune_high is 4.43 MHz at worst (ss_cold), and the lowest cycle peak after a full-range VTUNE step up is 132.4 mV at worst (ff_hot) against 100 mV.
 
 Finding 18 is removed. The pedestal is one twentieth of the constant-gm reference, and the full-scale current is bounded by VREF across an rppd resistor. tune_low is 0.857 MHz at worst (ff_hot), the current at VTUNE = 1.2 V is at most 1.045 times that at 0.9 V, and the integrator VDS margin at full scale is at least 69.0 mV at the three corners and 75.5 mV at ff, 85 C and 1.08 V. With ss devices and the resistors at their low end the margin is 37.7 mV (crossings record), which stays listed.
 
-Finding 19 is removed. The reference arms are fed from a filtered and buffered centre, and the detector holds crest and trough against their own replicas, so it does not see the centre (centre gain 0.038 at worst). The AGC overshoot after a 10% VREF step is at most 6.5% near 2 MHz, 5.6% at VTUNE = 0.2 V and 6.3% at 0.9 V, each at ss_cold.
+Finding 19 is removed. The reference arms are fed from a filtered and buffered centre, and the detector holds crest and trough against their own replicas, so it does not see the centre (centre gain 0.038 at worst). The AGC overshoot after a 10% VREF step is at most 6.5% near 2 MHz, 5.6% at VTUNE = 0.2 V and 6.4% at 0.9 V, each at ss_cold.
 
-Finding 20 is removed. A VDDD-absent detector on VDDA forces both latch nodes of every level shifter, the analog clamp is the OR of the sequencer's clamp and the power-down, and bias_ok requires VDDA above 0.986 to 1.021 V. With VDDD absent the macro draws 160.5 nA at ff_hot, and the power-up bench gives READY 9.2 us or more after settling, with the wake complete before the end of the second ramp in both orders.
+Finding 20 is removed. A VDDD-absent detector on VDDA forces both latch nodes of every level shifter, the analog clamp is the OR of the sequencer's clamp and the power-down, and bias_ok requires VDDA above VREF, with a trip at 1.014 to 1.019 V. With VDDD absent the macro draws 175.9 nA at ff_hot, and the power-up bench gives READY 9.2 us or more after settling, with the wake complete before the end of the second ramp in both orders. The first supply condition tripped at 0.848 to 1.136 V at the crossings of the resistor corner against the devices. Its replacement, reviewed below as findings 27 to 30, needs VREF valid before the macro wakes.
 
-Finding 21 is removed in the drawn cell. The attenuator nets run short on their own channels with grounded shields, the extracted coupling from an output into the other node's attenuator is 0.34 and 0.84 fF, and R2 stays at 250 um of rhigh, within about 7% of the extracted capacitance ratio. The phase error on the extracted integrators is -0.70 to -0.84 degrees, and the 2 MHz frequency stays within 1.981 to 2.005 MHz.
+Finding 21 is removed in the drawn cell. The attenuator nets run short on their own channels with grounded shields, the extracted coupling from an output into the other node's attenuator is 0.34 and 0.84 fF, and R2 stays at 250 um of rhigh, within about 7% of the extracted capacitance ratio. The phase error on the extracted integrators is -0.70 to -0.84 degrees, and the 2 MHz frequency stays within 1.984 to 2.005 MHz.
 
-The smaller faults of the same review are mended. No ideal resistor remains in any cell. A frequency counts only cycles above 100 mV peak. The integrator block bench takes its tail currents from the converter. The AGC bias mirrors use equal unit devices. VREF before VDDA leaves VDDA at 0.31 mV at most and draws 0.042 uA at most from VREF. The string taps rest at VSSA in power-down. The README gives the measured power-down current. The bench clock still stops 6 us after READY is due, and whether CLK may stop after READY is left to the datasheet, which is not written yet.
+The smaller faults of the same review are mended. No ideal resistor remains in any cell. A frequency counts only cycles above 100 mV peak. The integrator block bench takes its tail currents from the converter. The AGC bias mirrors use equal unit devices. VREF before VDDA leaves VDDA at 1.27 mV at most and draws 0.052 uA at most from VREF. The string taps rest at VSSA in power-down. The README gives the measured power-down current. The bench clock still stops 6 us after READY is due, and whether CLK may stop after READY is left to the datasheet, which is not written yet.
 
 Review of the changes for the whole tuning range
 ------------------------------------------------
