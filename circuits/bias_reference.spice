@@ -90,7 +90,7 @@ xsl sl pd vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 xpcd cdio cdio sl vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror load
 xpcm cmp cdio sl vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xpcd
 * A pair starved of headroom below about 0.7 V must read as supply low, so cmp has a small pull-up.
-xcpu cmp pg sl vdda sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one sixteenth of the reference current, 7 mV of trip
+xcpu cmp pg sl vdda sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one sixteenth of the reference current, about 7 mV on the trip
 xlt cmp pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, holds cmp low in power-down
 
 * second stage
