@@ -280,7 +280,7 @@ The crossings run found the supply sense of bias_reference at 1.136 V of VDDA wi
 
 The sense now compares 0.7 VDDA with 0.7 VREF, from two equal rhigh dividers, on a weak-inversion NMOS pair whose tail is a copy of the reference current. A PMOS common-source stage and a NAND with pdb bring the comparator to full swing. The trip is the divider ratio times VREF.
 
-Without hysteresis the trip followed VREF one for one, so the 10% step of VREF in the agc bench would have moved it to about 1.11 V at ss_cold, above the 1.08 V supply, and the sequencer would have reset with the oscillator running. Once VDDA is good, a switch now shorts the two lowest units of the VREF divider, so the flag clears only below about 0.9 VREF. A first form shorted two upper units of the VDDA divider instead, but the comparator output then fell only to about 0.5 V, the common-source stage lost to its sink, and the lower trip sat at 0.92 to 0.97 V. With the hysteresis on the VREF side the flag also latched high at 0.6 V of a slow ramp at tt, because the pair has no headroom there and the common-source device, then 4 um wide, beat its sink. A pull-up of one sixteenth of the reference current on the comparator output and a 2 um common-source device keep the flag low there. The ref bench gives an upper trip of 1.014 to 1.019 V and a lower trip of 0.899 to 0.912 V at tt, ss_cold, ff_hot and the four crossings.
+Without hysteresis the trip followed VREF one for one, so the 10% step of VREF in the agc bench would have moved it to about 1.11 V at ss_cold, above the 1.08 V supply, and the sequencer would have reset with the oscillator running. Once VDDA is good, a switch now shorts the two lowest units of the VREF divider, so the flag clears only below about 0.9 VREF. A first form shorted two upper units of the VDDA divider instead, but the comparator output then fell only to about 0.5 V, the common-source stage lost to its sink, and the lower trip sat at 0.92 to 0.97 V. With the hysteresis on the VREF side the flag also latched high at 0.6 V of a slow ramp at tt, because the pair has no headroom there and the common-source device, then 4 um wide, beat its sink. A pull-up of one sixteenth of the reference current on the comparator output and a 2 um common-source device keep the flag low there. The ref bench gives an upper trip of 1.014 to 1.019 V and a lower trip of 0.899 to 0.912 V at tt, ss_cold, ff_hot and the four crossings. The lower trip is judged by its own row, bias_ok_release, which a copy of the cell without the hysteresis switch misses at 1.009 V (tt).
 
 The first version opened both dividers at the bottom in power-down, and the power-down current at ff_hot rose from 158 nA to 238 nA. The tap then rested at VDDA, and the gate of the 16 um² input device leaked about 60 nA through the tunnelling current of the thin oxide. The VDDA divider now opens at the top, so its tap rests at VSSA, and the power-down current is 173 nA (pd bench at ff_hot). About 10 nA of the rise is the common-source stage's sink, which stands across VDDA in power-down. The VREF divider still opens at the bottom, so that no device on it joins VREF to VDDA, and its tap costs about 10 nA of VREF current in power-down. Holding the comparator output high in power-down, to turn off the common-source stage, was tried and dropped, because the mirror device then conducted backwards from that node into the VREF side of the pair and drew 23 uA.
 

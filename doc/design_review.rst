@@ -213,7 +213,7 @@ The first form of the VREF comparison (no hysteresis, both dividers open at the 
      - The trip follows VREF one for one. The 10% step of VREF in the agc bench puts it at about 1.11 to 1.13 V, above 1.08 V at ss_cold, so bias_ok falls, the sequencer resets and the clamps close on the running oscillator.
      - high
      - Hysteresis. Once VDDA is good the VREF tap falls from 0.7 to 0.625 of VREF, so the flag clears only below about 0.9 VREF.
-     - agc_stability, agc_stability_low and agc_stability_high at ss_cold, lower trip printed by the ref bench
+     - agc_stability, agc_stability_low and agc_stability_high at ss_cold, bias_ok_release
    * - 28
      - With VREF absent, or rising below VDDA (a reference made on VDDA), the sense never reads the supply as low, and bias_ok rises near 0.6 V as in finding 20.
      - high
@@ -228,4 +228,4 @@ The first form of the VREF comparison (no hysteresis, both dividers open at the 
      - With no hysteresis and a gain near 10^4, a slow ramp with 1 mV of ripple makes bias_ok chatter for about 15 us at the trip.
      - low
      - The hysteresis of finding 27, about 110 mV.
-     - lower trip printed by the ref bench
+     - bias_ok_release

@@ -73,6 +73,7 @@ Every figure below was printed by the sign-off run of `.ci/run` on a clean clone
 | VREF first: VDDA on 1 MOhm, VREF current (vref_first_vdda, _current) | at most 100 mV, 1 uA | 0.32, 0.0011 | 0.017, 1.6e-05 | 1.3, 0.052 | extracted |
 | Reference start-up (reference_startup) | at most 3 us | 0.31 | 0.33 | 0.29 | schematic |
 | VDDA at which bias_ok rises (bias_ok_supply) | 0.95 to 1.05 V | 1.016 | 1.014 | 1.019 | schematic |
+| VDDA at which bias_ok falls again (bias_ok_release) | 0.80 to 0.98 V | 0.905 | 0.899 | 0.912 | schematic |
 | Integrator VDS margin at full scale (integrator_vds_margin) | at least 50 mV | 76.2 | 81.0 | 69.0 | schematic |
 | The same at 1.08 V (integrator_vds_margin_low_supply) | at least 50 mV | | | 75.5 | schematic |
 | Tuning current at 1.2 V over 0.9 V (tuning_current_ratio) | at most 1.15 | 1.045 | 1.044 | 1.040 | schematic |
