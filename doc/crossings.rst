@@ -36,6 +36,7 @@ ref (pass):
    ref ss_cold_high: t_start_us=0.29241, t_start_pd_us=0.29241, t_start_ramp_us=0, ibias_ua=1.5159, t_bias_ok_us=0.056457, ok_ramp_fraction=0.96712, ok_vdda_v=1.0148, ok_fall_vdda_v=0.89935
    row reference_startup, met on the schematic: 0.292407 us (at most 3) at ss_cold_high
    row bias_ok_supply, met on the schematic: 1.01478 V (at least 0.95, at most 1.05) at ss_cold_high
+   row bias_ok_release, met on the schematic: 0.899348 V (at least 0.8, at most 0.98) at ss_cold_high
 
 tuneconv (pass):
 
@@ -82,6 +83,7 @@ ref (pass):
    ref ff_hot_low: t_start_us=0.31768, t_start_pd_us=0.31768, t_start_ramp_us=0, ibias_ua=2.4381, t_bias_ok_us=0.085192, ok_ramp_fraction=1.0056, ok_vdda_v=1.0181, ok_fall_vdda_v=0.90964
    row reference_startup, met on the schematic: 0.317676 us (at most 3) at ff_hot_low
    row bias_ok_supply, met on the schematic: 1.01806 V (at least 0.95, at most 1.05) at ff_hot_low
+   row bias_ok_release, met on the schematic: 0.909641 V (at least 0.8, at most 0.98) at ff_hot_low
 
 tuneconv (pass):
 
@@ -128,6 +130,7 @@ ref (pass):
    ref ss_passive_low: t_start_us=0.29245, t_start_pd_us=0.29245, t_start_ramp_us=0, ibias_ua=2.307, t_bias_ok_us=0.06111, ok_ramp_fraction=0.97917, ok_vdda_v=1.0167, ok_fall_vdda_v=0.90871
    row reference_startup, met on the schematic: 0.292448 us (at most 3) at ss_passive_low
    row bias_ok_supply, met on the schematic: 1.01668 V (at least 0.95, at most 1.05) at ss_passive_low
+   row bias_ok_release, met on the schematic: 0.90871 V (at least 0.8, at most 0.98) at ss_passive_low
 
 tuneconv (pass):
 
@@ -174,6 +177,7 @@ ref (pass):
    ref ff_passive_high: t_start_us=0.32332, t_start_pd_us=0.32332, t_start_ramp_us=0, ibias_ua=1.7149, t_bias_ok_us=0.099123, ok_ramp_fraction=0.99544, ok_vdda_v=1.0165, ok_fall_vdda_v=0.90281
    row reference_startup, met on the schematic: 0.323316 us (at most 3) at ff_passive_high
    row bias_ok_supply, met on the schematic: 1.01649 V (at least 0.95, at most 1.05) at ff_passive_high
+   row bias_ok_release, met on the schematic: 0.902814 V (at least 0.8, at most 0.98) at ff_passive_high
 
 tuneconv (pass):
 
