@@ -66,3 +66,92 @@ Drawn core
 The integrators cell is drawn by layout/integrators.py, a KLayout script that places the kit's PCells one at a time. Each OTA is one row: the input pair as a common-centroid ABBA quad, the NMOS output mirror interdigitated, and the PMOS loads and mirrors in the order P3 P4 P1 P2 P4 P3. The 32 integrating units and their dummies form one cap_cmim array of 10 by 6 units with a ring of dummies, the I and Q columns arranged IIQQQQII and joined by TM1 sheets, with grounded TM1 shield lines at every boundary between I and Q. The four attenuator arms (signal and reference, I and Q) are built alike, with rhigh resistors of straight 50 um segments and capacitors at a pitch of 15 um, and their nets run short on their own metal channels away from OUTI and OUTQ.
 
 The extracted coupling from OUTI to OUTQ is 3.0 fF, from OUTQ to the I attenuator node 0.34 fF and from OUTI to the Q node 0.84 fF. The wiring adds 55 to 62 fF to each attenuator node, about 4% of the capacitive arm to ground, so R2 (250 um of rhigh) gives R1 C1 within about 7% of R2 C2 with the gate loads counted. The mismatch sets only a pole and zero near 150 kHz, far below the oscillation. Every macro bench simulates the extracted cell, with the fingers of each transistor merged into one device, and the estimated wire loads of the nets that leave the cell follow its ports on the left edge.
+
+Sequencer
+---------
+
+wake_sequencer runs on the 10 MHz CLK in the VDDD domain. PD, or bias_ok low, resets it asynchronously, and a two-stage synchroniser releases the reset on CLK. A second two-stage synchroniser brings in bias_ok. The sequencer holds clamp high until bias_ok has been high for 40 cycles behind the synchroniser, then drops it, and asserts READY 150 cycles later. The clamp that reaches the analog blocks is the OR of this output and the power-down (see Supplies). In the macro benches the sequencer runs in Icarus through d_cosim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - CLK, 10 MHz
+   * - pd
+     - input
+     - PD, asynchronous reset while high
+   * - bias_ok
+     - input
+     - reference running and VDDA above its trip, asynchronous reset while low
+   * - clamp
+     - output
+     - holds the oscillator nodes and the vagc preset while high
+   * - ready
+     - output
+     - READY
+
+Testbench
+~~~~~~~~~
+
+The seq bench runs tb/wake_sequencer_tb.sv in Icarus. It drives the sequencer from a behavioural model of the analog side (tb/wake_analog_model.sv) and checks clamp and READY against that model. A second instance with counts of 3 and 5 runs beside it and is checked edge by edge only.
+
+The model has three parts:
+
+- The supply sense sets its flag when VDDA rises past the upper trip and clears it when VDDA sinks below the lower trip.
+- The bias reference raises bias_ok one start-up delay after PD is low, VDDD is present and the supply flag is set, whichever comes last. bias_ok falls at once when any of the three is lost. On a slow ramp the reference already runs when VDDA reaches the trip, so the model raises bias_ok one start-up delay later than the ref bench does.
+- The oscillator envelope is held at its clamp level while the analog clamp (the sequencer's clamp or PD) is high. It counts as settled, within 10% of its final amplitude, one settling time after the clamp falls, and is lost whenever the clamp rises again.
+
+While VDDD is absent the sequencer's inputs are unknown, and its outputs are not checked.
+
+The checks are:
+
+- READY is never high while the modelled envelope has not settled.
+- In every whole wake, READY rises and the envelope settles within 30 us of the last condition for the wake (PD falling, the supply trip, or VDDD switched on).
+- clamp is high by the second clock edge after PD rises or bias_ok falls, and stays high while either lasts.
+- clamp falls only after bias_ok has been high for 42 clock edges, two for the synchroniser and 40 for the count.
+- clamp and READY follow the counts exactly, edge by edge from the rise of bias_ok, and change only on a clock edge or at the asynchronous reset.
+- No output is unknown after the first reset while VDDD is present.
+
+Every failed check adds one to the printed failures (row sequencer_bench), and every unknown output sampled in the middle of a cycle adds one to x_outputs (row sequencer_reset).
+
+The cases are a power-up with VDDD present and VDDA ramped over 100 us with PD low, and one with VDDA first and VDDD switched on later. Normal wakes run with each pairing of the fast and slow start-up and settling. PD pulses of 10 us, 300 ns and 40 ns (between two edges and across one) come during the clamp count, during the READY count and after READY. VDDA sags to 0.95 V, between the trips at every corner, which must change nothing, and dips to 0.85 V, below the lower trip at every corner, for 1 us and for 30 ns. One case drops PD and VDDA together. The fast and slow settling follow each other in both orders, and a slow settling cut short by PD is followed by a fast one, so a settling left over from an earlier release cannot mark the envelope settled.
+
+The delays and trips are figures of the sign-off run whose results the README lists, typed into the testbench as parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model value
+     - Used
+     - Figure
+     - Run
+   * - start-up, fast
+     - 46.1 ns
+     - ref.t_bias_ok_us, bias_ok after PD release
+     - ref bench, ff_hot, schematic
+   * - start-up, slow
+     - 333.2 ns
+     - ref.t_start_us (reference_startup)
+     - ref bench, ss_cold, schematic
+   * - settling, fast
+     - 1.104 us
+     - powerup.t_wake_vddd_first_us less t_release_vddd_first_us
+     - powerup bench, ss_cold, VDDD first, extracted integrators
+   * - settling, slow
+     - 12.632 us
+     - tune.t_wake_low_us (16.886 us from PD) less the clamp release, 4.254 us after PD in the same waveform
+     - tune bench, ss_cold, VTUNE = 0.2 V, extracted integrators
+   * - upper trip
+     - 1.016 V
+     - ref.ok_vdda_v (bias_ok_supply)
+     - ref bench, tt, schematic
+   * - lower trip
+     - 0.905 V
+     - ref.ok_fall_vdda_v (bias_ok_release)
+     - ref bench, tt, schematic
+
+With the sequencer of this revision the bench prints failures = 0 and x_outputs = 0 (``signoff sim signoff/westwind.toml seq``, about 1 s). These are figures of the Icarus bench and its model. READY comes 19.15 to 19.47 us after the start of each whole wake. The slow envelope settles 16.80 to 17.11 us after it, 2.37 us before READY. This is the least margin of the run, and it is the ready_after_settling_low figure at ss_cold, because the slow settling was taken from that run. The planted fault ready_count compares READY with the READY count alone, so READY rises 110 cycles after the release. On a patched copy the bench then prints failures = 1207, of which 13 are READY ahead of the slow envelope and the rest are edge-by-edge misses.

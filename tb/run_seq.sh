@@ -7,7 +7,8 @@ mkdir -p "$out"
 
 # compile
 if ! iverilog -g2012 -Wall -o "$out/wake_sequencer_tb.vvp" \
-        "$root/rtl/wake_sequencer.sv" "$root/tb/wake_sequencer_tb.sv" > "$out/compile.log" 2>&1; then
+        "$root/rtl/wake_sequencer.sv" "$root/tb/wake_analog_model.sv" "$root/tb/wake_sequencer_tb.sv" \
+        > "$out/compile.log" 2>&1; then
     cat "$out/compile.log"
     echo "compile failed" >&2
     exit 1

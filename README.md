@@ -92,7 +92,7 @@ The blocks were also run at the crossings of the ranges (ss at -40 C and 1.32 V,
 
 ## Open items
 
-The run ends in SIGNOFF OPEN. Only the model row and the three flow rows fail, and they stand in signoff/pending with the parts not yet built: the Verilog-A model and its bench, the sequencer's OpenROAD flow, three of the four planted faults and the datasheet. signoff/pending also lists the rows that miss at the crossings of the ranges. `.ci/run` prints the whole list at its end.
+The run ends in SIGNOFF OPEN. Only the model row and the three flow rows fail, and they stand in signoff/pending with the parts not yet built: the Verilog-A model and its bench, the sequencer's OpenROAD flow, two of the four planted faults and the datasheet. signoff/pending also lists the rows that miss at the crossings of the ranges. `.ci/run` prints the whole list at its end.
 
 ## Layout
 
@@ -129,7 +129,7 @@ Other make targets:
 | circuits/ | one SPICE subcircuit a block, and the top level westwind_iq.spice |
 | layout/ | the KLayout script of the integrators cell and its snapshot script |
 | rtl/ | wake_sequencer.sv |
-| tb/ | the sequencer's self-checking testbench and its run script |
+| tb/ | the sequencer's self-checking testbench, its model of the analog side and its run script |
 | benches/ | ngspice decks for the sign-off benches |
 | westwind/ | measurements (THD, phase, cycle peaks, settling), the osc trim search, the finger merge of the extracted netlist and the layout rule script, in Python |
 | crossings/ | the crossing corners and their run script |
