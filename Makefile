@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all rtl gds extract rules picture proof unit test signoff crossings clean
+.PHONY: all rtl gds extract rules picture proof unit test signoff crossings flow clean
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -52,6 +52,10 @@ test: unit rules signoff
 # block benches at the crossings of the ranges, outside CI; the record goes to doc/crossings.rst
 crossings: rtl
 	crossings/run.sh
+
+# the sequencer through the stock OpenROAD flow, then timed at the slow and fast corners
+flow:
+	flow/run.sh build/flow
 
 clean:
 	rm -rf build

@@ -60,6 +60,78 @@ The clamp that reaches the analog blocks is the OR of the sequencer's clamp and 
 
 VREF present before VDDA must not reach VDDA. The string top switches, and the converter divider's switch, have their wells on VREF, and their gates are pulled to VREF through rhigh and pulled down by an NMOS on pdb_a only while awake, so they are off whenever VDDA is absent. The strings' bottom ends stay on VSSA in power-down, so every tap rests at ground and no tap floats.
 
+Sequencer flow
+--------------
+
+The wake sequencer (rtl/wake_sequencer.sv) is placed and routed by the stock OpenROAD flow of the ihp-sg13g2 platform, driven by flow/run.sh with its own config.mk and constraint.sdc. The flow bench runs the script once, with no corners, and ``make flow`` runs it into build/flow. Nothing is written under FLOW_HOME, because every result, log and report of the flow goes under WORK_HOME in the output folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - SYNTH_HDL_FRONTEND
+     - slang
+     - SystemVerilog source
+   * - CORNERS
+     - slow fast
+     - repair at sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C together
+   * - HOLD_SLACK_MARGIN
+     - 0.1 ns
+     - the flow has no derate, and the timing after it does
+   * - DIE_AREA, CORE_AREA
+     - 96 by 96 um, core 60.5 by 56.7 um
+     - the platform's core ring takes 16.5 um on each side, and its TopMetal1 straps need a core wider than about 55 um
+   * - PLACE_DENSITY
+     - 0.5
+     -
+   * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
+     - 8, 100 um
+     - the Liberty fanout limit of 8 holds on the clock tree too
+   * - SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL
+     - 1, flow/post_cts.tcl
+     - repair after the tree runs with the constraints read again and the clock propagated
+   * - MAKE_TRACKS
+     - pitch 0.48 um in x and 0.42 um in y on Metal1 to Metal5
+     - the platform's tracks miss the pin grid of the cells
+   * - FASTROUTE_TCL
+     - layer adjustment 0.3
+     -
+   * - FILL_CELLS
+     - sg13g2_fill_1, sg13g2_fill_2
+     - no decap cells
+   * - NUM_CORES
+     - 2
+     -
+
+The constraints define clk at 100 ns with 0.2 ns of setup and 0.05 ns of hold uncertainty. Every input is driven by sg13g2_buf_2, and each output carries 10 fF, which covers the level shifter's input of a few fF and its wire. pd and bias_ok are asynchronous, so they have no hold check and only a 5 ns bound from the port to the synchroniser flip-flops, which they reset or feed. clamp and ready have an output delay of 20 ns, a fifth of the period.
+
+After the flow, the routed design is timed again by OpenROAD in batch, once at each corner with only that corner's Liberty loaded. Each session reads the SPEF that the flow extracts with OpenRCX, the committed constraints with the clock propagated, and derates of 0.95 early and 1.05 late on cells and nets. It stops if the constraints leave an endpoint unchecked or a net without parasitics. The slack of a corner is the worse of its worst max path (setup, recovery and the bound on the asynchronous inputs) and its worst min path (hold and removal). The violation count adds the detailed router's final DRC count, which must agree with its report, to the nets that the antenna check after routing flags. A missing or unreadable report or log fails the bench.
+
+The synthesised sequencer has 14 flip-flops (sg13g2_dfrbpq_1). The routed block has 52 standard cells, with three clock buffers and two hold buffers, at 32% of the core. The figures below were printed by ``signoff sim signoff/westwind.toml flow`` on this revision, from the routed layout with its extracted parasitics. The run took 72 s of wall time on two cores, 66 s of it in the flow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+   * - Worst max-path slack (bias_ok bound)
+     - 4.264 ns
+     - 4.698 ns
+   * - Worst min-path slack (hold of clamp)
+     - 0.384 ns
+     - 0.132 ns
+   * - Slack row (sequencer_slack_slow, sequencer_slack_fast)
+     - 0.384 ns
+     - 0.132 ns
+   * - Routing and antenna violations (sequencer_routed)
+     - 0
+     -
+
+Every register and output path has more than 78 ns of setup slack, so the 5 ns bound on the asynchronous inputs sets the worst max path. The least margin is the hold of the clamp register's own feedback at the fast corner. The flow's LVS, which fails as installed, and a DRC deck on the merged GDS are not run.
+
 Drawn core
 ----------
 

@@ -82,9 +82,9 @@ Every figure below was printed by the sign-off run of `.ci/run` on a clean clone
 | Detector centre gain (detector_centre) | within 0.1 | 0.038 | -0.007 | -0.009 | schematic |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
 | Model against transistors (model_frequency) | within 3% | not built | | | pending |
-| Sequencer flow: violations, slack slow and fast (sequencer_*) | 0, at least 0 ns | not built | | | pending |
+| Sequencer flow: violations, slack slow and fast (sequencer_*) | 0, at least 0 ns | 0, 0.384, 0.132 | | | routed layout, flow bench alone |
 
-The stretch rows are printed and gate nothing. THD at tt is 0.39% against the stretch 0.5% (met), and VTUNE = 0.2 V gives 0.579, 0.393 and 0.857 MHz against the stretch 0.5 MHz (missed at tt and ff_hot).
+The sequencer flow row is not from that run. It was printed by the flow bench alone (`signoff sim signoff/westwind.toml flow`) on the routed layout with its extracted parasitics, and doc/architecture.rst gives its settings and paths. The stretch rows are printed and gate nothing. THD at tt is 0.39% against the stretch 0.5% (met), and VTUNE = 0.2 V gives 0.579, 0.393 and 0.857 MHz against the stretch 0.5 MHz (missed at tt and ff_hot).
 
 The integrators cell alone has its own configuration, signoff/integrators.toml, with DRC, LVS, its extracted netlist, its area (50975 um²) and the Gm of the block at the 2 MHz tail current. It ends in SIGNOFF PASS in the same run. `make rules` measures LU.b and the wide-metal spacing rules of the specification on the drawn GDS with the project's own script.
 
@@ -92,7 +92,7 @@ The blocks were also run at the crossings of the ranges (ss at -40 C and 1.32 V,
 
 ## Open items
 
-The run ends in SIGNOFF OPEN. Only the model row and the three flow rows fail, and they stand in signoff/pending with the parts not yet built: the Verilog-A model and its bench, the sequencer's OpenROAD flow, three of the four planted faults and the datasheet. signoff/pending also lists the rows that miss at the crossings of the ranges. `.ci/run` prints the whole list at its end.
+The last whole run ended in SIGNOFF OPEN, with only the model row and the three flow rows failing. The flow bench now meets its three rows when run alone, so they have left signoff/pending, but no whole run has been made since. The parts not yet built stand in signoff/pending: the Verilog-A model and its bench, three of the four planted faults and the datasheet. signoff/pending also lists the rows that miss at the crossings of the ranges. `.ci/run` prints the whole list at its end.
 
 ## Layout
 
@@ -102,7 +102,7 @@ The integrators cell (256 by 199 um) is drawn by layout/integrators.py, a short 
 
 ## Use
 
-Two commands on a fresh machine of this kind (ngspice 45, Icarus Verilog, KLayout, Magic and Netgen, the IHP SG13G2 PDK under PDK_ROOT, and the `signoff` command):
+Two commands on a fresh machine of this kind (ngspice 45, Icarus Verilog, KLayout, Magic and Netgen, OpenROAD-flow-scripts under FLOW_HOME with its OpenROAD and Yosys, the IHP SG13G2 PDK under PDK_ROOT, and the `signoff` command):
 
 | Command | What it does |
 |---|---|
@@ -120,6 +120,7 @@ Other make targets:
 | `make rules` | measures LU.b and the wide-metal spacing on the drawn cell |
 | `make picture` | redraws doc/integrators_layout.png |
 | `make unit` | the pytest tests |
+| `make flow` | runs the sequencer through the stock OpenROAD flow into build/flow and prints its violations and its slack at the slow and fast corners (about 70 s on 2 cores) |
 | `make crossings` | runs the shortest block benches at the crossings of the ranges and rewrites doc/crossings.rst (about 15 minutes on 8 cores) |
 
 ## Layout of the repository
@@ -129,9 +130,10 @@ Other make targets:
 | circuits/ | one SPICE subcircuit a block, and the top level westwind_iq.spice |
 | layout/ | the KLayout script of the integrators cell and its snapshot script |
 | rtl/ | wake_sequencer.sv |
+| flow/ | the sequencer's OpenROAD flow: its run script, config.mk, constraints and timing script |
 | tb/ | the sequencer's self-checking testbench and its run script |
 | benches/ | ngspice decks for the sign-off benches |
-| westwind/ | measurements (THD, phase, cycle peaks, settling), the osc trim search, the finger merge of the extracted netlist and the layout rule script, in Python |
+| westwind/ | measurements (THD, phase, cycle peaks, settling), the osc trim search, the finger merge of the extracted netlist, the layout rule script and the reader of the flow's reports, in Python |
 | crossings/ | the crossing corners and their run script |
 | tests/ | pytest tests, with their input cases in tests/cases/ and the patches of planted faults in tests/faults/ |
 | signoff/ | the locked limits, the project configurations and the pending list |
