@@ -109,7 +109,7 @@ The constraints define clk at 100 ns with 0.2 ns of setup and 0.05 ns of hold un
 
 After the flow, the routed design is timed again by OpenROAD in batch, once at each corner with only that corner's Liberty loaded. Each session reads the SPEF that the flow extracts with OpenRCX, the committed constraints with the clock propagated, and derates of 0.95 early and 1.05 late on cells and nets. It stops if the constraints leave an endpoint unchecked or a net without parasitics. The slack of a corner is the worse of its worst max path (setup, recovery and the bound on the asynchronous inputs) and its worst min path (hold and removal). The violation count adds the detailed router's final DRC count, which must agree with its report, to the nets that the antenna check after routing flags. A missing or unreadable report or log fails the bench.
 
-The synthesised sequencer has 14 flip-flops (sg13g2_dfrbpq_1). The routed block has 52 standard cells, with three clock buffers and two hold buffers, at 32% of the core. The figures below were printed by ``signoff sim signoff/westwind.toml flow`` on this revision, from the routed layout with its extracted parasitics. The run took 72 s of wall time on two cores, 66 s of it in the flow.
+The synthesised sequencer has 14 flip-flops (sg13g2_dfrbpq_1). The routed block has 52 standard cells, with three clock buffers and two hold buffers, at 32% of the core. The figures below were printed by ``signoff sim signoff/westwind.toml flow`` on this revision, from the routed layout with its extracted parasitics. The run took 70 s of wall time on two cores, 65 s of it in the flow, and ``make flow`` gave the same figures in 58 s.
 
 .. list-table::
    :header-rows: 1
