@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all rtl gds extract rules picture proof unit test signoff crossings clean
+.PHONY: all rtl gds extract rules picture proof unit test signoff crossings noise clean
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -52,6 +52,14 @@ test: unit rules signoff
 # block benches at the crossings of the ranges, outside CI; the record goes to doc/crossings.rst
 crossings: rtl
 	crossings/run.sh
+
+# output noise estimate at tt from .noise of the OTAs, outside CI; the figures go to doc/noise.rst
+NOISE_RUN := build/signoff/noise.sim.noise/spec/noise/tt
+
+noise:
+	rm -rf $(NOISE_RUN)
+	signoff sim sweeps/noise.toml noise --corner tt --schematic --samples 0
+	$(PYTHON) -m westwind.noise $(NOISE_RUN) --rst doc/noise.rst
 
 clean:
 	rm -rf build

@@ -90,6 +90,8 @@ The integrators cell alone has its own configuration, signoff/integrators.toml, 
 
 The blocks were also run at the crossings of the ranges (ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, and passives against transistors) by `make crossings`, outside CI. Its record is in doc/crossings.rst. Two blocks miss rows there: the integrator VDS margin falls to 37.7 mV with ss devices and low resistors, and the detector reads -7.4% at 4 MHz at ff, 85 C and 1.08 V. These stay listed in signoff/pending, and doc/design_notes.rst gives their causes where known. The supply sense, which missed there before, now compares VDDA with VREF and trips at 1.014 to 1.019 V at every corner and crossing.
 
+The output noise is an estimate from .noise of the OTAs on the schematic at tt, made by `make noise` outside CI and recorded in doc/noise.rst with its method and limits, because ngspice has no periodic noise analysis.
+
 ## Open items
 
 The run ends in SIGNOFF OPEN. Only the model row and the three flow rows fail, and they stand in signoff/pending with the parts not yet built: the Verilog-A model and its bench, the sequencer's OpenROAD flow, three of the four planted faults and the datasheet. signoff/pending also lists the rows that miss at the crossings of the ranges. `.ci/run` prints the whole list at its end.
@@ -121,6 +123,7 @@ Other make targets:
 | `make picture` | redraws doc/integrators_layout.png |
 | `make unit` | the pytest tests |
 | `make crossings` | runs the shortest block benches at the crossings of the ranges and rewrites doc/crossings.rst (about 15 minutes on 8 cores) |
+| `make noise` | runs the noise bench at tt on the schematic and rewrites the figures of doc/noise.rst (under a minute) |
 
 ## Layout of the repository
 
@@ -130,9 +133,10 @@ Other make targets:
 | layout/ | the KLayout script of the integrators cell and its snapshot script |
 | rtl/ | wake_sequencer.sv |
 | tb/ | the sequencer's self-checking testbench and its run script |
-| benches/ | ngspice decks for the sign-off benches |
-| westwind/ | measurements (THD, phase, cycle peaks, settling), the osc trim search, the finger merge of the extracted netlist and the layout rule script, in Python |
+| benches/ | ngspice decks for the sign-off benches and the noise bench |
+| westwind/ | measurements (THD, phase, cycle peaks, settling), the osc trim search, the finger merge of the extracted netlist, the layout rule script and the noise estimate, in Python |
 | crossings/ | the crossing corners and their run script |
+| sweeps/ | configurations of runs outside CI, such as the noise bench |
 | tests/ | pytest tests, with their input cases in tests/cases/ and the patches of planted faults in tests/faults/ |
 | signoff/ | the locked limits, the project configurations and the pending list |
-| doc/ | architecture, design review, design notes and the crossings record |
+| doc/ | architecture, design review, design notes, the crossings record and the noise estimate |
