@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all rtl gds extract rules picture proof unit test signoff crossings flow clean
+.PHONY: all rtl gds extract rules picture proof unit test signoff crossings flow noise clean
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -56,6 +56,14 @@ crossings: rtl
 # the sequencer through the stock OpenROAD flow, then timed at the slow and fast corners
 flow:
 	flow/run.sh build/flow
+
+# output noise estimate at tt from .noise of the OTAs, outside CI; the figures go to doc/noise.rst
+NOISE_RUN := build/signoff/noise.sim.noise/spec/noise/tt
+
+noise:
+	rm -rf $(NOISE_RUN)
+	signoff sim sweeps/noise.toml noise --corner tt --schematic --samples 0
+	$(PYTHON) -m westwind.noise $(NOISE_RUN) --rst doc/noise.rst
 
 clean:
 	rm -rf build
