@@ -2,12 +2,12 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all rtl gds extract rules picture proof unit test signoff crossings flow noise clean
+.PHONY: all rtl gds extract rules picture proof unit test signoff crossings flow noise model curves plots datasheet clean
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-all: rtl gds
+all: rtl gds model
 
 rtl: build/rtl/wake_sequencer.vvp
 
@@ -28,6 +28,13 @@ extract: build/extracted/integrators_merged.spice
 build/extracted/integrators_merged.spice: build/gds/integrators.gds circuits/integrators.spice circuits/integrator_ota.spice
 	signoff extract signoff/integrators.toml integrators
 	$(PYTHON) -m westwind.merge build/extracted/integrators.spice $@
+
+# the Verilog-A model; the model bench compiles its own copy into its run folder
+model: build/model/westwind_iq.osdi
+
+build/model/westwind_iq.osdi: model/westwind_iq.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
 
 # own measurement of LU.b and the wide-metal spacing on the drawn cell
 rules: gds
@@ -67,3 +74,21 @@ noise:
 
 clean:
 	rm -rf build
+
+# the model's tuning curve and long spectrum at tt, fitted by the model bench, with a few transistor wakes
+# beside the curve; outside CI, the figures go to doc/model.rst
+MODEL_RUN := build/signoff/westwind.sim.model/spec/model/tt
+
+curves: rtl extract
+	rm -rf $(MODEL_RUN)
+	signoff sim signoff/westwind.toml model --corner tt --samples 0
+	$(PYTHON) -m westwind.curves $(MODEL_RUN) --rst doc/model.rst --data build/model
+
+# the datasheet's plots, from make curves and the osc run at tt of the last signoff run
+plots:
+	$(PYTHON) -m westwind.plots --model-data build/model --osc-run build/signoff/westwind/spec/osc/tt --out doc
+
+# the electrical characteristics of doc/datasheet.rst and the results of the README, from the values of the
+# last signoff run
+datasheet:
+	$(PYTHON) -m westwind.datasheet build/signoff/westwind/spec/values.csv --rst doc/datasheet.rst --readme README.md

@@ -69,5 +69,22 @@ echo "error_pct = $&error"
 echo "centre_gain = $&centre"
 echo "fall_tracked_pct = $&tracked"
 echo "follower_offset_mv = $&offset"
+
+* gains for the model: rectified sum per volt of amplitude, error current per volt of that sum
+meas tran sum_base avg sum from=10u to=14u
+meas tran sum_high avg sum from=20u to=24u
+let detector_gain = (sum_high - sum_base)/0.01
+let agc_gm_us = -slope/detector_gain*1e6
+echo "detector_gain = $&detector_gain"
+echo "agc_gm_us = $&agc_gm_us"
+
+* pi network as the error current sees it, from the hold
+alter @vagcm[acmag] = 1
+ac lin 1 10k 10k
+let zpi = -1/i(vagcm)
+let agc_zero_kohm = real(zpi)/1e3
+let agc_cap_pf = -1/(2*pi*10e3*imag(zpi))*1e12
+echo "agc_zero_kohm = $&agc_zero_kohm"
+echo "agc_cap_pf = $&agc_cap_pf"
 .endc
 .end

@@ -290,3 +290,33 @@ Rows missed at the crossings of the ranges
 `make crossings` runs the shortest block benches on the schematic at ss, -40 C, 1.32 V, at ff, 85 C, 1.08 V, and with the passives against the transistors. Two blocks still miss rows there, and each stays listed with its cause. The third, the supply sense, is mended in the note above.
 
 The integrator VDS margin falls to 37.7 mV with ss devices and res at its low end, because the full-scale bound is VREF across rppd and rises as rppd falls. The detector at ff, 85 C and 1.08 V reads -5.8% at 2 MHz and -7.4% at 4 MHz, with a centre gain of -0.109. The error grows with the bleed current (-3.8% at 1 MHz and 1 uA, -7.4% at 4 MHz and 11 uA), and the centre follower's offset there is only -0.35 mV. No copy of the bench has been run at that crossing yet, so the cause is not known.
+
+Small-signal transconductance in the model
+------------------------------------------
+
+The first fit took the integrators' transconductance from the AC run alone. At tt and VTUNE = 0.48 V it gave
+Gm/(2π C) = 2.07 MHz, while the transistors oscillated at 2.03 MHz there. At 200 mV the attenuated input of
+each OTA already compresses its transfer by about 3%, and the small-signal figure misses that. The model now
+carries a tanh of the output-referred linear range, fitted to a dc sweep of the held OUTQ, and its frequency
+follows from the describing function at the settled amplitude. The fit of that range first returned its start
+value of 0.5 V at every point, because the solver's tolerances did not suit currents of a few microamperes. It
+is now fitted in volts, the current divided by the small-signal slope.
+
+Second dc solution of the held integrators
+------------------------------------------
+
+A dc sweep of the held OUTQ from 0.25 V upward at VTUNE = 0.9 V began on a second solution, on which more than
+600 uA flowed into the OUTI hold, and it jumped back to the expected one near 0.47 V. Nothing of that kind is
+seen in the running oscillator, whose THD stays below 1%. The sweep now starts at the centre and runs up and
+then down, so that each point continues from its neighbour.
+
+Operating points against vagc at ss_cold
+----------------------------------------
+
+The model bench took the net node conductance from one AC run for each level of vagc. At ss_cold two of the
+operating points failed both gmin and source stepping, and the block run took about nine minutes. The AC run is
+now made once, at the vagc of balance, and the shape of the conductance against vagc comes from two dc sweeps
+of vagc with OUTI held 5 mV either side of the centre, which continue from point to point. Even then, one AC
+run at ss_cold hung in its operating point, which is solved afresh for every AC run. The block deck now sets
+rshunt to 1e12 (1 pS from every node to ground). The point run at ss_cold then takes 20 s, and its admittances
+agree with those of the run that had converged without it to four digits.

@@ -1,0 +1,116 @@
+Behavioural model
+=================
+
+model/westwind_iq.va is a continuous-time Verilog-A model of the macro, compiled by OpenVAF. It follows the
+quadrature equations of the oscillator with the parameters that the model bench fits to block simulations of
+the same corner. It carries the tuning curve and long spectra, which the transistor macro cannot run inside
+CI, and it is held to the transistors by the row model_frequency at every corner.
+
+Equations
+---------
+
+The model has the ports OUTI, OUTQ, VTUNE and CLAMP. With x\ :sub:`i` and x\ :sub:`q` the output voltages
+about VCM, each node obeys
+
+.. math::
+
+   C_i \dot x_i = g_{m,i} V_L \tanh(y_q / V_L) - G(v_{agc})\, x_i
+
+   C_q \dot x_q = -g_{m,q} V_L \tanh(y_i / V_L) - G(v_{agc})\, x_q
+
+where y is the input of each integrator behind a first-order lag, τ ẏ = x − y, so that the excess phase of
+each integrator at 2 MHz is atan(ω τ). The integrator transconductance follows VTUNE through the pedestal,
+the converter's turn-on and the full-scale bound:
+
+.. math::
+
+   s = V_s \ln\left(1 + e^{(V_{TUNE} - V_{on})/V_s}\right), \qquad
+   g_m = g_{ped} + k\, \frac{s}{\left(1 + (s/V_{top})^n\right)^{1/n}}
+
+and g\ :sub:`m,i` and g\ :sub:`m,q` split g\ :sub:`m` by the measured ratio of the two integrators. The
+output-referred linear range V\ :sub:`L` scales as (g\ :sub:`m`/g\ :sub:`m,fit`)\ :sup:`p`. The net node
+conductance (integrator output conductance and attenuator loss less the regenerative OTA) is
+
+.. math::
+
+   G(v_{agc}) = \frac{g_m}{g_{m,fit}} \left(G_{mid} - G_{half} \tanh\frac{v_{agc} - V_c}{V_w}\right)
+
+with v\ :sub:`agc` taken above the steering reference. The full-wave detector sees the envelope
+√(x\ :sub:`i`\ ² + x\ :sub:`q`\ ²), which equals the peak of either output for two sines in quadrature. The
+AGC integrator is a PI stage, with C\ :sub:`agc` v̇\ :sub:`int` = i\ :sub:`e` and
+v\ :sub:`agc` = v\ :sub:`int` + R\ :sub:`z` i\ :sub:`e`, where the error current is
+
+.. math::
+
+   i_e = g_{agc}\, k_{det}\, (A_{ref} - \sqrt{x_i^2 + x_q^2})
+
+While CLAMP is high the outputs are held at VCM + A\ :sub:`clamp` and VCM, and v\ :sub:`int` at the preset,
+as the macro holds them, so a release starts the model from the same state. The model uses no cross, timer,
+transition, idtmod or absdelay.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Block simulation
+   * - gm_pedestal, gm_slope, v_on, v_soft, v_top, bound_order
+     - g\ :sub:`m` against VTUNE
+     - AC at 2 MHz of the five analog blocks, outputs held at the filtered centre, VTUNE 0 to 1.2 V through
+       10 kOhm (benches/model_blocks.sp), the geometric mean of the two integrators, fitted on relative error
+       with the 2 MHz point weighted five times
+   * - gm_ratio, c_i, c_q, tau_i, tau_q
+     - integrator balance, node capacitance, excess phase
+     - the same AC at the VTUNE that the fitted curve puts at 2 MHz: transadmittance magnitude and phase,
+       and the imaginary part of each node's admittance (1 pF load, wire estimate and every gate included)
+   * - v_lin_fit, lin_exponent
+     - linear range
+     - dc sweep of OUTQ by ±240 mV with OUTI held, at that VTUNE and at 0.2 V and 0.9 V, a tanh fitted to
+       each
+   * - g_mid, g_half, v_centre, v_width
+     - net node conductance against vagc
+     - AC of the OUTI node at that VTUNE for vagc from 60 mV below to 80 mV above the steering reference
+   * - amp_ref, det_gain, agc_gm, r_zero, c_agc
+     - detector and AGC integrator
+     - the detector bench (benches/detector.sp) at 2 MHz with the regenerative tail current of that VTUNE:
+       the settled amplitude, the rectified sum per volt of amplitude, the error current per volt of that
+       sum, and the impedance of the PI network at 10 kHz
+   * - vcm, amp_clamp, vagc_preset
+     - wake state
+     - operating point of the string taps
+
+Agreement
+---------
+
+After the fit, the bench runs the transistor macro (extracted integrators, every other block from its
+schematic, the sequencer through d_cosim) for 19 us at the VTUNE that the model puts at 2 MHz, and measures
+the frequency of OUTI from 11 to 19 us. Where that is more than 1% from 2 MHz, it takes one step along the
+model's slope and runs the transistors again. The model then runs at the same VTUNE for 60 us, and
+model.f_err_pct is the model's frequency from 45 to 60 us against the transistors'. The bench also prints
+the model's frequency at VTUNE = 0.2 V and 0.9 V for the rows model_tune_low and model_tune_high.
+
+The frequency of the model at 2 MHz is g\ :sub:`m` cos φ / (2π C) with g\ :sub:`m` lowered by the
+describing function of the tanh at the settled amplitude. The small-signal g\ :sub:`m` alone reads about 3%
+high, because at 200 mV the integrators' transfer is already compressed by that much.
+
+Tuning curve and spectrum
+-------------------------
+
+`make curves` runs the model bench at tt, then the model from VTUNE = 0 to 1.2 V in steps of 50 mV, a long
+run of the model at the 2 MHz point, and transistor wakes at five VTUNE values beside the curve.
+
+.. figures written by make curves from here
+
+.. end of the figures written by make curves
+
+Limits
+------
+
+The model holds no supply, temperature or process dependence of its own. Each corner has its own fit. The
+net conductance is fitted at the 2 MHz point and scaled with g\ :sub:`m` elsewhere, so the settled vagc at the
+ends of the range is an estimate. The envelope detector has no ripple and no droop, and the tanh is odd, so
+the model's spectrum carries odd harmonics only and its THD is below the transistors'. The model is
+noiseless and has no power-down.

@@ -1,0 +1,141 @@
+import argparse
+import collections
+import csv
+import sys
+from pathlib import Path
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+BEGIN = ".. characteristics written by make datasheet from here"
+END = ".. end of the characteristics written by make datasheet"
+README_BEGIN = "<!-- results written by make datasheet from here -->"
+README_END = "<!-- end of the results written by make datasheet -->"
+
+# figure, limit, rows, format, source
+CHARACTERISTICS = [
+    ("Frequency at the VTUNE searched for 2 MHz", "1.9 to 2.1 MHz", ["function"], "{:.3f}", "extracted"),
+    ("Frequency at VTUNE = 0.2 V", "at most 1.0 MHz", ["tune_low"], "{:.3f}", "extracted"),
+    ("Frequency at VTUNE = 0.9 V", "at least 4.0 MHz", ["tune_high"], "{:.3f}", "extracted"),
+    ("Peak of OUTI, OUTQ about VCM", "170 to 230 mV", ["amplitude_i", "amplitude_q"], "{:.1f}", "extracted"),
+    ("Lowest to highest cycle peak, ten mismatch samples", "160 to 240 mV",
+     ["amplitude_mismatch_min", "amplitude_mismatch_max"], "{:.1f}", "extracted"),
+    ("THD of OUTI, OUTQ", "at most 1 %", ["thd_i", "thd_q"], "{:.2f}", "extracted"),
+    ("I/Q phase error", "within 3 deg", ["phase_error"], "{:.2f}", "extracted"),
+    ("Wake time from PD low, sequencer included", "at most 30 us", ["wake_time"], "{:.1f}", "extracted"),
+    ("VDDA current at 2 MHz", "at most 500 uA", ["supply_current"], "{:.1f}", "extracted"),
+    ("VDDA current in power-down", "at most 250 nA", ["powerdown_current"], "{:.1f}", "extracted"),
+    ("The same with VDDD at 1.08 V, with VDDD absent", "at most 250 nA",
+     ["powerdown_split_supplies", "powerdown_vddd_absent"], "{:.1f}", "extracted"),
+    ("AGC overshoot after a 10 % VREF step, near 2 MHz", "at most 25 %", ["agc_stability"], "{:.1f}", "extracted"),
+    ("The same at VTUNE = 0.2 V, 0.9 V", "at most 25 %", ["agc_stability_low", "agc_stability_high"], "{:.1f}",
+     "extracted"),
+    ("Settled peak at VTUNE = 0.2 V, least to most", "170 to 230 mV",
+     ["tune_low_amplitude_min", "tune_low_amplitude_max"], "{:.1f}", "extracted"),
+    ("Settled peak at VTUNE = 0.9 V, least to most", "170 to 230 mV",
+     ["tune_high_amplitude_min", "tune_high_amplitude_max"], "{:.1f}", "extracted"),
+    ("Lowest cycle peak after a VTUNE step up, down", "at least 100 mV",
+     ["vtune_step_up_min_peak", "vtune_step_down_min_peak"], "{:.1f}", "extracted"),
+    ("Settling within 10 % after the step up, down", "at most 30 us",
+     ["vtune_step_up_settle", "vtune_step_down_settle"], "{:.1f}", "extracted"),
+    ("READY after settling, near 2 MHz, at 0.2 V, at 0.9 V", "at least 0 us",
+     ["ready_after_settling", "ready_after_settling_low", "ready_after_settling_high"], "{:.1f}", "extracted"),
+    ("Supplies ramped from zero, READY after settling, wake from the second ramp", "at least 0 us, at most 30 us",
+     ["powerup_ready_after_settling", "powerup_wake_time"], "{:.1f}", "extracted"),
+    ("VREF before VDDA: VDDA on 1 MOhm (mV), VREF current (uA)", "at most 100 mV, 1 uA",
+     ["vref_first_vdda", "vref_first_current"], "{:.2g}", "extracted"),
+    ("Reference start-up", "at most 3 us", ["reference_startup"], "{:.2f}", "schematic"),
+    ("VDDA at which the macro may wake, and falls back", "0.95 to 1.05 V, 0.8 to 0.98 V",
+     ["bias_ok_supply", "bias_ok_release"], "{:.3f}", "schematic"),
+    ("Integrator VDS margin at full scale", "at least 50 mV",
+     ["integrator_vds_margin", "integrator_vds_margin_low_supply"], "{:.1f}", "schematic"),
+    ("Detector error at 2, 1 and 4 MHz", "within 5 %",
+     ["detector_error", "detector_error_1mhz", "detector_error_4mhz"], "{:.1f}", "schematic"),
+    ("Sequencer testbench failures, unknown outputs after reset", "0, 0", ["sequencer_bench", "sequencer_reset"],
+     "{:.0f}", "Icarus"),
+    ("Sequencer flow: violations, slack at the slow and fast corners (ns)", "0, at least 0, at least 0",
+     ["sequencer_routed", "sequencer_slack_slow", "sequencer_slack_fast"], "{:.3g}", "routed layout"),
+    ("Model against transistors at 2 MHz", "within 3 %", ["model_frequency"], "{:+.2f}", "model"),
+    ("Model frequency at VTUNE = 0.2 V, 0.9 V", "at most 1.0, at least 4.0 MHz",
+     ["model_tune_low", "model_tune_high"], "{:.3f}", "model"),
+]
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def read_values(path):
+    values = collections.defaultdict(lambda: collections.defaultdict(list))
+    with open(path, newline="") as stream:
+        for record in csv.DictReader(stream):
+            try:
+                corner = record["where"].split()[0]
+                values[record["row"]][corner].append(float(record["value"]))
+            except (KeyError, IndexError, ValueError):
+                raise DatasheetError(f"{path}: unreadable record {record}") from None
+    return values
+
+
+def cell(values, rows, corner, style):
+    if rows[0].endswith("_min") and rows[1:] == [rows[0][:-4] + "_max"]:
+        low, high = values[rows[0]].get(corner), values[rows[1]].get(corner)
+        if not low and not high:
+            return ""
+        if not low or not high:
+            raise DatasheetError(f"{rows[0][:-4]}: one end only at {corner}")
+        return f"{style.format(min(low))} to {style.format(max(high))}"
+    found = []
+    for row in rows:
+        figures = values[row].get(corner)
+        if figures:
+            found.append(style.format(figures[0]) if len(figures) == 1
+                         else f"{style.format(min(figures))} to {style.format(max(figures))}")
+    return ", ".join(found)
+
+
+def table(values):
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 40 18 12 12 12 10", "",
+             "   * - Characteristic", "     - Limit", "     - tt", "     - ss_cold", "     - ff_hot",
+             "     - Source"]
+    for name, limit, rows, style, source in CHARACTERISTICS:
+        cells = [cell(values, rows, corner, style) for corner in CORNERS]
+        if not any(cells):
+            raise DatasheetError(f"no figure for {', '.join(rows)}")
+        lines += [f"   * - {name}", f"     - {limit}"] + [f"     - {text}" for text in cells] + [f"     - {source}"]
+    return "\n".join(lines)
+
+
+def markdown(values):
+    lines = ["| Characteristic | Limit | tt | ss_cold | ff_hot | Source |", "|---|---|---|---|---|---|"]
+    for name, limit, rows, style, source in CHARACTERISTICS:
+        cells = [cell(values, rows, corner, style) for corner in CORNERS]
+        lines.append(f"| {name} | {limit} | {' | '.join(cells)} | {source} |")
+    return "\n".join(lines)
+
+
+def write_section(path, body, begin, end):
+    text = path.read_text()
+    start, stop = text.find(begin), text.find(end)
+    if start < 0 or stop < start:
+        raise DatasheetError(f"{path}: no section between '{begin}' and '{end}'")
+    path.write_text(f"{text[:start]}{begin}\n\n{body}\n\n{text[stop:]}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m westwind.datasheet")
+    parser.add_argument("values", type=Path, help="spec/values.csv of a whole signoff run")
+    parser.add_argument("--rst", type=Path, required=True)
+    parser.add_argument("--readme", type=Path)
+    arguments = parser.parse_args(argv)
+    try:
+        values = read_values(arguments.values)
+        write_section(arguments.rst, table(values), BEGIN, END)
+        if arguments.readme:
+            write_section(arguments.readme, markdown(values), README_BEGIN, README_END)
+    except (DatasheetError, OSError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -46,43 +46,9 @@ The oscillator is the quadrature transconductance-amplifier-capacitor loop of Ro
 
 Every figure below was printed by the sign-off run of `.ci/run` on a clean clone of this revision (`signoff run signoff/westwind.toml`; the whole of `.ci/run` took 22.4 minutes on 8 cores, and the longest single run, one ss_cold mismatch sample of the osc bench, 7.7 minutes). The corners are tt (typical, 1.2 V, 27 C), ss_cold (slow, 1.08 V, -40 C) and ff_hot (fast, 1.32 V, 85 C), and the ten mismatch samples have fixed seeds at ss_cold. The Source column tells what was simulated. "Extracted" is the whole macro with the drawn integrators cell extracted by Magic through signoff, its transistor fingers merged, and every other block from its schematic with junction areas and estimated wire loads. signoff marks these rows "on the schematic", because the other blocks are not drawn. "Schematic" is a block bench on the schematic alone. The sequencer runs in Icarus through d_cosim in every macro bench. The run also writes every row at every corner to build/signoff/westwind/spec/table.md.
 
-| Figure (row) | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| Frequency near VTUNE for 2 MHz (function, function_typ) | 1.9 to 2.1 MHz | 1.984 | 1.987 | 2.005 | extracted |
-| Frequency at VTUNE = 0.2 V (tune_low) | at most 1.0 MHz | 0.579 | 0.393 | 0.857 | extracted |
-| Frequency at VTUNE = 0.9 V (tune_high) | at least 4.0 MHz | 4.623 | 4.428 | 4.734 | extracted |
-| Peak of OUTI, OUTQ (amplitude_i, amplitude_q) | 170 to 230 mV | 194.4, 194.7 | 192.3, 192.5 | 195.2, 195.6 | extracted |
-| Lowest and highest cycle peak, ten samples (amplitude_mismatch) | 160 to 240 mV | | 180.0 to 201.9 | | extracted |
-| THD of OUTI, OUTQ (thd_i, thd_q) | at most 1% | 0.21, 0.39 | 0.75, 0.58 | 0.20, 0.47 | extracted |
-| I/Q phase error (phase_error) | within 3 deg | -0.75 | -0.70 | -0.84 | extracted |
-| Wake time from PD low (wake_time) | at most 30 us | 9.0 | 10.4 | 5.8 | extracted |
-| VDDA current at 2 MHz (supply_current) | at most 500 uA | 145.7 | | | extracted |
-| Power-down current (powerdown_current) | at most 250 nA | | | 173.3 | extracted |
-| Power-down current, VDDD 1.08 V under VDDA 1.32 V (powerdown_split_supplies) | at most 250 nA | | | 175.7 | extracted |
-| Power-down current, VDDD absent (powerdown_vddd_absent) | at most 250 nA | | | 175.9 | extracted |
-| AGC overshoot after a 10% VREF step, near 2 MHz (agc_stability) | at most 25% | 4.2 | 6.5 | 5.9 | extracted |
-| The same at VTUNE = 0.2 V, 0.9 V (agc_stability_low, _high) | at most 25% | 0.6, 1.7 | 5.6, 6.4 | 3.5, 0.8 | extracted |
-| Settled peak at VTUNE = 0.2 V, least and most (tune_low_amplitude) | 170 to 230 mV | 199.4, 203.5 | 178.1, 182.5 | 207.2, 208.4 | extracted |
-| Settled peak at VTUNE = 0.9 V, least and most (tune_high_amplitude) | 170 to 230 mV | 191.1, 192.5 | 185.9, 188.1 | 188.7, 190.2 | extracted |
-| Lowest cycle peak after a VTUNE step up, down (vtune_step_*_min_peak) | at least 100 mV | 160.0, 207.2 | 151.8, 190.0 | 132.4, 190.5 | extracted |
-| Settling within 10% after the step up, down (vtune_step_*_settle) | at most 30 us | 1.5, 0.7 | 1.3, 0.7 | 5.3, 9.9 | extracted |
-| OUTI - OUTQ at release (release_split) | 190 to 210 mV | 197.0 | 200.7 | 195.2 | extracted |
-| READY after settling near 2 MHz, at 0.2 V, at 0.9 V (ready_after_settling*) | at least 0 us | 10.3, 11.9, 12.3 | 8.9, 2.4, 11.3 | 13.3, 12.3, 12.7 | extracted |
-| Power-up, READY after settling, worse order (powerup_ready_after_settling) | at least 0 us | 11.0 | 9.2 | 12.0 | extracted |
-| Power-up, wake from the end of the second ramp, worse order (powerup_wake_time) | at most 30 us | -1.9 | -0.1 | -2.9 | extracted |
-| VREF first: VDDA on 1 MOhm, VREF current (vref_first_vdda, _current) | at most 100 mV, 1 uA | 0.32, 0.0011 | 0.017, 1.6e-05 | 1.3, 0.052 | extracted |
-| Reference start-up (reference_startup) | at most 3 us | 0.31 | 0.33 | 0.29 | schematic |
-| VDDA at which bias_ok rises (bias_ok_supply) | 0.95 to 1.05 V | 1.016 | 1.014 | 1.019 | schematic |
-| VDDA at which bias_ok falls again (bias_ok_release) | 0.80 to 0.98 V | 0.905 | 0.899 | 0.912 | schematic |
-| Integrator VDS margin at full scale (integrator_vds_margin) | at least 50 mV | 76.2 | 81.0 | 69.0 | schematic |
-| The same at 1.08 V (integrator_vds_margin_low_supply) | at least 50 mV | | | 75.5 | schematic |
-| Tuning current at 1.2 V over 0.9 V (tuning_current_ratio) | at most 1.15 | 1.045 | 1.044 | 1.040 | schematic |
-| Detector error at 2, 1 and 4 MHz (detector_error*) | within 5% | -1.8, -0.1, -3.2 | -1.9, -1.0, -3.5 | -0.6, 2.6, -2.3 | schematic |
-| Detector share of a 10% fall (detector_fall) | at least 80% | 92.1 | 83.0 | 97.0 | schematic |
-| Detector centre gain (detector_centre) | within 0.1 | 0.038 | -0.007 | -0.009 | schematic |
-| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
-| Model against transistors (model_frequency) | within 3% | not built | | | pending |
-| Sequencer flow: violations, slack slow and fast (sequencer_*) | 0, at least 0 ns | 0, 0.384, 0.132 | | | routed layout, flow bench alone |
+<!-- results written by make datasheet from here -->
+
+<!-- end of the results written by make datasheet -->
 
 The sequencer flow row is not from that run. It was printed by the flow bench alone (`signoff sim signoff/westwind.toml flow`) on the routed layout with its extracted parasitics, and doc/architecture.rst gives its settings and paths. The stretch rows are printed and gate nothing. THD at tt is 0.39% against the stretch 0.5% (met), and VTUNE = 0.2 V gives 0.579, 0.393 and 0.857 MHz against the stretch 0.5 MHz (missed at tt and ff_hot).
 
