@@ -91,4 +91,5 @@ plots:
 # the electrical characteristics of doc/datasheet.rst and the results of the README, from the values of the
 # last signoff run
 datasheet:
-	$(PYTHON) -m westwind.datasheet build/signoff/westwind/spec/values.csv --rst doc/datasheet.rst --readme README.md
+	$(PYTHON) -m westwind.datasheet build/signoff/westwind/spec/values.csv --rst doc/datasheet.rst --readme README.md \
+		--model-runs build/signoff/westwind/spec/model --model-rst doc/model.rst

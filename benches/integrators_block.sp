@@ -13,7 +13,7 @@ vref vref_src 0 1.0
 
 * taps as the vref strings give them; vcm comes from a follower
 vvcm vcm_src 0 0.55
-vvatt vatt_src 0 0.75
+vvatt vatt_src 0 0.775
 vvcl vcl_src 0 0.75
 
 * vtune 0.2 V (pedestal), 0.5 V (near 2 MHz), 0.9 V and 1.2 V; each point has its own reference and converter
@@ -118,7 +118,7 @@ xri_edge ri_edge ri_edge 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16
 xrq_edge rq_edge rq_edge 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xd_up nb_up nb_up 0 0 sg13_hv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
 xd_dn nb_dn nb_dn 0 0 sg13_hv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
-vgate gate_src 0 {0.75*2/3 + 0.55/3}
+vgate gate_src 0 {0.775*2/3 + 0.55/3}
 vswing swing_hi gate_src 0.0767
 vswing_lo swing_lo gate_src -0.0767
 rgate gate_src gate 100k

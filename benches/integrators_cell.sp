@@ -11,7 +11,7 @@ rclb clampb_src clampb 1k
 * taps as the vref strings give them, vcm through the follower's output resistance
 vvcm vcm_src 0 0.55
 rvcm vcm_src vcm 1k
-vvatt vatt_src 0 0.75
+vvatt vatt_src 0 0.775
 rvatt vatt_src vatt 50k
 vvcl vcl_src 0 0.75
 rvcl vcl_src vclampi 50k

@@ -35,8 +35,11 @@ xrb1 sb_top b1 vssa rppd w=1u l=36u
 xrb2 b1 b2 vssa rppd w=1u l=36u
 xrb3 b2 b3 vssa rppd w=1u l=36u
 xrb4 b3 b4 vssa rppd w=1u l=36u
-xrb5 b4 vatt vssa rppd w=1u l=36u
-xrb6 vatt b6 vssa rppd w=1u l=36u
+* vatt sits half a unit above 0.75 VREF, where the integrator tail and its PMOS load have equal headroom at the
+* full-scale bound with ss devices and low resistors
+xrb5a b4 vatt vssa rppd w=1u l=18u
+xrb5b vatt b5 vssa rppd w=1u l=18u
+xrb6 b5 b6 vssa rppd w=1u l=36u
 xrb7 b6 b7 vssa rppd w=1u l=36u
 xrb8 b7 b8 vssa rppd w=1u l=36u
 xrb9 b8 b9 vssa rppd w=1u l=36u

@@ -287,36 +287,79 @@ The first version opened both dividers at the bottom in power-down, and the powe
 Rows missed at the crossings of the ranges
 ------------------------------------------
 
-`make crossings` runs the shortest block benches on the schematic at ss, -40 C, 1.32 V, at ff, 85 C, 1.08 V, and with the passives against the transistors. Two blocks still miss rows there, and each stays listed with its cause. The third, the supply sense, is mended in the note above.
+`make crossings` runs the shortest block benches on the schematic at ss, -40 C, 1.32 V, at ff, 85 C, 1.08 V, and
+with the passives against the transistors. The supply sense, which missed there first, is mended in the note
+above. The other two misses are below.
 
-The integrator VDS margin falls to 37.7 mV with ss devices and res at its low end, because the full-scale bound is VREF across rppd and rises as rppd falls. The detector at ff, 85 C and 1.08 V reads -5.8% at 2 MHz and -7.4% at 4 MHz, with a centre gain of -0.109. The error grows with the bleed current (-3.8% at 1 MHz and 1 uA, -7.4% at 4 MHz and 11 uA), and the centre follower's offset there is only -0.35 mV. No copy of the bench has been run at that crossing yet, so the cause is not known.
+Integrator headroom with ss devices and low resistors
+-----------------------------------------------------
 
-Small-signal transconductance in the model
-------------------------------------------
+With ss devices and res and cap at their low ends (27 C), the integrator VDS margin at the full-scale bound was
+37.7 mV at 1.2 V and 42.6 mV at 1.08 V. Printing the margin of every device showed that the tail (xmt) of the
+OTA whose input is driven 77 mV down limits it at 1.2 V, and the PMOS load at 1.08 V. The bound current is
+not the cause, as it is 11.6 uA there against 11.2 uA at ss, -40 C and 1.32 V. The gate common mode of the
+attenuators comes from the vatt tap of the VREF string, so it moves the two limits in opposite directions.
 
-The first fit took the integrators' transconductance from the AC run alone. At tt and VTUNE = 0.48 V it gave
-Gm/(2π C) = 2.07 MHz, while the transistors oscillated at 2.03 MHz there. At 200 mV the attenuated input of
-each OTA already compresses its transfer by about 3%, and the small-signal figure misses that. The model now
-carries a tanh of the output-referred linear range, fitted to a dc sweep of the held OUTQ, and its frequency
-follows from the describing function at the settled amplitude. The fit of that range first returned its start
-value of 0.5 V at every point, because the solver's tolerances did not suit currents of a few microamperes. It
-is now fitted in volts, the current divided by the small-signal slope.
+.. list-table::
+   :header-rows: 1
 
-Second dc solution of the held integrators
-------------------------------------------
+   * - Attempt
+     - vatt
+     - Crossing, 1.2 V
+     - Crossing, 1.08 V
+     - Least at tt, ss_cold, ff_hot
+   * - as first built
+     - 0.75 VREF
+     - 37.7 mV
+     - 42.6 mV
+     - 69.0 mV
+   * - tap one unit higher
+     - 0.80 VREF
+     - 65.4 mV
+     - 35.3 mV
+     - 53.7 mV
+   * - tap half a unit higher (kept)
+     - 0.775 VREF
+     - 51.5 mV
+     - 50.4 mV
+     - 68.8 mV
 
-A dc sweep of the held OUTQ from 0.25 V upward at VTUNE = 0.9 V began on a second solution, on which more than
-600 uA flowed into the OUTI hold, and it jumped back to the expected one near 0.47 V. Nothing of that kind is
-seen in the running oscillator, whose THD stays below 1%. The sweep now starts at the centre and runs up and
-then down, so that each point continues from its neighbour.
+The tap now sits half a unit higher, with the fifth unit of the string split into two of half length. Both
+crossing rows are met, with little to spare at 1.08 V, and the binding corners keep at least 68.8 mV (integ
+bench, schematic).
 
-Operating points against vagc at ss_cold
-----------------------------------------
+Detector at ff, 85 C and 1.08 V
+-------------------------------
 
-The model bench took the net node conductance from one AC run for each level of vagc. At ss_cold two of the
-operating points failed both gmin and source stepping, and the block run took about nine minutes. The AC run is
-now made once, at the vagc of balance, and the shape of the conductance against vagc comes from two dc sweeps
-of vagc with OUTI held 5 mV either side of the centre, which continue from point to point. Even then, one AC
-run at ss_cold hung in its operating point, which is solved afresh for every AC run. The block deck now sets
-rshunt to 1e12 (1 pS from every node to ground). The point run at ss_cold then takes 20 s, and its admittances
-agree with those of the run that had converged without it to four digits.
+At ff, 85 C and 1.08 V the detector reads -5.8% at 2 MHz and -7.4% at 4 MHz against 5%, and its centre gain is
+-0.109 against 0.1. At 1.32 V with the same devices and temperature it reads -1.2%, so the supply moves the
+balance of the AGC error amplifier, which runs on tails of 4 and 6 nA. The averaged node voltages show the
+crest and trough differences to their replicas almost unchanged between the two supplies (16.2 and -12.7 mV
+against 15.1 and -11.9 mV), while the fold mirror diodes of the crest pair sit at 24 to 38 mV, about one
+thermal voltage, so their copies conduct up to half as much again as the diodes. Three changes were tried on
+copies of the detector bench, each on top of the one before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ff, 85 C, 1.08 V: 2 MHz, 4 MHz, centre
+     - tt: 2 MHz, 4 MHz, centre
+   * - as built
+     - -5.8%, -7.4%, -0.109
+     - -1.8%, -3.2%, 0.038
+   * - fold mirror in thick oxide, so that its diodes stand at several thermal voltages
+     - -7.8%, -9.4%, -0.318
+     - -2.3%, -3.8%, -0.213
+   * - and a third unit in the crest pair's tail, to rebalance the centre
+     - -8.2%, -9.8%, -0.086
+     - -3.0%, -4.4%, 0.009
+   * - and the output mirror in thick oxide
+     - -12.2%, -14.8%, -0.086
+     - -5.9%, -7.9%, -0.004
+
+Each step that made a mirror copy more exactly moved the balance further from zero at every corner, so the
+present balance relies on the copy errors of its mirrors at nanoampere currents, and these follow the supply
+at the hot corner. The design is kept as built. Meeting the row there needs an error amplifier whose balance
+does not depend on such copies, for example one that runs at tens of nanoamperes with cascoded mirrors, which
+changes the AGC loop and is not done. The row stays listed as unmet at that crossing, with the figures above.

@@ -96,6 +96,16 @@ The frequency of the model at 2 MHz is g\ :sub:`m` cos φ / (2π C) with g\ :sub
 describing function of the tanh at the settled amplitude. The small-signal g\ :sub:`m` alone reads about 3%
 high, because at 200 mV the integrators' transfer is already compressed by that much.
 
+Fitted parameters
+-----------------
+
+The parameters that the model bench fitted at each corner of the sign-off run named in the README, with the
+comparison that gives model_frequency and the model's frequency at the ends of the tuning range.
+
+.. parameters written by make datasheet from here
+
+.. end of the parameters written by make datasheet
+
 Tuning curve and spectrum
 -------------------------
 
@@ -103,6 +113,150 @@ Tuning curve and spectrum
 run of the model at the 2 MHz point, and transistor wakes at five VTUNE values beside the curve.
 
 .. figures written by make curves from here
+
+Model and transistors at the 2 MHz point (tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - VTUNE (V)
+     - Transistors (MHz)
+     - Model (MHz)
+     - Error (%)
+   * - 0.4779
+     - 2.0000
+     - 1.9768
+     - -1.16
+
+Tuning curve (model, tt), with the transistor wakes beside it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - VTUNE (V)
+     - Model (MHz)
+     - Model peak (mV)
+     - Transistors (MHz)
+   * - 0.00
+     - 0.553
+     - 199.1
+     -
+   * - 0.05
+     - 0.553
+     - 199.1
+     -
+   * - 0.10
+     - 0.553
+     - 199.1
+     -
+   * - 0.15
+     - 0.553
+     - 199.1
+     -
+   * - 0.20
+     - 0.554
+     - 199.1
+     - 0.585
+   * - 0.25
+     - 0.558
+     - 199.0
+     -
+   * - 0.30
+     - 0.579
+     - 198.9
+     - 0.614
+   * - 0.35
+     - 0.684
+     - 198.6
+     -
+   * - 0.40
+     - 1.021
+     - 197.9
+     -
+   * - 0.45
+     - 1.606
+     - 197.5
+     -
+   * - 0.50
+     - 2.274
+     - 197.4
+     -
+   * - 0.55
+     - 2.915
+     - 197.4
+     -
+   * - 0.60
+     - 3.463
+     - 197.4
+     - 3.453
+   * - 0.65
+     - 3.882
+     - 197.5
+     -
+   * - 0.70
+     - 4.173
+     - 197.5
+     -
+   * - 0.75
+     - 4.363
+     - 197.5
+     - 4.445
+   * - 0.80
+     - 4.485
+     - 197.5
+     -
+   * - 0.85
+     - 4.564
+     - 197.5
+     -
+   * - 0.90
+     - 4.614
+     - 197.6
+     - 4.629
+   * - 0.95
+     - 4.648
+     - 197.6
+     -
+   * - 1.00
+     - 4.671
+     - 197.6
+     -
+   * - 1.05
+     - 4.688
+     - 197.6
+     -
+   * - 1.10
+     - 4.699
+     - 197.6
+     -
+   * - 1.15
+     - 4.707
+     - 197.6
+     -
+   * - 1.20
+     - 4.714
+     - 197.6
+     -
+
+Long spectrum of OUTI (model, tt, VTUNE 0.4779 V, 1976 whole cycles from 200 us to 1200 us): fundamental 1.9768 MHz, THD 0.286 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Harmonic
+     - Level (dBc)
+   * - 2
+     - below -150
+   * - 3
+     - -50.9
+   * - 4
+     - below -150
+   * - 5
+     - -88.7
+   * - 6
+     - below -150
+   * - 7
+     - -134.4
 
 .. end of the figures written by make curves
 
@@ -112,5 +266,5 @@ Limits
 The model holds no supply, temperature or process dependence of its own. Each corner has its own fit. The
 net conductance is fitted at the 2 MHz point and scaled with g\ :sub:`m` elsewhere, so the settled vagc at the
 ends of the range is an estimate. The envelope detector has no ripple and no droop, and the tanh is odd, so
-the model's spectrum carries odd harmonics only and its THD is below the transistors'. The model is
+the model's spectrum carries odd harmonics only, and its THD comes from the integrators' compression alone. The model is
 noiseless and has no power-down.

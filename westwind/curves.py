@@ -18,6 +18,7 @@ SPECTRUM_FROM = 0.2e-3
 SPECTRUM_STEP = 2e-9
 HARMONICS = range(1, 8)
 WORKERS = 3
+FLOOR_DBC = -150
 BEGIN = ".. figures written by make curves from here"
 END = ".. end of the figures written by make curves"
 
@@ -115,8 +116,9 @@ def rst_body(figures, curve, points, spectrum_figures):
              f"{frequency:.4f} MHz, THD {thd:.3f} %.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Harmonic", "     - Level (dBc)"]
+    # the model's transfer is odd, so its even harmonics are rounding noise
     for order, level in zip(list(HARMONICS)[1:], levels_dbc[1:]):
-        rows += [f"   * - {order}", f"     - {level:.1f}"]
+        rows += [f"   * - {order}", f"     - {level:.1f}" if level > FLOOR_DBC else f"     - below {FLOOR_DBC}"]
     return "\n".join(rows)
 
 

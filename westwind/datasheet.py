@@ -7,6 +7,21 @@ from pathlib import Path
 CORNERS = ("tt", "ss_cold", "ff_hot")
 BEGIN = ".. characteristics written by make datasheet from here"
 END = ".. end of the characteristics written by make datasheet"
+MODEL_BEGIN = ".. parameters written by make datasheet from here"
+MODEL_END = ".. end of the parameters written by make datasheet"
+MODEL_FIGURES = [
+    ("fit_vtune_v", "VTUNE of the fit point (V)"), ("gm_pedestal_us", "gm_pedestal (uS)"),
+    ("gm_slope_us_per_v", "gm_slope (uS/V)"), ("v_on_v", "v_on (V)"), ("v_soft_mv", "v_soft (mV)"),
+    ("v_top_v", "v_top (V)"), ("bound_order", "bound_order"), ("gm_fit_us", "gm_fit (uS)"),
+    ("gm_ratio", "gm_ratio"), ("v_lin_v", "v_lin_fit (V)"), ("lin_exponent", "lin_exponent"),
+    ("c_i_pf", "c_i (pF)"), ("c_q_pf", "c_q (pF)"), ("phase_i_deg", "excess phase, I (deg)"),
+    ("phase_q_deg", "excess phase, Q (deg)"), ("g_mid_us", "g_mid (uS)"), ("g_half_us", "g_half (uS)"),
+    ("v_centre_mv", "v_centre (mV)"), ("v_width_mv", "v_width (mV)"), ("amp_ref_mv", "amp_ref (mV)"),
+    ("det_gain", "det_gain"), ("agc_gm_us", "agc_gm (uS)"), ("r_zero_kohm", "r_zero (kOhm)"),
+    ("c_agc_pf", "c_agc (pF)"), ("vtune_v", "VTUNE of the comparison (V)"),
+    ("f_transistor_mhz", "transistors (MHz)"), ("f_model_mhz", "model (MHz)"), ("f_err_pct", "model_frequency (%)"),
+    ("f_low_mhz", "model at 0.2 V (MHz)"), ("f_high_mhz", "model at 0.9 V (MHz)"),
+]
 README_BEGIN = "<!-- results written by make datasheet from here -->"
 README_END = "<!-- end of the results written by make datasheet -->"
 
@@ -112,6 +127,27 @@ def markdown(values):
     return "\n".join(lines)
 
 
+def model_parameters(runs):
+    found = {}
+    for corner in CORNERS:
+        log = runs / corner / "command.log"
+        figures = {}
+        for line in log.read_text().splitlines():
+            name, _, value = line.partition(" = ")
+            try:
+                figures[name.strip()] = float(value)
+            except ValueError:
+                continue
+        missing = [name for name, _ in MODEL_FIGURES if name not in figures]
+        if missing:
+            raise DatasheetError(f"{log}: no {', '.join(missing)}")
+        found[corner] = figures
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Parameter"] + [f"     - {corner}" for corner in CORNERS]
+    for name, label in MODEL_FIGURES:
+        lines += [f"   * - {label}"] + [f"     - {found[corner][name]:.4g}" for corner in CORNERS]
+    return "\n".join(lines)
+
+
 def write_section(path, body, begin, end):
     text = path.read_text()
     start, stop = text.find(begin), text.find(end)
@@ -125,12 +161,16 @@ def main(argv=None):
     parser.add_argument("values", type=Path, help="spec/values.csv of a whole signoff run")
     parser.add_argument("--rst", type=Path, required=True)
     parser.add_argument("--readme", type=Path)
+    parser.add_argument("--model-runs", type=Path, help="spec/model of the same run")
+    parser.add_argument("--model-rst", type=Path)
     arguments = parser.parse_args(argv)
     try:
         values = read_values(arguments.values)
         write_section(arguments.rst, table(values), BEGIN, END)
         if arguments.readme:
             write_section(arguments.readme, markdown(values), README_BEGIN, README_END)
+        if arguments.model_runs and arguments.model_rst:
+            write_section(arguments.model_rst, model_parameters(arguments.model_runs), MODEL_BEGIN, MODEL_END)
     except (DatasheetError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

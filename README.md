@@ -91,6 +91,10 @@ Other make targets:
 | `make flow` | runs the sequencer through the stock OpenROAD flow into build/flow and prints its violations and its slack at the slow and fast corners (about 70 s on 2 cores) |
 | `make crossings` | runs the shortest block benches at the crossings of the ranges and rewrites doc/crossings.rst (about 15 minutes on 8 cores) |
 | `make noise` | runs the noise bench at tt on the schematic and rewrites the figures of doc/noise.rst (under a minute) |
+| `make model` | compiles model/westwind_iq.va with OpenVAF into build/model |
+| `make curves` | runs the model bench at tt, then the model's tuning curve, a 1 ms model run for the spectrum at 2 MHz and five transistor wakes beside the curve, and rewrites the figures of doc/model.rst (about 10 minutes) |
+| `make plots` | draws doc/tuning_curve.png, doc/spectrum_2mhz.png and doc/wake.png from `make curves` and the osc run at tt of the last sign-off run (needs matplotlib) |
+| `make datasheet` | writes the electrical characteristics of doc/datasheet.rst and the results table of this README from build/signoff/westwind/spec/values.csv of the last sign-off run |
 
 ## Layout of the repository
 
@@ -98,13 +102,14 @@ Other make targets:
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the top level westwind_iq.spice |
 | layout/ | the KLayout script of the integrators cell and its snapshot script |
+| model/ | the Verilog-A model of the macro |
 | rtl/ | wake_sequencer.sv |
 | flow/ | the sequencer's OpenROAD flow: its run script, config.mk, constraints and timing script |
 | tb/ | the sequencer's self-checking testbench, its model of the analog side and its run script |
-| benches/ | ngspice decks for the sign-off benches and the noise bench |
-| westwind/ | measurements (THD, phase, cycle peaks, settling), the osc trim search, the finger merge of the extracted netlist, the layout rule script and the reader of the flow's reports and the noise estimate, in Python |
+| benches/ | ngspice decks for the sign-off benches, the model's block simulations and the noise bench |
+| westwind/ | measurements (THD, phase, cycle peaks, settling), the osc trim search, the model bench and its fit, the model's curves, the finger merge of the extracted netlist, the layout rule script, the reader of the flow's reports, the noise estimate, and the datasheet's tables and plots, in Python |
 | crossings/ | the crossing corners and their run script |
 | sweeps/ | configurations of runs outside CI, such as the noise bench |
 | tests/ | pytest tests, with their input cases in tests/cases/ and the patches of planted faults in tests/faults/ |
 | signoff/ | the locked limits, the project configurations and the pending list |
-| doc/ | architecture, design review, design notes, the crossings record and the noise estimate |
+| doc/ | the datasheet, architecture, the model, design review, design notes, the crossings record, the noise estimate and the datasheet's plots |
