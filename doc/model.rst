@@ -87,7 +87,8 @@ Agreement
 
 After the fit, the bench runs the transistor macro (extracted integrators, every other block from its
 schematic, the sequencer through d_cosim) for 19 us at the VTUNE that the model puts at 2 MHz, and measures
-the frequency of OUTI from 11 to 19 us. Where that is more than 1% from 2 MHz, it takes one step along the
+the frequency of OUTI from 11 to 19 us. Where that is more than 2.5% from 2 MHz (half the window of the
+function row), it takes one step along the
 model's slope and runs the transistors again. The model then runs at the same VTUNE for 60 us, and
 model.f_err_pct is the model's frequency from 45 to 60 us against the transistors'. The bench also prints
 the model's frequency at VTUNE = 0.2 V and 0.9 V for the rows model_tune_low and model_tune_high.

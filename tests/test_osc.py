@@ -41,8 +41,25 @@ def test_search_steps_towards_target(tmp_path, monkeypatch):
         return 2.0 + 10.0 * (vtune - 0.5)
 
     monkeypatch.setattr(osc, "simulate", fake)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     assert osc.search(tmp_path) == pytest.approx(0.5, abs=1e-3)
     assert calls[0] == osc.VTUNE_START and len(calls) <= osc.SEARCH_RUNS
+
+
+def test_search_starts_at_the_corner_and_still_converges(tmp_path, monkeypatch):
+    # a curve of 15 MHz/V through 2 MHz at 0.62 V, away from the corner's start
+    calls = []
+
+    def fake(folder, vtune, stop, cycles, searching=False):
+        calls.append(vtune)
+        return 2.0 + 15.0 * (vtune - 0.62)
+
+    monkeypatch.setattr(osc, "simulate", fake)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    assert osc.search(tmp_path) == pytest.approx(0.62, abs=1e-3)
+    assert calls[0] == osc.CORNER_STARTS["ss_cold"]
+    monkeypatch.setenv("SIGNOFF_CORNER", "nocorner")
+    assert osc.start_point() == osc.VTUNE_START
 
 
 def test_main_rejects_unknown_bench(capsys):

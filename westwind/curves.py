@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from westwind import measure, model, osc, post
+from westwind import datasheet, measure, model, osc, post
 
 CURVE = np.round(np.arange(0.0, 1.2001, 0.05), 3)
 TRANSISTOR_POINTS = (0.2, 0.3, 0.6, 0.75, 0.9)
@@ -122,14 +122,6 @@ def rst_body(figures, curve, points, spectrum_figures):
     return "\n".join(rows)
 
 
-def write_rst(path, body):
-    text = path.read_text()
-    start, stop = text.find(BEGIN), text.find(END)
-    if start < 0 or stop < start:
-        raise CurvesError(f"{path}: no section between '{BEGIN}' and '{END}'")
-    path.write_text(f"{text[:start]}{BEGIN}\n\n{body}\n\n{text[stop:]}")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m westwind.curves")
     parser.add_argument("run", type=Path, help="run folder of the model bench at tt")
@@ -152,8 +144,9 @@ def main(argv=None):
             writer.writerow(["vtune_v", "transistor_mhz"])
             writer.writerows(sorted(points))
         np.savetxt(arguments.data / "spectrum.csv", density, delimiter=",", header="hz,volts", comments="")
-        write_rst(arguments.rst, rst_body(figures, curve, sorted(points), (frequency, levels_dbc, thd, cycles)))
-    except (CurvesError, model.ModelError, osc.BenchError, post.PostError, measure.MeasureError,
+        datasheet.write_section(arguments.rst, rst_body(figures, curve, sorted(points), (frequency, levels_dbc, thd, cycles)),
+                                BEGIN, END)
+    except (CurvesError, datasheet.DatasheetError, model.ModelError, osc.BenchError, post.PostError, measure.MeasureError,
             subprocess.TimeoutExpired, OSError) as error:
         print(f"curves: {error}", file=sys.stderr)
         return 1

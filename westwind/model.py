@@ -27,7 +27,8 @@ TUNE_ENDS = (0.2, 0.9)
 TRANSISTOR_STOP = "19u"
 TRANSISTOR_CYCLES = 70
 TRANSISTOR_WINDOW = (11e-6, 19e-6)
-CLOSE_ENOUGH = 0.01
+# half the window of the function row, whose limits define a 2 MHz wake
+CLOSE_ENOUGH = 0.025
 MODEL_STOP = 60e-6
 MODEL_STEP = 2e-9
 MODEL_WINDOW = (45e-6, 60e-6)

@@ -16,8 +16,10 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 TARGET_MHZ = 2.0
 VTUNE_START = 0.48
+# where earlier sign-off runs found 2 MHz; the search still ends within CLOSE_ENOUGH wherever it starts
+CORNER_STARTS = {"tt": 0.478, "ss_cold": 0.597, "ff_hot": 0.365}
 VTUNE_RANGE = (0.2, 0.9)
-SLOPE_START = 10.0
+SLOPE_START = 14.0
 SEARCH_RUNS = 3
 SEARCH_STOP = "19u"
 SEARCH_CYCLES = 70
@@ -108,8 +110,12 @@ def simulate(folder, vtune, stop, cycles, searching=False):
         raise BenchError(f"{log}: no search frequency") from None
 
 
+def start_point():
+    return CORNER_STARTS.get(os.environ.get("SIGNOFF_CORNER", ""), VTUNE_START)
+
+
 def search(folder):
-    vtune, slope = VTUNE_START, SLOPE_START
+    vtune, slope = start_point(), SLOPE_START
     last = None
     for _ in range(SEARCH_RUNS):
         # the clock runs only until the clamps open, which is all that frequency needs

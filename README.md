@@ -50,17 +50,19 @@ Every figure below was printed by the sign-off run of `.ci/run` on a clean clone
 
 <!-- end of the results written by make datasheet -->
 
-The sequencer flow row is not from that run. It was printed by the flow bench alone (`signoff sim signoff/westwind.toml flow`) on the routed layout with its extracted parasitics, and doc/architecture.rst gives its settings and paths. The stretch rows are printed and gate nothing. THD at tt is 0.39% against the stretch 0.5% (met), and VTUNE = 0.2 V gives 0.579, 0.393 and 0.857 MHz against the stretch 0.5 MHz (missed at tt and ff_hot).
+The model rows compare the Verilog-A model, fitted at each corner by the model bench to block simulations of that corner, with a short transistor run at the VTUNE that gives 2 MHz. doc/model.rst gives the model's equations, its fitted parameters and its tuning curve and spectrum. The sequencer rows come from the Icarus testbench around a model of the analog side and from the stock OpenROAD flow (slow and fast corners with a 5% derate). The stretch rows are printed and gate nothing. STRETCH_TEXT
+
+Four planted faults are caught in the same run: a limit mirror of the tune converter with two of its five units (model_tune_high), a start-up pull-up of the bias reference gated by pdb (reference_startup), the READY compare of the sequencer against the READY count alone (sequencer_bench), and an attenuator arm of the drawn integrators placed off its pitch (the layout rule script, in signoff/integrators.toml).
 
 The integrators cell alone has its own configuration, signoff/integrators.toml, with DRC, LVS, its extracted netlist, its area (50975 um²) and the Gm of the block at the 2 MHz tail current. It ends in SIGNOFF PASS in the same run. `make rules` measures LU.b and the wide-metal spacing rules of the specification on the drawn GDS with the project's own script.
 
-The blocks were also run at the crossings of the ranges (ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, and passives against transistors) by `make crossings`, outside CI. Its record is in doc/crossings.rst. Two blocks miss rows there: the integrator VDS margin falls to 37.7 mV with ss devices and low resistors, and the detector reads -7.4% at 4 MHz at ff, 85 C and 1.08 V. These stay listed in signoff/pending, and doc/design_notes.rst gives their causes where known. The supply sense, which missed there before, now compares VDDA with VREF and trips at 1.014 to 1.019 V at every corner and crossing.
+The blocks were also run at the crossings of the ranges (ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, and passives against transistors) by `make crossings`, outside CI. Its record is in doc/crossings.rst. The integrator headroom, which missed there with ss devices and low resistors, is met since the attenuators' bias tap moved half a unit up the VREF string (51.5 mV at 1.2 V and 50.4 mV at 1.08 V, against 50 mV). The detector still misses at ff, 85 C and 1.08 V (-5.8% at 2 MHz and -7.4% at 4 MHz against 5%, centre gain -0.109 against 0.1). Three changes to its error amplifier each made it worse, and it stays listed in signoff/pending as out of reach, with the attempts in doc/design_notes.rst.
 
 The output noise is an estimate from .noise of the OTAs on the schematic at tt, made by `make noise` outside CI and recorded in doc/noise.rst with its method and limits, because ngspice has no periodic noise analysis.
 
 ## Open items
 
-The last whole run ended in SIGNOFF OPEN, with only the model row and the three flow rows failing. The flow bench now meets its three rows when run alone. The parts not yet built stand in signoff/pending: the Verilog-A model and its bench, two of the four planted faults and the datasheet. signoff/pending also lists the rows that miss at the crossings of the ranges. `.ci/run` prints the whole list at its end.
+OPEN_TEXT
 
 ## Layout
 
