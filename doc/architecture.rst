@@ -192,7 +192,7 @@ Every failed check adds one to the printed failures (row sequencer_bench), and e
 
 The cases are a power-up with VDDD present and VDDA ramped over 100 us with PD low, and one with VDDA first and VDDD switched on later. Normal wakes run with each pairing of the fast and slow start-up and settling. PD pulses of 10 us, 300 ns and 40 ns (between two edges and across one) come during the clamp count, during the READY count and after READY. VDDA sags to 0.95 V, between the trips at every corner, which must change nothing, and dips to 0.85 V, below the lower trip at every corner, for 1 us and for 30 ns. One case drops PD and VDDA together. The fast and slow settling follow each other in both orders, and a slow settling cut short by PD is followed by a fast one, so a settling left over from an earlier release cannot mark the envelope settled.
 
-The delays and trips are figures of the sign-off run whose results the README lists, typed into the testbench as parameters.
+The delays and trips were typed into the testbench as parameters from a sign-off run made before the attenuators' bias tap moved half a unit up the VREF string. The run that the README lists gives the same trips and start-up times, and settling times within 25 ns of these.
 
 .. list-table::
    :header-rows: 1

@@ -363,3 +363,16 @@ present balance relies on the copy errors of its mirrors at nanoampere currents,
 at the hot corner. The design is kept as built. Meeting the row there needs an error amplifier whose balance
 does not depend on such copies, for example one that runs at tens of nanoamperes with cascoded mirrors, which
 changes the AGC loop and is not done. The row stays listed as unmet at that crossing, with the figures above.
+
+Sign-off run time with the model bench
+--------------------------------------
+
+With the model bench, its planted fault and the flow bench added, the clean-clone `.ci/run` took 36.1 minutes on
+8 cores, against the 30 minutes aimed at. Every osc run had spent three search runs of 19 us before its 46 us
+wake, because the search started at VTUNE = 0.48 V at every corner with a slope of 10 MHz/V, while 2 MHz lies
+near 0.598 V at ss_cold and 0.365 V at ff_hot and the slope there is 13 to 15 MHz/V. The search now starts at
+the VTUNE where earlier runs found 2 MHz at each corner, with a slope of 14 MHz/V, and it still ends within 0.5%
+of 2 MHz wherever it starts. The model bench took a second transistor run whenever the first was more than 1%
+from 2 MHz. It now does so only beyond 2.5%, half the window of the function row, because the comparison holds
+the model and the transistors at the same VTUNE. The osc runs then needed 0 to 3 search runs (one at tt and
+ff_hot), and `.ci/run` took 29.0 minutes with the same verdicts.

@@ -105,6 +105,134 @@ comparison that gives model_frequency and the model's frequency at the ends of t
 
 .. parameters written by make datasheet from here
 
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VTUNE of the fit point (V)
+     - 0.4745
+     - 0.5897
+     - 0.3613
+   * - gm_pedestal (uS)
+     - 24.66
+     - 19.15
+     - 30.31
+   * - gm_slope (uS/V)
+     - 550.8
+     - 691.5
+     - 442.4
+   * - v_on (V)
+     - 0.3788
+     - 0.4966
+     - 0.2692
+   * - v_soft (mV)
+     - 29
+     - 23.1
+     - 33.44
+   * - v_top (V)
+     - 0.2965
+     - 0.2553
+     - 0.3327
+   * - bound_order
+     - 3.745
+     - 3.433
+     - 4.021
+   * - gm_fit (uS)
+     - 77.77
+     - 83.3
+     - 71.93
+   * - gm_ratio
+     - 1.012
+     - 1.01
+     - 1.014
+   * - v_lin_fit (V)
+     - 0.5218
+     - 0.4009
+     - 0.6395
+   * - lin_exponent
+     - 0.6416
+     - 0.587
+     - 0.7016
+   * - c_i (pF)
+     - 6.197
+     - 6.651
+     - 5.746
+   * - c_q (pF)
+     - 6.157
+     - 6.61
+     - 5.706
+   * - excess phase, I (deg)
+     - 2.798
+     - 2.359
+     - 3.357
+   * - excess phase, Q (deg)
+     - 2.161
+     - 1.789
+     - 2.734
+   * - g_mid (uS)
+     - 7.165
+     - 7.869
+     - 6.847
+   * - g_half (uS)
+     - 17.62
+     - 17.94
+     - 17.5
+   * - v_centre (mV)
+     - -3.379
+     - -3.18
+     - -3.388
+   * - v_width (mV)
+     - 71.76
+     - 56.32
+     - 83.81
+   * - amp_ref (mV)
+     - 196.4
+     - 196.3
+     - 198.9
+   * - det_gain
+     - 1.633
+     - 1.685
+     - 1.58
+   * - agc_gm (uS)
+     - 0.1638
+     - 0.1104
+     - 0.2442
+   * - r_zero (kOhm)
+     - 600.4
+     - 865.3
+     - 424.5
+   * - c_agc (pF)
+     - 15.18
+     - 16.57
+     - 13.89
+   * - VTUNE of the comparison (V)
+     - 0.4794
+     - 0.597
+     - 0.3657
+   * - transistors (MHz)
+     - 2.021
+     - 2.035
+     - 2.014
+   * - model (MHz)
+     - 1.998
+     - 1.997
+     - 1.997
+   * - model_frequency (%)
+     - -1.156
+     - -1.848
+     - -0.8246
+   * - model at 0.2 V (MHz)
+     - 0.5537
+     - 0.3511
+     - 0.8296
+   * - model at 0.9 V (MHz)
+     - 4.614
+     - 4.339
+     - 4.748
+
 .. end of the parameters written by make datasheet
 
 Tuning curve and spectrum

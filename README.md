@@ -44,15 +44,46 @@ The oscillator is the quadrature transconductance-amplifier-capacitor loop of Ro
 
 ## Results
 
-Every figure below was printed by the sign-off run of `.ci/run` on a clean clone of this revision (`signoff run signoff/westwind.toml`; the whole of `.ci/run` took 22.4 minutes on 8 cores, and the longest single run, one ss_cold mismatch sample of the osc bench, 7.7 minutes). The corners are tt (typical, 1.2 V, 27 C), ss_cold (slow, 1.08 V, -40 C) and ff_hot (fast, 1.32 V, 85 C), and the ten mismatch samples have fixed seeds at ss_cold. The Source column tells what was simulated. "Extracted" is the whole macro with the drawn integrators cell extracted by Magic through signoff, its transistor fingers merged, and every other block from its schematic with junction areas and estimated wire loads. signoff marks these rows "on the schematic", because the other blocks are not drawn. "Schematic" is a block bench on the schematic alone. The sequencer runs in Icarus through d_cosim in every macro bench. The run also writes every row at every corner to build/signoff/westwind/spec/table.md.
+Every figure below was printed by the sign-off run of `.ci/run` on a clean clone of this revision (`signoff run signoff/westwind.toml`), which ended in SIGNOFF PASS for both configurations. The whole of `.ci/run` took 29.0 minutes on 8 cores (spec check 1369 s, planted faults 342 s), and the longest single run, one ss_cold mismatch sample of the osc bench, 7.5 minutes. The corners are tt (typical, 1.2 V, 27 C), ss_cold (slow, 1.08 V, -40 C) and ff_hot (fast, 1.32 V, 85 C), and the ten mismatch samples have fixed seeds at ss_cold. The Source column tells what was simulated. "Extracted" is the whole macro with the drawn integrators cell extracted by Magic through signoff, its transistor fingers merged, and every other block from its schematic with junction areas and estimated wire loads. signoff marks these rows "on the schematic", because the other blocks are not drawn. "Schematic" is a block bench on the schematic alone, and "model" the Verilog-A model fitted at that corner. The sequencer runs in Icarus through d_cosim in every macro bench. `make datasheet` writes this table from the run's build/signoff/westwind/spec/values.csv, and doc/datasheet.rst carries the same table.
 
 <!-- results written by make datasheet from here -->
 
+| Characteristic | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Frequency at the VTUNE searched for 2 MHz | 1.9 to 2.1 MHz | 1.998 | 1.979 | 2.004 | extracted |
+| Frequency at VTUNE = 0.2 V | at most 1.0 MHz | 0.580 | 0.394 | 0.858 | extracted |
+| Frequency at VTUNE = 0.9 V | at least 4.0 MHz | 4.628 | 4.434 | 4.739 | extracted |
+| Peak of OUTI, OUTQ about VCM | 170 to 230 mV | 194.5, 194.7 | 192.3, 192.5 | 195.4, 195.8 | extracted |
+| Lowest to highest cycle peak, ten mismatch samples | 160 to 240 mV |  | 181.6 to 207.1 |  | extracted |
+| THD of OUTI, OUTQ | at most 1 % | 0.21, 0.39 | 0.75, 0.58 | 0.20, 0.47 | extracted |
+| I/Q phase error | within 3 deg | -0.75 | -0.70 | -0.84 | extracted |
+| Wake time from PD low, sequencer included | at most 30 us | 8.9 | 10.4 | 5.8 | extracted |
+| VDDA current at 2 MHz | at most 500 uA | 146.9 |  |  | extracted |
+| VDDA current in power-down | at most 250 nA |  |  | 173.3 | extracted |
+| The same with VDDD at 1.08 V, with VDDD absent | at most 250 nA |  |  | 175.7, 175.9 | extracted |
+| AGC overshoot after a 10 % VREF step, near 2 MHz | at most 25 % | 4.1 | 6.4 | 4.3 | extracted |
+| The same at VTUNE = 0.2 V, 0.9 V | at most 25 % | 0.4, 1.8 | 5.6, 6.3 | 3.3, 0.4 | extracted |
+| Settled peak at VTUNE = 0.2 V, least to most | 170 to 230 mV | 199.6 to 203.7 | 177.3 to 181.7 | 207.5 to 208.8 | extracted |
+| Settled peak at VTUNE = 0.9 V, least to most | 170 to 230 mV | 190.9 to 192.5 | 185.6 to 188.0 | 188.7 to 190.2 | extracted |
+| Lowest cycle peak after a VTUNE step up, down | at least 100 mV | 159.3, 205.3 | 150.0, 179.3 | 131.7, 208.2 | extracted |
+| Settling within 10 % after the step up, down | at most 30 us | 1.5, 0.6 | 1.6, 0.5 | 5.5, 9.7 | extracted |
+| READY after settling, near 2 MHz, at 0.2 V, at 0.9 V | at least 0 us | 10.3, 12.4, 12.3 | 8.9, 2.3, 11.3 | 13.3, 12.3, 12.6 | extracted |
+| Supplies ramped from zero, READY after settling, wake from the second ramp | at least 0 us, at most 30 us | 11.0, -1.9 | 9.2, -0.1 | 11.8, -2.7 | extracted |
+| VREF before VDDA: VDDA on 1 MOhm (mV), VREF current (uA) | at most 100 mV, 1 uA | 0.32, 0.0011 | 0.017, 1.6e-05 | 1.3, 0.052 | extracted |
+| Reference start-up | at most 3 us | 0.31 | 0.33 | 0.29 | schematic |
+| VDDA at which the macro may wake, and falls back | 0.95 to 1.05 V, 0.8 to 0.98 V | 1.016, 0.905 | 1.014, 0.899 | 1.019, 0.912 | schematic |
+| Integrator VDS margin at full scale | at least 50 mV | 90.3 | 73.3 | 83.0, 68.8 | schematic |
+| Detector error at 2, 1 and 4 MHz | within 5 % | -1.8, -0.0, -3.1 | -1.9, -1.0, -3.4 | -0.5, 2.7, -2.2 | schematic |
+| Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 |  |  | Icarus |
+| Sequencer flow: violations, slack at the slow and fast corners (ns) | 0, at least 0, at least 0 | 0, 0.384, 0.132 |  |  | routed layout |
+| Model against transistors at 2 MHz | within 3 % | -1.16 | -1.85 | -0.82 | model |
+| Model frequency at VTUNE = 0.2 V, 0.9 V | at most 1.0, at least 4.0 MHz | 0.554, 4.614 | 0.351, 4.339 | 0.830, 4.748 | model |
+
 <!-- end of the results written by make datasheet -->
 
-The model rows compare the Verilog-A model, fitted at each corner by the model bench to block simulations of that corner, with a short transistor run at the VTUNE that gives 2 MHz. doc/model.rst gives the model's equations, its fitted parameters and its tuning curve and spectrum. The sequencer rows come from the Icarus testbench around a model of the analog side and from the stock OpenROAD flow (slow and fast corners with a 5% derate). The stretch rows are printed and gate nothing. STRETCH_TEXT
+The model rows compare the Verilog-A model, fitted at each corner by the model bench to block simulations of that corner, with a short transistor run at the VTUNE that gives 2 MHz. doc/model.rst gives the model's equations, its fitted parameters and its tuning curve and spectrum. The sequencer rows come from the Icarus testbench around a model of the analog side and from the stock OpenROAD flow (slow and fast corners with a 5% derate). The stretch rows are printed and gate nothing. THD at tt is 0.39% against the stretch 0.5% (met), and VTUNE = 0.2 V gives 0.580, 0.394 and 0.858 MHz against the stretch 0.5 MHz (missed at tt and ff_hot).
 
-Four planted faults are caught in the same run: a limit mirror of the tune converter with two of its five units (model_tune_high), a start-up pull-up of the bias reference gated by pdb (reference_startup), the READY compare of the sequencer against the READY count alone (sequencer_bench), and an attenuator arm of the drawn integrators placed off its pitch (the layout rule script, in signoff/integrators.toml).
+Four planted faults are caught in the same run: a limit mirror of the tune converter with two of its five units (model_tune_high), a start-up pull-up of the bias reference gated by pdb (reference_startup), the READY compare of the sequencer against the READY count alone (sequencer_bench), and the attenuator arms of the drawn integrators placed at the capacitor array's unit pitch, too close for the wide-metal space (the layout rule script, in signoff/integrators.toml).
 
 The integrators cell alone has its own configuration, signoff/integrators.toml, with DRC, LVS, its extracted netlist, its area (50975 um²) and the Gm of the block at the 2 MHz tail current. It ends in SIGNOFF PASS in the same run. `make rules` measures LU.b and the wide-metal spacing rules of the specification on the drawn GDS with the project's own script.
 
@@ -62,7 +93,7 @@ The output noise is an estimate from .noise of the OTAs on the schematic at tt, 
 
 ## Open items
 
-OPEN_TEXT
+signoff/pending holds one row, crossing_detector: the detector at ff, 85 C and 1.08 V, a crossing outside the three sign-off corners, which three recorded attempts did not bring within 5%. It is the project's own key, so it fails no check of the sign-off run, and `.ci/run` prints it at its end.
 
 ## Layout
 
