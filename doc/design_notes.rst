@@ -376,3 +376,14 @@ of 2 MHz wherever it starts. The model bench took a second transistor run whenev
 from 2 MHz. It now does so only beyond 2.5%, half the window of the function row, because the comparison holds
 the model and the transistors at the same VTUNE. The osc runs then needed 0 to 3 search runs (one at tt and
 ff_hot), and `.ci/run` took 29.0 minutes with the same verdicts.
+
+Error lines against printed figures
+-----------------------------------
+
+The first model bench failed on its own detector run, because the check for ngspice errors took every line
+starting with "error" as one, and the detector deck prints error_pct. Its replacement looked only for "error:"
+and would have missed ngspice's "Error on line" messages. The osc, powerup and model benches now share one
+runner, which takes any line starting with "error" that is not followed by a letter or an underscore, and a
+test holds it to both kinds of line. In the same bench, the large-signal sweeps of two block runs were appended
+to one file, because ngspice's appendwrite outlives the run, and the fit read the first run's sweep. Each
+block run now deletes the file before it starts.

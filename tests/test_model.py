@@ -154,3 +154,9 @@ def test_vtune_for_lands_on_the_target():
 def test_target_outside_the_curve_fails():
     with pytest.raises(model.ModelError):
         model.vtune_for(known_parameters(), target=50.0)
+
+
+def test_linear_range_without_compression_fails():
+    shift = np.linspace(-0.24, 0.24, 25)
+    with pytest.raises(model.ModelError):
+        model.fit_linear_range(np.column_stack([shift, 90e-6 * shift]))

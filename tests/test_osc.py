@@ -1,3 +1,4 @@
+import subprocess
 import pytest
 
 from westwind import osc
@@ -70,3 +71,24 @@ def test_main_fails_without_signoff_dir(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert osc.main(["osc"]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("output, fails", [
+    ("error_pct = -1.8\ncentre_gain = 0.03\n", False),
+    ("Error: no such vector as v(vrep)\n", True),
+    ("Error on line 12 : unknown model\n", True),
+    ("  error: timestep too small\n", True),
+])
+def test_deck_run_tells_errors_from_figures(tmp_path, monkeypatch, output, fails):
+    def fake(command, cwd, stdout, stderr, timeout):
+        stdout.write(output)
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(osc.subprocess, "run", fake)
+    path = tmp_path / "bench.sp"
+    path.write_text("title\n")
+    if fails:
+        with pytest.raises(osc.BenchError):
+            osc.run_deck(tmp_path, path)
+    else:
+        assert osc.run_deck(tmp_path, path) == output

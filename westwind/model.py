@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import subprocess
 import sys
@@ -29,10 +28,12 @@ TRANSISTOR_CYCLES = 70
 TRANSISTOR_WINDOW = (11e-6, 19e-6)
 # half the window of the function row, whose limits define a 2 MHz wake
 CLOSE_ENOUGH = 0.025
+FIT_TOLERANCE = 0.02
+LIN_BOUNDS = (0.05, 5.0)
+MODEL_MIN_PEAK = 0.1
 MODEL_STOP = 60e-6
 MODEL_STEP = 2e-9
 MODEL_WINDOW = (45e-6, 60e-6)
-MINUTES = 20
 
 
 class ModelError(Exception):
@@ -42,14 +43,7 @@ class ModelError(Exception):
 def run_ngspice(folder, name, text):
     deck = folder / name
     deck.write_text(text)
-    log = deck.with_suffix(".log")
-    with log.open("w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
-                                stderr=subprocess.STDOUT, timeout=MINUTES * 60)
-    output = log.read_text()
-    if result.returncode != 0 or re.search(r"^\s*error\s*:", output, re.M | re.I):
-        raise ModelError(f"ngspice failed on {name}, see {log}")
-    return output
+    return osc.run_deck(folder, deck)
 
 
 def header():
@@ -188,7 +182,10 @@ def fit_linear_range(sweep):
 
     # fitted in volts, current over the rough slope, so that the solver's tolerances fit the data
     shape = lambda x, scale, v_lin: scale * v_lin * np.tanh(x / v_lin)
-    (scale, v_lin), _ = curve_fit(shape, shift, current / rough, p0=[1.0, 0.5], bounds=([0.1, 0.05], [10.0, 5.0]))
+    (scale, v_lin), _ = curve_fit(shape, shift, current / rough, p0=[1.0, 0.5],
+                                  bounds=([0.1, LIN_BOUNDS[0]], [10.0, LIN_BOUNDS[1]]))
+    if not LIN_BOUNDS[0] * 1.01 < v_lin < LIN_BOUNDS[1] * 0.99:
+        raise ModelError(f"the linear range fit ran to its bound ({v_lin:.3g} V)")
     return rough * scale, v_lin
 
 
@@ -249,6 +246,10 @@ def characterise(folder):
     weights[-1] = 5.0
     gm_here = math.sqrt(here["gm_i"] * here["gm_q"])
     parameters = fit_gm(vtunes + [fit_point], gms + [gm_here], weights)
+    fitted = gm_curve(fit_point, *(parameters[name] for name in
+                                   ("gm_pedestal", "gm_slope", "v_on", "v_soft", "v_top", "bound_order")))
+    if abs(fitted / gm_here - 1) > FIT_TOLERANCE:
+        raise ModelError(f"the gm fit is {(fitted / gm_here - 1) * 100:+.2f}% off at the fit point")
 
     # linear range against gm from the large-signal sweeps
     ranges = [fit_linear_range(dc_point[fit_point])] + [fit_linear_range(dc_ends[v]) for v in LINEAR_POINTS]
@@ -334,7 +335,7 @@ def run_model(folder, parameters, vtunes, stop=MODEL_STOP, window=MODEL_WINDOW):
     results = []
     for k in range(len(vtunes)):
         outi = post.column(table, f"v(outi{k})")
-        frequency = measure.frequency(time, outi, *window)
+        frequency = measure.frequency_above(time, outi, MODEL_MIN_PEAK, *window)
         _, peaks = measure.cycle_peaks(time, outi, *window)
         results.append((frequency / 1e6, float(np.mean(peaks))))
     return results

@@ -92,15 +92,23 @@ def deck(folder, vtune, stop, cycles, searching):
     return path
 
 
-def simulate(folder, vtune, stop, cycles, searching=False):
-    path = deck(folder, vtune, stop, cycles, searching)
+def run_deck(folder, path):
     log = path.with_suffix(".log")
     with log.open("w") as stream:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
                                 stderr=subprocess.STDOUT, timeout=MINUTES * 60)
     text = log.read_text()
-    if result.returncode != 0 or re.search(r"^\s*error", text, re.M | re.I):
+
+    # ngspice reports "Error: ..." and "Error on line ...", while decks may print figures such as error_pct
+    if result.returncode != 0 or re.search(r"^\s*error(?![_a-z])", text, re.M | re.I):
         raise BenchError(f"ngspice failed on {path.name}, see {log}")
+    return text
+
+
+def simulate(folder, vtune, stop, cycles, searching=False):
+    path = deck(folder, vtune, stop, cycles, searching)
+    text = run_deck(folder, path)
+    log = path.with_suffix(".log")
     if not searching:
         return None
     found = re.findall(r"^search_mhz\s+(\S+)$", text, re.M)

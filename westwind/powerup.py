@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from westwind import measure, post
-from westwind.osc import ROOT, STDCELLS, BenchError, environment, prepare
+from westwind.osc import ROOT, STDCELLS, BenchError, environment, prepare, run_deck
 
 RAMP_DECK = ROOT / "benches" / "powerup.sp"
 VREF_DECK = ROOT / "benches" / "vref_first.sp"
@@ -15,7 +15,6 @@ FIRST_START = 1e-6
 # each case: name, the supply that rises first, and the end of the run
 CASES = (("vdda_first", "vdda", "221u"), ("vddd_first", "vddd", "221u"))
 VREF_FIGURES = ("vref_vdda_mv", "vref_current_ua")
-MINUTES = 20
 
 
 def header():
@@ -58,14 +57,7 @@ def vref_deck(folder):
 
 
 def simulate(folder, path):
-    log = path.with_suffix(".log")
-    with log.open("w") as stream:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
-                                stderr=subprocess.STDOUT, timeout=MINUTES * 60)
-    text = log.read_text()
-    if result.returncode != 0 or re.search(r"^\s*error", text, re.M | re.I):
-        raise BenchError(f"ngspice failed on {path.name}, see {log}")
-    return text
+    return run_deck(folder, path)
 
 
 def printed(text, names, source):
