@@ -375,7 +375,7 @@ the VTUNE where earlier runs found 2 MHz at each corner, with a slope of 14 MHz/
 of 2 MHz wherever it starts. The model bench took a second transistor run whenever the first was more than 1%
 from 2 MHz. It now does so only beyond 2.5%, half the window of the function row, because the comparison holds
 the model and the transistors at the same VTUNE. The osc runs then needed 0 to 3 search runs (one at tt and
-ff_hot), and `.ci/run` took 29.0 minutes with the same verdicts.
+ff_hot), and `.ci/run` took 29.0 minutes with the same verdicts (28.9 minutes on the revision of the README).
 
 Error lines against printed figures
 -----------------------------------
