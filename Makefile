@@ -92,4 +92,4 @@ plots:
 # last signoff run
 datasheet:
 	$(PYTHON) -m westwind.datasheet build/signoff/westwind/spec/values.csv --rst doc/datasheet.rst --readme README.md \
-		--model-runs build/signoff/westwind/spec/model --model-rst doc/model.rst
+		--model-runs build/signoff/westwind/spec/model --model-rst doc/model.rst --bench-runs build/signoff/westwind/spec

@@ -15,6 +15,7 @@ vref vref_src 0 1.0
 vvcm vcm_src 0 0.55
 vvatt vatt_src 0 0.775
 vvcl vcl_src 0 0.75
+.param centre_low=0.53 centre_high=0.57
 
 * vtune 0.2 V (pedestal), 0.5 V (near 2 MHz), 0.9 V and 1.2 V; each point has its own reference and converter
 * the regenerative tails are stood in for by their diodes, and the outputs are held by sources
@@ -103,9 +104,10 @@ xwgq_over gq_over 0 cparasitic c=20f
 xwri_over gri_over 0 cparasitic c=20f
 xwrq_over grq_over 0 cparasitic c=20f
 
-* edge: the ota alone at the bound, converter at 1.2 V, output held at vcm -+ 230 mV and its input
-* unbalanced by alpha times 230 mV either way; the gates sit at the attenuator's level from vatt and vcm
-* the tail diodes are copies of the cell's own, because the ota cell has none
+* edge: the ota alone at the bound, converter at 1.2 V, outputs held 230 mV either side of the lowest and
+* highest centre that the osc bench measured over the corners
+* The gates hang from the string's own vatt tap, 4.5 of 20 units below vref, through arms like the cell's.
+* Four arms draw about 0.45 uA from its 32 kohm, so vatt sags as in the macro.
 vt_edge vt_src_edge 0 1.2
 rt_edge vt_src_edge vtune_edge 10k
 rref_edge vref_src vref_edge 1k
@@ -118,14 +120,28 @@ xri_edge ri_edge ri_edge 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16
 xrq_edge rq_edge rq_edge 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xd_up nb_up nb_up 0 0 sg13_hv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
 xd_dn nb_dn nb_dn 0 0 sg13_hv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
-vgate gate_src 0 {0.775*2/3 + 0.55/3}
-vswing swing_hi gate_src 0.0767
-vswing_lo swing_lo gate_src -0.0767
-rgate gate_src gate 100k
-rhi swing_hi hi 100k
-rlo swing_lo lo 100k
-vlow out_low 0 0.32
-vhigh out_high 0 0.78
+
+* string tap
+xsv_top vref_src vatt_edge 0 rppd w=1u l=162u
+xsv_bot vatt_edge 0 0 rppd w=1u l=558u
+xsv_cap vatt_edge 0 cap_cmim w=25.8u l=25.8u
+
+* held outputs and arms
+vcentre_lo centre_lo 0 {centre_low}
+vcentre_hi centre_hi 0 {centre_high}
+vswing_hi swing_hi centre_hi 0.23
+vswing_lo swing_lo centre_lo -0.23
+vcm_edge cm_edge 0 0.55
+xr1_hi swing_hi hi 0 rhigh w=0.5u l=500u
+xr2_hi hi vatt_edge 0 rhigh w=0.5u l=250u
+xr1_lo swing_lo lo 0 rhigh w=0.5u l=500u
+xr2_lo lo vatt_edge 0 rhigh w=0.5u l=250u
+xr1_ref cm_edge gate 0 rhigh w=0.5u l=500u
+xr2_ref gate vatt_edge 0 rhigh w=0.5u l=250u
+xr1_ref2 cm_edge gate2 0 rhigh w=0.5u l=500u
+xr2_ref2 gate2 vatt_edge 0 rhigh w=0.5u l=250u
+vlow out_low centre_lo -0.23
+vhigh out_high centre_hi 0.23
 xlow_up vdda 0 hi gate out_low nb_up clamp clampb integrator_ota
 xlow_dn vdda 0 lo gate out_low nb_dn clamp clampb integrator_ota
 xhigh_up vdda 0 hi gate out_high nb_up clamp clampb integrator_ota

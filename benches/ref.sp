@@ -4,14 +4,16 @@ bias_reference start-up after power-down release and after a slow supply ramp
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
 
-vddd vddd 0 {vddd}
-vref vref_src 0 1.0
+* every source starts at 0 V and the run starts from that state (uic), so no operating point is solved
+* with the supplies at zero
+vddd vddd 0 pwl(0 0 0.5u {vddd})
+vref vref_src 0 pwl(0 0 0.5u 1.0)
 rref vref_src vref 100
 
 * release from power-down
 * The loads copy the cascoded input diode of tune_converter and a plain diode for ib_amp.
-vdda1 vdda1 0 {vdd}
-vpd pd_source 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+vdda1 vdda1 0 pwl(0 0 0.5u {vdd})
+vpd pd_source 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.002u 0)
 vpdb pdb_source 0 pwl(0 0 1u 0 1.002u {vdd})
 rpd pd_source pd1 2k
 rpdb pdb_source pdb1 2k
@@ -54,7 +56,7 @@ cok3 ok3 0 10f
 
 .save vprobe1#branch vprobe2#branch flag1 flag2 vddd vdda2 vdda3 ok3
 .control
-tran 5n 24u
+tran 5n 24u uic
 if length(time) < 2
   echo "run failed"
   quit 1

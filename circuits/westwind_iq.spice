@@ -5,8 +5,13 @@
 * digital boundary
 xpd_buf pd_d pd vddd vssd sg13g2_buf_1
 xpd_shift vdda vssa vddd vssd pd_d pd_a pdb_a level_shifter
-xseq vddd vssd clk pd bias_ok clamp_d ready wake_sequencer_cosim
+xseq vddd vssd clk pd bias_ok_d clamp_d ready wake_sequencer_cosim
 xclamp_shift vdda vssa vddd vssd clamp_d clamp_s clampb_s level_shifter
+
+* bias_ok into the vddd domain
+* The shifter runs from vddd here, so its supply-absent state holds bias_ok_d low while vdda is missing.
+xok_inv okb_a bias_ok vdda vssa sg13g2_inv_1
+xok_shift vddd vssd vdda vssa okb_a ok_x bias_ok_d level_shifter
 
 * clamped whenever powered down
 * The sequencer's outputs start low until its first event, so without this the operating point is solved

@@ -4,7 +4,8 @@ Behavioural model
 model/westwind_iq.va is a continuous-time Verilog-A model of the macro, compiled by OpenVAF. It follows the
 quadrature equations of the oscillator with the parameters that the model bench fits to block simulations of
 the same corner. It carries the tuning curve and long spectra, which the transistor macro cannot run inside
-CI, and it is held to the transistors by the row model_frequency at every corner.
+CI, and it is held to settled transistor wakes by the rows model_frequency (near 2 MHz), model_frequency_low
+(VTUNE = 0.2 V) and model_frequency_high (VTUNE = 0.9 V) at every corner.
 
 Equations
 ---------
@@ -28,7 +29,9 @@ the converter's turn-on and the full-scale bound:
    g_m = g_{ped} + k\, \frac{s}{\left(1 + (s/V_{top})^n\right)^{1/n}}
 
 and g\ :sub:`m,i` and g\ :sub:`m,q` split g\ :sub:`m` by the measured ratio of the two integrators. The
-output-referred linear range V\ :sub:`L` scales as (g\ :sub:`m`/g\ :sub:`m,fit`)\ :sup:`p`. The net node
+output-referred linear range V\ :sub:`L` is fitted at six knots of VTUNE (0.2, 0.35, 0.45, 0.55, 0.7 and
+0.9 V) and interpolated linearly between them. A power law of g\ :sub:`m` through three of these points
+compressed the pedestal's range too far and read 4 to 11% low at 0.2 V. The net node
 conductance (integrator output conductance and attenuator loss less the regenerative OTA) is
 
 .. math::
@@ -66,10 +69,9 @@ Parameters
      - integrator balance, node capacitance, excess phase
      - the same AC at the VTUNE that the fitted curve puts at 2 MHz: transadmittance magnitude and phase,
        and the imaginary part of each node's admittance (1 pF load, wire estimate and every gate included)
-   * - v_lin_fit, lin_exponent
-     - linear range
-     - dc sweep of OUTQ by ±240 mV with OUTI held, at that VTUNE and at 0.2 V and 0.9 V, a tanh fitted to
-       each
+   * - lin_vtune_1 to 6, lin_range_1 to 6
+     - linear range at six knots
+     - dc sweep of OUTQ by ±240 mV with OUTI held, at each knot, a tanh fitted to each
    * - g_mid, g_half, v_centre, v_width
      - net node conductance against vagc
      - AC of the OUTI node at that VTUNE for vagc from 60 mV below to 80 mV above the steering reference
@@ -86,12 +88,13 @@ Agreement
 ---------
 
 After the fit, the bench runs the transistor macro (extracted integrators, every other block from its
-schematic, the sequencer through d_cosim) for 19 us at the VTUNE that the model puts at 2 MHz, and measures
-the frequency of OUTI from 11 to 19 us. Where that is more than 2.5% from 2 MHz (half the window of the
-function row), it takes one step along the
-model's slope and runs the transistors again. The model then runs at the same VTUNE for 60 us, and
-model.f_err_pct is the model's frequency from 45 to 60 us against the transistors'. The bench also prints
-the model's frequency at VTUNE = 0.2 V and 0.9 V for the rows model_tune_low and model_tune_high.
+schematic, the sequencer through d_cosim) for 36 us at the VTUNE that the model puts at 2 MHz, and measures
+the frequency of OUTI from 26 to 36 us, after the AGC has settled. Where that is more than 2.5% from 2 MHz
+(half the window of the function row), it takes one step along the model's slope and runs the transistors
+again. It then wakes the transistors the same way at VTUNE = 0.2 V and 0.9 V. The model runs at the three
+VTUNE values for 60 us, and model.f_err_pct, f_err_low_pct and f_err_high_pct are the model's frequencies
+from 45 to 60 us against the transistors'. The model's frequencies at the ends also serve the rows
+model_tune_low and model_tune_high.
 
 The frequency of the model at 2 MHz is g\ :sub:`m` cos φ / (2π C) with g\ :sub:`m` lowered by the
 describing function of the tanh at the settled amplitude. The small-signal g\ :sub:`m` alone reads about 3%

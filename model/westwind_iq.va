@@ -16,10 +16,20 @@ module westwind_iq(outi, outq, vtune, clamp);
     parameter real bound_order = 4.1 from (0:inf);
     parameter real gm_ratio = 1.0 from (0:inf);
 
-    // output-referred linear range of an integrator, against its gm
-    parameter real v_lin_fit = 0.54 from (0:inf);
+    // output-referred linear range of an integrator at six vtune knots, linear between them
+    parameter real lin_vtune_1 = 0.2;
+    parameter real lin_vtune_2 = 0.35;
+    parameter real lin_vtune_3 = 0.45;
+    parameter real lin_vtune_4 = 0.55;
+    parameter real lin_vtune_5 = 0.7;
+    parameter real lin_vtune_6 = 0.9;
+    parameter real lin_range_1 = 0.3 from (0:inf);
+    parameter real lin_range_2 = 0.35 from (0:inf);
+    parameter real lin_range_3 = 0.45 from (0:inf);
+    parameter real lin_range_4 = 0.55 from (0:inf);
+    parameter real lin_range_5 = 0.65 from (0:inf);
+    parameter real lin_range_6 = 0.75 from (0:inf);
     parameter real gm_fit = 87e-6 from (0:inf);
-    parameter real lin_exponent = 0.5;
 
     // node capacitance and the excess phase of each integrator as a first-order lag
     parameter real c_i = 6.2e-12 from (0:inf);
@@ -47,7 +57,7 @@ module westwind_iq(outi, outq, vtune, clamp);
     parameter real g_clamp = 1e-3 from (0:inf);
     parameter real v_logic = 0.6 from (0:inf);
 
-    real soft, bounded, gm, gm_i, gm_q, v_lin, xi, xq, g_net, envelope, error, held;
+    real x, soft, bounded, gm, gm_i, gm_q, v_lin, xi, xq, g_net, envelope, error, held;
 
     analog begin
         soft = v_soft * ln(1 + exp((V(vtune) - v_on) / v_soft));
@@ -55,7 +65,17 @@ module westwind_iq(outi, outq, vtune, clamp);
         gm = gm_pedestal + gm_slope * bounded;
         gm_i = gm * sqrt(gm_ratio);
         gm_q = gm / sqrt(gm_ratio);
-        v_lin = v_lin_fit * pow(gm / gm_fit, lin_exponent);
+        x = V(vtune);
+        if (x < lin_vtune_2)
+            v_lin = lin_range_1 + (lin_range_2 - lin_range_1) * (max(x, lin_vtune_1) - lin_vtune_1) / (lin_vtune_2 - lin_vtune_1);
+        else if (x < lin_vtune_3)
+            v_lin = lin_range_2 + (lin_range_3 - lin_range_2) * (x - lin_vtune_2) / (lin_vtune_3 - lin_vtune_2);
+        else if (x < lin_vtune_4)
+            v_lin = lin_range_3 + (lin_range_4 - lin_range_3) * (x - lin_vtune_3) / (lin_vtune_4 - lin_vtune_3);
+        else if (x < lin_vtune_5)
+            v_lin = lin_range_4 + (lin_range_5 - lin_range_4) * (x - lin_vtune_4) / (lin_vtune_5 - lin_vtune_4);
+        else
+            v_lin = lin_range_5 + (lin_range_6 - lin_range_5) * (min(x, lin_vtune_6) - lin_vtune_5) / (lin_vtune_6 - lin_vtune_5);
 
         xi = V(outi) - vcm;
         xq = V(outq) - vcm;

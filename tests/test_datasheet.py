@@ -41,3 +41,25 @@ def test_a_file_without_markers_fails(tmp_path):
     path.write_text("no markers\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.write_section(path, "table", datasheet.BEGIN, datasheet.END)
+
+
+def bench_logs(tmp_path, text_of):
+    for corner in datasheet.CORNERS:
+        folder = tmp_path / corner
+        folder.mkdir()
+        (folder / "command.log").write_text(text_of(corner))
+    return tmp_path
+
+
+def test_printed_figures_are_read_at_each_corner(tmp_path):
+    runs = bench_logs(tmp_path, lambda corner: f"search: vtune 0.5\ncentre_i_mv = {len(corner)}.5\nnote = text\n")
+    text = datasheet.figure_table(runs, [("centre_i_mv", "Centre of OUTI (mV)")], "{:.1f}")
+    assert "Centre of OUTI (mV)" in text
+    assert "     - 2.5" in text and "     - 7.5" in text
+    assert text.count("     - ") == 2 * len(datasheet.CORNERS)
+
+
+def test_a_figure_missing_at_one_corner_fails(tmp_path):
+    runs = bench_logs(tmp_path, lambda corner: "" if corner == "ff_cold" else "centre_i_mv = 540\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.figure_table(runs, [("centre_i_mv", "Centre of OUTI (mV)")])

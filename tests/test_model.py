@@ -14,8 +14,9 @@ KNOWN_GM = {"gm_pedestal": 25e-6, "gm_slope": 5.5e-4, "v_on": 0.38, "v_soft": 0.
 
 
 def known_parameters(**changes):
-    parameters = dict(KNOWN_GM, v_lin_fit=0.54, gm_fit=80e-6, lin_exponent=0.0, amp_ref=1e-4,
-                      c_i=6e-12, c_q=6e-12, tau_i=0.0, tau_q=0.0)
+    knots = dict(zip(model.knot_names("lin_vtune"), model.LIN_KNOTS))
+    knots.update((name, 0.54) for name in model.knot_names("lin_range"))
+    parameters = dict(KNOWN_GM, **knots, gm_fit=80e-6, amp_ref=1e-4, c_i=6e-12, c_q=6e-12, tau_i=0.0, tau_q=0.0)
     parameters.update(changes)
     return parameters
 
@@ -160,3 +161,19 @@ def test_linear_range_without_compression_fails():
     shift = np.linspace(-0.24, 0.24, 25)
     with pytest.raises(model.ModelError):
         model.fit_linear_range(np.column_stack([shift, 90e-6 * shift]))
+
+
+def test_linear_range_is_interpolated_between_knots():
+    ranges = {name: 0.3 + 0.1 * k for k, name in enumerate(model.knot_names("lin_range"))}
+    parameters = known_parameters(**ranges)
+    assert model.linear_range(0.2, parameters) == pytest.approx(0.3)
+    assert model.linear_range(0.9, parameters) == pytest.approx(0.8)
+    assert model.linear_range(0.5, parameters) == pytest.approx(0.55)
+    assert model.linear_range(0.1, parameters) == pytest.approx(0.3)
+    assert model.linear_range(1.2, parameters) == pytest.approx(0.8)
+
+
+def test_a_narrow_linear_range_lowers_the_frequency():
+    wide = model.predicted_mhz(0.5, known_parameters(amp_ref=0.2))
+    narrow = known_parameters(amp_ref=0.2, **{name: 0.3 for name in model.knot_names("lin_range")})
+    assert model.predicted_mhz(0.5, narrow) < wide * 0.97

@@ -92,3 +92,11 @@ def test_deck_run_tells_errors_from_figures(tmp_path, monkeypatch, output, fails
             osc.run_deck(tmp_path, path)
     else:
         assert osc.run_deck(tmp_path, path) == output
+
+
+def test_deck_steps_the_supply(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "h")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n")
+    text = osc.deck(tmp_path, 0.5, "90u", 260, False, supply=(50, 1, -0.1)).read_text()
+    assert "vdda vdda 0 pwl(0 {vdd} 50u {vdd} 51u {vdd-0.100})" in text
+    assert "\nvdda vdda 0 {vdd}\n" not in text

@@ -452,3 +452,83 @@ def test_tune_ready_before_settling_is_negative(tmp_path, capsys):
     code, out, err = run(capsys, ["tune", str(path), "--prefix", "high"])
     assert code == 0, err
     assert figures(out)["ready_margin_high_us"] < -2
+
+
+# centres
+
+def test_osc_centres_of_each_output(tmp_path, capsys):
+    columns = osc_columns()
+    columns["v(outi)"] = columns["v(outi)"] - 0.016
+    columns["v(outq)"] = columns["v(outq)"] + 0.011
+    code, out, err = run(capsys, ["osc", str(write(tmp_path / "osc.dat", columns))])
+    assert code == 0, err
+    result = figures(out)
+    assert result["centre_i_mv"] == pytest.approx(534.0, abs=0.3)
+    assert result["centre_q_mv"] == pytest.approx(561.0, abs=0.3)
+
+
+# supply step
+
+def supply_columns(amplitude_after, frequency_after, step=50e-6, stop=90e-6):
+    time = grid(stop, step=8e-9)
+    blend = np.clip((time - step) / 5e-6, 0, 1)
+    amplitude = 0.2 + (amplitude_after - 0.2) * blend
+    rate = 2e6 + (frequency_after - 2e6) * blend
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(rate[1:] * np.diff(time))))
+    return {"time": time, "v(outi)": VCM + amplitude * np.cos(phase), "v(outq)": VCM + amplitude * np.sin(phase)}
+
+
+@pytest.mark.parametrize("change", [0.1, -0.1])
+def test_supply_figures(change):
+    table = supply_columns(0.204, 2.088e6)
+    result = post.supply_figures(table, 50e-6, 8e-6, change)
+    assert result["f_before_mhz"] == pytest.approx(2.0, abs=1e-3)
+    assert result["amp_before_mv"] == pytest.approx(200.0, abs=0.3)
+    assert result["amp_after_mv"] == pytest.approx(204.0, abs=0.3)
+    assert result["amp_change_pct"] == pytest.approx(2.0, abs=0.15)
+    assert result["pushing_pct_per_v"] == pytest.approx(4.4 / change, rel=0.02)
+
+
+def test_supply_figures_falling_amplitude_is_negative():
+    result = post.supply_figures(supply_columns(0.19, 2e6), 50e-6, 8e-6, 0.1)
+    assert result["amp_change_pct"] == pytest.approx(-5.0, abs=0.15)
+    assert abs(result["pushing_pct_per_v"]) < 0.5
+
+
+def test_supply_figures_fail_on_short_data():
+    with pytest.raises(post.PostError):
+        post.supply_figures(supply_columns(0.2, 2e6, stop=60e-6), 50e-6, 8e-6, 0.1)
+
+
+def test_supply_figures_fail_without_step():
+    with pytest.raises(post.PostError):
+        post.supply_figures(supply_columns(0.2, 2e6), 50e-6, 8e-6, 0.0)
+
+
+# tuning current at release
+
+def current_columns(at_release, settled=2e-6, release=5e-6, stop=40e-6):
+    time = grid(stop, step=20e-9)
+    current = np.where(time < release, at_release, settled)
+    current = np.where((time >= release) & (time < release + 2e-6), at_release + (settled - at_release) * (time - release) / 2e-6, current)
+    clamp = 1.2 * np.clip((release - time) / 5e-9, 0, 1)
+    return {"time": time, "itune": current, "v(clamp)": clamp}
+
+
+@pytest.mark.parametrize("at_release, expected", [(0.6e-6, -70.0), (2.2e-6, 10.0), (2e-6, 0.0)])
+def test_release_current(at_release, expected):
+    table = current_columns(at_release)
+    release = post.clamp_release(table["time"], table["v(clamp)"])
+    assert post.release_current(table, "itune", release) == pytest.approx(expected, abs=0.5)
+
+
+def test_release_current_fails_without_current():
+    table = current_columns(0.0, settled=0.0)
+    with pytest.raises(post.PostError):
+        post.release_current(table, "itune", 5e-6)
+
+
+def test_release_current_fails_when_release_is_late():
+    table = current_columns(1e-6)
+    with pytest.raises(post.PostError):
+        post.release_current(table, "itune", 38e-6)

@@ -4,7 +4,7 @@ import csv
 import sys
 from pathlib import Path
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold")
 BEGIN = ".. characteristics written by make datasheet from here"
 END = ".. end of the characteristics written by make datasheet"
 MODEL_BEGIN = ".. parameters written by make datasheet from here"
@@ -13,14 +13,26 @@ MODEL_FIGURES = [
     ("fit_vtune_v", "VTUNE of the fit point (V)"), ("gm_pedestal_us", "gm_pedestal (uS)"),
     ("gm_slope_us_per_v", "gm_slope (uS/V)"), ("v_on_v", "v_on (V)"), ("v_soft_mv", "v_soft (mV)"),
     ("v_top_v", "v_top (V)"), ("bound_order", "bound_order"), ("gm_fit_us", "gm_fit (uS)"),
-    ("gm_ratio", "gm_ratio"), ("v_lin_v", "v_lin_fit (V)"), ("lin_exponent", "lin_exponent"),
+    ("gm_ratio", "gm_ratio"), ("v_lin_low_v", "linear range at 0.2 V (V)"),
+    ("v_lin_fit_v", "linear range at the fit point (V)"), ("v_lin_high_v", "linear range at 0.9 V (V)"),
     ("c_i_pf", "c_i (pF)"), ("c_q_pf", "c_q (pF)"), ("phase_i_deg", "excess phase, I (deg)"),
     ("phase_q_deg", "excess phase, Q (deg)"), ("g_mid_us", "g_mid (uS)"), ("g_half_us", "g_half (uS)"),
     ("v_centre_mv", "v_centre (mV)"), ("v_width_mv", "v_width (mV)"), ("amp_ref_mv", "amp_ref (mV)"),
     ("det_gain", "det_gain"), ("agc_gm_us", "agc_gm (uS)"), ("r_zero_kohm", "r_zero (kOhm)"),
     ("c_agc_pf", "c_agc (pF)"), ("vtune_v", "VTUNE of the comparison (V)"),
     ("f_transistor_mhz", "transistors (MHz)"), ("f_model_mhz", "model (MHz)"), ("f_err_pct", "model_frequency (%)"),
-    ("f_low_mhz", "model at 0.2 V (MHz)"), ("f_high_mhz", "model at 0.9 V (MHz)"),
+    ("f_low_mhz", "model at 0.2 V (MHz)"), ("f_transistor_low_mhz", "transistors at 0.2 V (MHz)"),
+    ("f_err_low_pct", "model error at 0.2 V (%)"), ("f_high_mhz", "model at 0.9 V (MHz)"),
+    ("f_transistor_high_mhz", "transistors at 0.9 V (MHz)"), ("f_err_high_pct", "model error at 0.9 V (%)"),
+]
+BENCH_BEGIN = ".. bench figures written by make datasheet from here"
+BENCH_END = ".. end of the bench figures written by make datasheet"
+# figures that benches print without a row of their own, with the bench that prints them
+BENCH_FIGURES = [
+    ("osc", [("centre_i_mv", "Centre of OUTI at 2 MHz (mV)"), ("centre_q_mv", "Centre of OUTQ at 2 MHz (mV)"),
+             ("idd_ua", "VDDA current at 2 MHz (uA)")]),
+    ("supply", [("step_mv", "VDDA step (mV)"), ("pushing_pct_per_v", "Frequency pushing at 2 MHz (%/V)"),
+                ("amp_change_pct", "Settled amplitude change (%)")]),
 ]
 README_BEGIN = "<!-- results written by make datasheet from here -->"
 README_END = "<!-- end of the results written by make datasheet -->"
@@ -68,7 +80,18 @@ CHARACTERISTICS = [
      "{:.0f}", "Icarus"),
     ("Sequencer flow: violations, slack at the slow and fast corners (ns)", "0, at least 0, at least 0",
      ["sequencer_routed", "sequencer_slack_slow", "sequencer_slack_fast"], "{:.3g}", "routed layout"),
+    ("Worst THD of either output, ten mismatch samples", "at most 1 %", ["thd_mismatch"], "{:.2f}", "extracted"),
+    ("Settled peak at VTUNE = 0.2 V, ten mismatch samples", "160 to 240 mV",
+     ["wake_low_amplitude_min", "wake_low_amplitude_max"], "{:.1f}", "extracted"),
+    ("READY after settling at VTUNE = 0.2 V, ten mismatch samples", "at least 0 us",
+     ["wake_low_ready_after_settling"], "{:.1f}", "extracted"),
+    ("Wake time at VTUNE = 0.2 V, 0.9 V", "at most 30 us", ["tune_low_wake_time", "tune_high_wake_time"], "{:.1f}",
+     "extracted"),
+    ("Settled amplitude change after a 100 mV VDDA step", "within 2 %", ["supply_amplitude"], "{:+.2f}",
+     "extracted"),
     ("Model against transistors at 2 MHz", "within 3 %", ["model_frequency"], "{:+.2f}", "model"),
+    ("Model against transistors at VTUNE = 0.2 V, 0.9 V", "within 3 %",
+     ["model_frequency_low", "model_frequency_high"], "{:+.2f}", "model"),
     ("Model frequency at VTUNE = 0.2 V, 0.9 V", "at most 1.0, at least 4.0 MHz",
      ["model_tune_low", "model_tune_high"], "{:.3f}", "model"),
 ]
@@ -108,9 +131,8 @@ def cell(values, rows, corner, style):
 
 
 def table(values):
-    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 40 18 12 12 12 10", "",
-             "   * - Characteristic", "     - Limit", "     - tt", "     - ss_cold", "     - ff_hot",
-             "     - Source"]
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 32 16 10 10 10 10 10 8", "",
+             "   * - Characteristic", "     - Limit"] + [f"     - {corner}" for corner in CORNERS] + ["     - Source"]
     for name, limit, rows, style, source in CHARACTERISTICS:
         cells = [cell(values, rows, corner, style) for corner in CORNERS]
         if not any(cells):
@@ -120,14 +142,15 @@ def table(values):
 
 
 def markdown(values):
-    lines = ["| Characteristic | Limit | tt | ss_cold | ff_hot | Source |", "|---|---|---|---|---|---|"]
+    lines = [f"| Characteristic | Limit | {' | '.join(CORNERS)} | Source |", "|---" * (len(CORNERS) + 3) + "|"]
     for name, limit, rows, style, source in CHARACTERISTICS:
         cells = [cell(values, rows, corner, style) for corner in CORNERS]
         lines.append(f"| {name} | {limit} | {' | '.join(cells)} | {source} |")
     return "\n".join(lines)
 
 
-def model_parameters(runs):
+def printed_figures(runs, wanted):
+    """Figures that a command bench printed at each corner, from its command.log."""
     found = {}
     for corner in CORNERS:
         log = runs / corner / "command.log"
@@ -138,14 +161,23 @@ def model_parameters(runs):
                 figures[name.strip()] = float(value)
             except ValueError:
                 continue
-        missing = [name for name, _ in MODEL_FIGURES if name not in figures]
+        missing = [name for name in wanted if name not in figures]
         if missing:
             raise DatasheetError(f"{log}: no {', '.join(missing)}")
         found[corner] = figures
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Parameter"] + [f"     - {corner}" for corner in CORNERS]
-    for name, label in MODEL_FIGURES:
-        lines += [f"   * - {label}"] + [f"     - {found[corner][name]:.4g}" for corner in CORNERS]
+    return found
+
+
+def figure_table(runs, named, style="{:.4g}"):
+    found = printed_figures(runs, [name for name, _ in named])
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure"] + [f"     - {corner}" for corner in CORNERS]
+    for name, label in named:
+        lines += [f"   * - {label}"] + [f"     - {style.format(found[corner][name])}" for corner in CORNERS]
     return "\n".join(lines)
+
+
+def model_parameters(runs):
+    return figure_table(runs, MODEL_FIGURES)
 
 
 def write_section(path, body, begin, end):
@@ -163,12 +195,16 @@ def main(argv=None):
     parser.add_argument("--readme", type=Path)
     parser.add_argument("--model-runs", type=Path, help="spec/model of the same run")
     parser.add_argument("--model-rst", type=Path)
+    parser.add_argument("--bench-runs", type=Path, help="spec of the same run, holding one folder a bench")
     arguments = parser.parse_args(argv)
     try:
         values = read_values(arguments.values)
         write_section(arguments.rst, table(values), BEGIN, END)
         if arguments.readme:
             write_section(arguments.readme, markdown(values), README_BEGIN, README_END)
+        if arguments.bench_runs:
+            body = "\n\n".join(figure_table(arguments.bench_runs / bench, named, "{:.1f}") for bench, named in BENCH_FIGURES)
+            write_section(arguments.rst, body, BENCH_BEGIN, BENCH_END)
         if arguments.model_runs and arguments.model_rst:
             write_section(arguments.model_rst, model_parameters(arguments.model_runs), MODEL_BEGIN, MODEL_END)
     except (DatasheetError, OSError) as error:

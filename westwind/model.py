@@ -17,15 +17,17 @@ SOURCE = ROOT / "model" / "westwind_iq.va"
 FIT_HZ = 2e6
 TARGET_MHZ = 2.0
 SWEEP = (0.0, 0.2, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.7, 0.9, 1.2)
-LINEAR_POINTS = (0.2, 0.9)
+# the linear range is fitted at each knot and interpolated between them
+LIN_KNOTS = (0.2, 0.35, 0.45, 0.55, 0.7, 0.9)
 VAGC_SWEEP = (-0.06, 0.1, 0.01)
 DC_STEER = 0.01
 AGC_OFFSET = 0.017
 DC_SPAN = 0.24
 TUNE_ENDS = (0.2, 0.9)
-TRANSISTOR_STOP = "19u"
-TRANSISTOR_CYCLES = 70
-TRANSISTOR_WINDOW = (11e-6, 19e-6)
+# settled transistor wakes, the last 10 us of a 36 us run, the clock stopped after READY
+TRANSISTOR_STOP = "36u"
+TRANSISTOR_CYCLES = 260
+TRANSISTOR_WINDOW = (26e-6, 36e-6)
 # half the window of the function row, whose limits define a 2 MHz wake
 CLOSE_ENOUGH = 0.025
 FIT_TOLERANCE = 0.02
@@ -206,10 +208,20 @@ def describing_ratio(amplitude, v_lin):
     return 2 * np.mean(v_lin * np.tanh(amplitude * np.sin(angle) / v_lin) * np.sin(angle)) / amplitude
 
 
+def knot_names(prefix):
+    return [f"{prefix}_{k + 1}" for k in range(len(LIN_KNOTS))]
+
+
+def linear_range(vtune, parameters):
+    knots = [parameters[name] for name in knot_names("lin_vtune")]
+    ranges = [parameters[name] for name in knot_names("lin_range")]
+    return float(np.interp(vtune, knots, ranges))
+
+
 def predicted_mhz(vtune, parameters):
     gm = gm_curve(vtune, *(parameters[name] for name in
                            ("gm_pedestal", "gm_slope", "v_on", "v_soft", "v_top", "bound_order")))
-    v_lin = parameters["v_lin_fit"] * (gm / parameters["gm_fit"]) ** parameters["lin_exponent"]
+    v_lin = linear_range(vtune, parameters)
     gm = gm * describing_ratio(parameters["amp_ref"], v_lin)
     capacitance = math.sqrt(parameters["c_i"] * parameters["c_q"])
     lag = 2 * math.pi * FIT_HZ * 0.5 * (parameters["tau_i"] + parameters["tau_q"])
@@ -227,12 +239,14 @@ def characterise(folder):
     # tuning sweep
     for name in ("model_dc.dat", "model_regen.dat"):
         (folder / name).unlink(missing_ok=True)
-    output = run_ngspice(folder, "blocks_sweep.sp", block_deck(SWEEP, SWEEP[0], VAGC_SWEEP, LINEAR_POINTS))
-    sweep, _, _, _, dc_ends = read_blocks(output, folder, LINEAR_POINTS)
+    output = run_ngspice(folder, "blocks_sweep.sp", block_deck(SWEEP, SWEEP[0], VAGC_SWEEP, LIN_KNOTS))
+    sweep, _, _, _, dc_knots = read_blocks(output, folder, LIN_KNOTS)
     vtunes = sorted(sweep)
     gms = [math.sqrt(sweep[v]["gm_i"] * sweep[v]["gm_q"]) for v in vtunes]
     first = fit_gm(vtunes, gms, np.ones(len(vtunes)))
-    rough = dict(first, v_lin_fit=1.0, gm_fit=1.0, lin_exponent=0.0, amp_ref=1e-3, tau_i=0.0, tau_q=0.0,
+    knots = dict(zip(knot_names("lin_vtune"), LIN_KNOTS))
+    knots.update(zip(knot_names("lin_range"), (fit_linear_range(dc_knots[v])[1] for v in LIN_KNOTS)))
+    rough = dict(first, **knots, amp_ref=1e-3, tau_i=0.0, tau_q=0.0,
                  c_i=sweep[vtunes[0]]["c_i"], c_q=sweep[vtunes[0]]["c_q"])
     fit_point = vtune_for(rough)
 
@@ -240,7 +254,7 @@ def characterise(folder):
     for name in ("model_dc.dat", "model_regen.dat"):
         (folder / name).unlink(missing_ok=True)
     output = run_ngspice(folder, "blocks_point.sp", block_deck([fit_point], fit_point, VAGC_SWEEP, [fit_point]))
-    point, regen, levels, iregen, dc_point = read_blocks(output, folder, [fit_point])
+    point, regen, levels, iregen, _ = read_blocks(output, folder, [fit_point])
     here = point[min(point, key=lambda vtune: abs(vtune - fit_point))]
     weights = np.ones(len(vtunes) + 1)
     weights[-1] = 5.0
@@ -251,17 +265,12 @@ def characterise(folder):
     if abs(fitted / gm_here - 1) > FIT_TOLERANCE:
         raise ModelError(f"the gm fit is {(fitted / gm_here - 1) * 100:+.2f}% off at the fit point")
 
-    # linear range against gm from the large-signal sweeps
-    ranges = [fit_linear_range(dc_point[fit_point])] + [fit_linear_range(dc_ends[v]) for v in LINEAR_POINTS]
-    slopes = np.array([slope for slope, _ in ranges])
-    v_lins = np.array([v_lin for _, v_lin in ranges])
-    exponent = np.polyfit(np.log(slopes), np.log(v_lins), 1)[0]
 
     omega = 2 * math.pi * FIT_HZ
     preset, centre, clamp_level = levels[min(levels, key=lambda vtune: abs(vtune - fit_point))]
     parameters.update({
         "gm_ratio": here["gm_i"] / here["gm_q"],
-        "v_lin_fit": v_lins[0], "gm_fit": gm_here, "lin_exponent": exponent,
+        **knots, "gm_fit": gm_here,
         "c_i": here["c_i"], "c_q": here["c_q"],
         "tau_i": math.tan(here["phase_i"]) / omega, "tau_q": math.tan(here["phase_q"]) / omega,
         "vcm": centre, "amp_clamp": clamp_level, "vagc_preset": preset,
@@ -298,7 +307,7 @@ def detector_gains(folder, parameters):
 
 
 MODEL_PARAMETERS = ("gm_pedestal", "gm_slope", "v_on", "v_soft", "v_top", "bound_order", "gm_ratio",
-                    "v_lin_fit", "gm_fit", "lin_exponent", "c_i", "c_q", "tau_i", "tau_q",
+                    *knot_names("lin_vtune"), *knot_names("lin_range"), "gm_fit", "c_i", "c_q", "tau_i", "tau_q",
                     "g_mid", "g_half", "v_centre", "v_width", "vcm", "amp_ref", "det_gain", "agc_gm",
                     "r_zero", "c_agc", "amp_clamp", "vagc_preset")
 
@@ -342,7 +351,7 @@ def run_model(folder, parameters, vtunes, stop=MODEL_STOP, window=MODEL_WINDOW):
 
 
 def transistor_mhz(folder, vtune):
-    osc.simulate(folder, vtune, TRANSISTOR_STOP, TRANSISTOR_CYCLES, searching=True)
+    osc.simulate(folder, vtune, TRANSISTOR_STOP, TRANSISTOR_CYCLES)
     data = folder / f"transistor_{vtune:.4f}.dat"
     (folder / "osc.dat").replace(data)
     table = post.read_waveforms(data)
@@ -361,8 +370,9 @@ def figures(parameters):
         "bound_order": parameters["bound_order"],
         "gm_fit_us": parameters["gm_fit"] * 1e6,
         "gm_ratio": parameters["gm_ratio"],
-        "v_lin_v": parameters["v_lin_fit"],
-        "lin_exponent": parameters["lin_exponent"],
+        "v_lin_low_v": parameters["lin_range_1"],
+        "v_lin_fit_v": linear_range(parameters["fit_vtune"], parameters),
+        "v_lin_high_v": parameters[f"lin_range_{len(LIN_KNOTS)}"],
         "c_i_pf": parameters["c_i"] * 1e12,
         "c_q_pf": parameters["c_q"] * 1e12,
         "phase_i_deg": math.degrees(math.atan(2 * math.pi * FIT_HZ * parameters["tau_i"])),
@@ -396,7 +406,8 @@ def agreement(folder):
         measured = transistor_mhz(folder, vtune)
         print(f"model: transistors give {measured:.4f} MHz at vtune {vtune:.4f} V", file=sys.stderr)
 
-    # model at the same vtune and at the ends of the range
+    # transistors and model at the ends of the range
+    ends = [transistor_mhz(folder, end) for end in TUNE_ENDS]
     (at_point, amplitude), (low, _), (high, _) = run_model(folder, parameters, [vtune, *TUNE_ENDS])
     post.emit({
         "vtune_v": vtune,
@@ -406,6 +417,10 @@ def agreement(folder):
         "f_err_pct": (at_point / measured - 1) * 100,
         "f_low_mhz": low,
         "f_high_mhz": high,
+        "f_transistor_low_mhz": ends[0],
+        "f_transistor_high_mhz": ends[1],
+        "f_err_low_pct": (low / ends[0] - 1) * 100,
+        "f_err_high_pct": (high / ends[1] - 1) * 100,
     })
 
 

@@ -17,7 +17,7 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 TARGET_MHZ = 2.0
 VTUNE_START = 0.48
 # where earlier sign-off runs found 2 MHz; the search still ends within CLOSE_ENOUGH wherever it starts
-CORNER_STARTS = {"tt": 0.478, "ss_cold": 0.597, "ff_hot": 0.365}
+CORNER_STARTS = {"tt": 0.478, "ss_cold": 0.597, "ff_hot": 0.365, "ss_hot": 0.549, "ff_cold": 0.442}
 VTUNE_RANGE = (0.2, 0.9)
 SLOPE_START = 14.0
 SEARCH_RUNS = 3
@@ -26,8 +26,17 @@ SEARCH_CYCLES = 70
 FINAL_CYCLES = 260
 CLOSE_ENOUGH = 0.005
 TUNE_ENDS = (("low", 0.2), ("high", 0.9))
-TUNE_STOP = "36u"
+TUNE_STOP = "50u"
 MINUTES = 20
+
+# the supply steps up by 100 mV once the amplitude has settled, or down where that would leave its range,
+# and the run goes on until the loop has settled again
+SUPPLY_STEP = 0.1
+SUPPLY_HIGHEST = 1.32
+SUPPLY_AT_US = 50
+SUPPLY_RAMP_US = 1
+SUPPLY_STOP = "90u"
+SUPPLY_WINDOW_US = 8
 SEARCH_LINES = re.compile(r"^(\* two periods from 10 us.*|meas tran (tfirst|tlast) .*|let fsearch = .*|echo \"search_mhz .*)\n", re.M)
 
 
@@ -63,7 +72,7 @@ def prepare(folder):
     (folder / "top.spice").write_text(top.replace(include, cosim))
 
 
-def deck(folder, vtune, stop, cycles, searching):
+def deck(folder, vtune, stop, cycles, searching, supply=None):
     text = DECK.read_text()
     header = "\n".join([
         f".include {environment('SIGNOFF_HEADER')}",
@@ -76,6 +85,10 @@ def deck(folder, vtune, stop, cycles, searching):
         (r"^\.param vtune=\S+ clock_cycles=\S+$", f".param vtune={vtune:.6f} clock_cycles={cycles}"),
         (r"^tran 5n 46u$", f"tran 5n {stop}"),
     ]
+    if supply:
+        start, ramp, change = supply
+        replacements.append((r"^vdda vdda 0 \{vdd\}$",
+                             f"vdda vdda 0 pwl(0 {{vdd}} {start}u {{vdd}} {start + ramp}u {{vdd{change:+.3f}}})"))
     for pattern, value in replacements:
         text, count = re.subn(pattern, lambda match: value, text, flags=re.M)
         if count != 1:
@@ -87,7 +100,7 @@ def deck(folder, vtune, stop, cycles, searching):
         text, count = SEARCH_LINES.subn("", text)
         if count != 5:
             raise BenchError(f"{DECK}: expected the comment and four lines of the search measurement")
-    path = folder / f"osc_{stop}_{vtune:.4f}.sp"
+    path = folder / f"osc_{stop}_{vtune:.4f}{'_supply' if supply else ''}.sp"
     path.write_text(text)
     return path
 
@@ -105,8 +118,8 @@ def run_deck(folder, path):
     return text
 
 
-def simulate(folder, vtune, stop, cycles, searching=False):
-    path = deck(folder, vtune, stop, cycles, searching)
+def simulate(folder, vtune, stop, cycles, searching=False, supply=None):
+    path = deck(folder, vtune, stop, cycles, searching, supply)
     text = run_deck(folder, path)
     log = path.with_suffix(".log")
     if not searching:
@@ -146,10 +159,26 @@ def wake_at_2mhz(folder):
     post.emit(figures)
 
 
-def wake_at_ends(folder):
-    # one fresh wake at each end of the range, 35 us after pd falls, long enough to show decay or clipping
+def supply_step(folder):
+    vtune = search(folder)
+    vdd = float(environment("SIGNOFF_VDD"))
+    change = SUPPLY_STEP if vdd + SUPPLY_STEP <= SUPPLY_HIGHEST + 1e-6 else -SUPPLY_STEP
+    simulate(folder, vtune, SUPPLY_STOP, FINAL_CYCLES, supply=(SUPPLY_AT_US, SUPPLY_RAMP_US, change))
+    table = post.read_waveforms(folder / "osc.dat")
+    figures = post.supply_figures(table, SUPPLY_AT_US * 1e-6, SUPPLY_WINDOW_US * 1e-6, change)
+    figures["vtune_v"] = vtune
+    figures["step_mv"] = change * 1e3
+    post.emit(figures)
+
+
+def wake_at_low(folder):
+    wake_at_ends(folder, TUNE_ENDS[:1])
+
+
+def wake_at_ends(folder, ends=TUNE_ENDS):
+    # one fresh wake at each end of the range, long enough for the loop to settle at every corner
     failed = []
-    for prefix, vtune in TUNE_ENDS:
+    for prefix, vtune in ends:
         try:
             simulate(folder, vtune, TUNE_STOP, FINAL_CYCLES)
             data = folder / f"tune_{prefix}.dat"
@@ -165,7 +194,7 @@ def wake_at_ends(folder):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    runs = {"osc": wake_at_2mhz, "tune": wake_at_ends}
+    runs = {"osc": wake_at_2mhz, "tune": wake_at_ends, "low": wake_at_low, "supply": supply_step}
     if len(argv) != 1 or argv[0] not in runs:
         print(f"usage: python3 -m westwind.osc {{{','.join(runs)}}}", file=sys.stderr)
         return 2

@@ -97,6 +97,8 @@ def osc_figures(table, start):
         if final[name].size < measure.MIN_CYCLES:
             raise PostError(f"too few settled cycles on out{name}")
         figures[f"amp_{name}_mv"] = np.mean(final[name]) / MV
+        _, own_edges = measure.whole_cycles(time, outputs[name], settled, stop, NOISE_BAND)
+        figures[f"centre_{name}_mv"] = measure.cycle_mean(time, outputs[name], own_edges) / MV
     figures["amp_min_mv"] = min(np.min(final[name]) for name in outputs) / MV
     figures["amp_max_mv"] = max(np.max(final[name]) for name in outputs) / MV
 
@@ -173,6 +175,42 @@ def step_figures(table, steps, names, final):
     return figures
 
 
+def supply_figures(table, step, window, change):
+    """Frequency pushing and the change of the settled amplitude across a step of the analog supply."""
+    time = column(table, "time")
+    outputs = [column(table, "v(outi)"), column(table, "v(outq)")]
+    if change == 0:
+        raise PostError("the supply step must not be zero")
+    if time[0] > step - window or time[-1] - step < 2 * window:
+        raise PostError(f"data must span {(step - window) / US:.4g} to {(step + 2 * window) / US:.4g} us")
+
+    spans = {"before": (step - window, step), "after": (time[-1] - window, time[-1])}
+    amplitude, rate = {}, {}
+    for name, (start, stop) in spans.items():
+        amplitude[name] = np.mean([np.mean(measure.cycle_peaks(time, signal, start, stop, NOISE_BAND)[1])
+                                   for signal in outputs])
+        rate[name] = measure.frequency_above(time, outputs[0], MIN_PEAK, start, stop, NOISE_BAND)
+    return {
+        "f_before_mhz": rate["before"] / MHZ,
+        "pushing_pct_per_v": (rate["after"] / rate["before"] - 1) * 100 / change,
+        "amp_before_mv": amplitude["before"] / MV,
+        "amp_after_mv": amplitude["after"] / MV,
+        "amp_change_pct": (amplitude["after"] / amplitude["before"] - 1) * 100,
+    }
+
+
+def release_current(table, name, release, final_window=FINAL_WINDOW):
+    """Current at the clamp release against its mean over the last final_window, in percent less 100."""
+    time = column(table, "time")
+    current = column(table, name)
+    if release <= time[0] or release >= time[-1] - final_window:
+        raise PostError("the release must fall inside the data, before the final window")
+    settled = measure.time_mean(time, current, time[-1] - final_window, time[-1])
+    if not settled > 0:
+        raise PostError(f"{name}: no settled current")
+    return (np.interp(release, time, current) / settled - 1) * 100
+
+
 def tune_figures(table, prefix):
     """Figures of one wake at a fixed vtune, and the reasons of those that could not be taken."""
     time = column(table, "time")
@@ -205,6 +243,12 @@ def tune_figures(table, prefix):
             figures[f"ready_margin{tag}_us"] = (t_ready - wake) / US
         except (measure.MeasureError, PostError) as error:
             problems.append(f"wake{tag}: {error}")
+    if "itune" in table:
+        try:
+            release = clamp_release(time, column(table, "v(clamp)"))
+            figures[f"itune_release{tag}_pct"] = release_current(table, "itune", release)
+        except (measure.MeasureError, PostError) as error:
+            problems.append(f"itune_release{tag}_pct: {error}")
     return figures, problems
 
 
