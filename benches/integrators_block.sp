@@ -142,10 +142,10 @@ xr1_ref2 cm_edge gate2 0 rhigh w=0.5u l=500u
 xr2_ref2 gate2 vatt_edge 0 rhigh w=0.5u l=250u
 vlow out_low centre_lo -0.23
 vhigh out_high centre_hi 0.23
-xlow_up vdda 0 hi gate out_low nb_up clamp clampb integrator_ota
-xlow_dn vdda 0 lo gate out_low nb_dn clamp clampb integrator_ota
-xhigh_up vdda 0 hi gate out_high nb_up clamp clampb integrator_ota
-xhigh_dn vdda 0 lo gate out_high nb_dn clamp clampb integrator_ota
+xlow_up vdda 0 hi gate out_low nb_up clamp clampb d1_low_up d2_low_up integrator_ota
+xlow_dn vdda 0 lo gate out_low nb_dn clamp clampb d1_low_dn d2_low_dn integrator_ota
+xhigh_up vdda 0 hi gate out_high nb_up clamp clampb d1_high_up d2_high_up integrator_ota
+xhigh_dn vdda 0 lo gate out_high nb_dn clamp clampb d1_high_dn d2_high_dn integrator_ota
 
 .option method=gear reltol=1e-4
 

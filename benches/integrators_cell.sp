@@ -1,4 +1,4 @@
-westwind-iq integrators cell: gm of one integrator at the 2 MHz tuning current of typical
+westwind-iq integrators cell: gm of one integrator at the tuning current of 2 MHz at each corner
 
 vdda vdda 0 {vdd}
 vpd pd_src 0 0
@@ -17,8 +17,8 @@ vvcl vcl_src 0 0.75
 rvcl vcl_src vclampi 50k
 
 * tails from current sources, since the cell has no converter; outputs held, outq driven
-iti vdda itune_i 2.3u
-itq vdda itune_q 2.3u
+iti vdda itune_i {itune_ua*1e-6}
+itq vdda itune_q {itune_ua*1e-6}
 vi outi 0 0.55
 vq outq 0 0.55 ac 1
 xcell vdda 0 outi outq gi gq grefi grefq vcm vatt vclampi itune_i itune_q pd clamp clampb integrators

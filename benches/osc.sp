@@ -34,7 +34,8 @@ cready ready 0 1p
 .option method=gear reltol=1e-4
 
 .control
-save v(outi) v(outq) v(ready) v(xdut.clamp_a) v(xdut.vcm) i(vdda)
+* the tuning current of the I integrator, from the four converter units that feed its tail
+save v(outi) v(outq) v(ready) v(xdut.clamp_a) v(xdut.vcm) i(vdda) i(vref) @n.xdut.xtune.xp1a.nsg13_lv_pmos[ids] @n.xdut.xtune.xp1b.nsg13_lv_pmos[ids] @n.xdut.xtune.xp1c.nsg13_lv_pmos[ids] @n.xdut.xtune.xp1d.nsg13_lv_pmos[ids]
 tran 5n 46u
 * two periods from 10 us, once the wake has settled, so that 0.35 MHz still fits in a 19 us search run
 meas tran tfirst when v(outi)=v(xdut.vcm) rise=1 from=10u
@@ -42,8 +43,9 @@ meas tran tlast when v(outi)=v(xdut.vcm) rise=3 from=10u
 let fsearch = 2/(tlast - tfirst)/1e6
 echo "search_mhz $&fsearch"
 let clamp = v(xdut.clamp_a)
+let itune = abs(@n.xdut.xtune.xp1a.nsg13_lv_pmos[ids] + @n.xdut.xtune.xp1b.nsg13_lv_pmos[ids] + @n.xdut.xtune.xp1c.nsg13_lv_pmos[ids] + @n.xdut.xtune.xp1d.nsg13_lv_pmos[ids])
 set wr_singlescale
 set wr_vecnames
-wrdata osc.dat v(outi) v(outq) v(ready) clamp i(vdda)
+wrdata osc.dat v(outi) v(outq) v(ready) clamp i(vdda) itune i(vref)
 .endc
 .end

@@ -1,4 +1,4 @@
-tune_converter output currents against VTUNE up to 1.2 V, and power-down leakage with VTUNE at 0.9 V
+tune_converter output currents against VTUNE up to 1.2 V, power-down leakage with VTUNE at 0.9 V, and the wake at VTUNE 0.2 V
 
 .include circuits/bias_reference.spice
 .include circuits/tune_converter.spice
@@ -46,7 +46,28 @@ ctq itune_q 0 50f
 cri iregen_i 0 50f
 crq iregen_q 0 50f
 
-.save vbias#branch vconv#branch vshift#branch vshiftd#branch vti#branch vtq#branch vri#branch vrq#branch vref#branch itune_i
+* second reference and converter held at VTUNE 0.2 V, woken by the same PD
+* The clamps open about 4.4 us after PD falls, so the tails must carry their current by then.
+vbias_low vdda_bias_low 0 {vdd}
+vconv_low vdda_conv_low 0 {vdd}
+vtune_low tune_source_low 0 0.2
+rtune_low tune_source_low vtune_low 10k
+vref_low_source ref_low_source 0 1.0
+rref_low ref_low_source vref_low 1k
+xbias_low vdda_bias_low 0 vref_low pd pdb ib_tune_low ib_amp_low bias_ok_low bias_reference
+xamp_low ib_amp_low ib_amp_low 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xconv_low vdda_conv_low 0 vtune_low vref_low pd pdb ib_tune_low itune_i_low itune_q_low iregen_i_low iregen_q_low tune_converter
+vti_low itune_i_low load_ti_low 0
+xti_low load_ti_low load_ti_low 0 0 sg13_hv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
+xtq_low itune_q_low itune_q_low 0 0 sg13_hv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
+xri_low iregen_i_low iregen_i_low 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xrq_low iregen_q_low iregen_q_low 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+cti_low itune_i_low 0 50f
+ctq_low itune_q_low 0 50f
+cri_low iregen_i_low 0 50f
+crq_low iregen_q_low 0 50f
+
+.save vbias#branch vconv#branch vshift#branch vshiftd#branch vti#branch vtq#branch vri#branch vrq#branch vref#branch itune_i vti_low#branch
 .control
 tran 5n 17u
 if length(time) < 2
@@ -87,6 +108,14 @@ let settled = abs(i(vti) - itune_high) lt 0.05 * itune_high
 let unsettled = (1 - settled) * (time ge 2.002e-6) * (time le 5e-6)
 let t_settle_us = (vecmax(time * unsettled) - 2.002e-6) * 1e6
 
+* wake at VTUNE = 0.2 V, current when the clamps open against the settled current
+meas tran ilow_release find i(vti_low) at=6.4u
+meas tran ilow_settled avg i(vti_low) from=16.6u to=16.9u
+let release_low_pct = 100 * (ilow_release - ilow_settled) / ilow_settled
+let settled_low = abs(i(vti_low) - ilow_settled) lt 0.1 * ilow_settled
+let unsettled_low = (1 - settled_low) * (time ge 2.002e-6)
+let t_settle_low_us = (vecmax(time * unsettled_low) - 2.002e-6) * 1e6
+
 let ipd_bias_na = -ipd_bias * 1e9
 let ipd_converter_na = -ipd_conv * 1e9
 let ipd_shifter_na = -ipd_shift * 1e9
@@ -111,6 +140,9 @@ let iref_pd_na = -iref_pd * 1e9
 if itune_mid_ua < 0.1
   let span = 0
 end
+if ilow_settled < 1e-8
+  let release_low_pct = -100
+end
 
 echo "itune_low_ua = $&itune_low_ua"
 echo "itune_mid_ua = $&itune_mid_ua"
@@ -122,6 +154,8 @@ echo "converter_low_pct = $&converter_low_pct"
 echo "output_spread_pct = $&output_spread_pct"
 echo "v_out_high = $&v_out_high"
 echo "t_settle_us = $&t_settle_us"
+echo "release_low_pct = $&release_low_pct"
+echo "t_settle_low_us = $&t_settle_low_us"
 echo "idd_converter_ua = $&idd_converter_ua"
 echo "idd_bias_ua = $&idd_bias_ua"
 echo "iref_ua = $&iref_ua"

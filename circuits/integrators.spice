@@ -7,8 +7,16 @@ xmd_i_off itune_i pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17
 xmd_q_off itune_q pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the gate at ground
 
 * ota1 integrates outq into outi, ota2 integrates -outi into outq
-xota1 vdda vssa gq grefq outi itune_i clamp clampb integrator_ota
-xota2 vdda vssa grefi gi outq itune_q clamp clampb integrator_ota
+xota1 vdda vssa gq grefq outi itune_i clamp clampb d1_i d2_i integrator_ota
+xota2 vdda vssa grefi gi outq itune_q clamp clampb d1_q d2_q integrator_ota
+
+* tail neutralization
+* The common source follows half the driven gate, and the tail's gate-drain capacitance couples it into the 1:5
+* mirror gate, which modulates the tail current at the signal frequency and makes second harmonic of opposite sign
+* in the two otas. The diode of the driven side swings against the common source, so a capacitor of about five
+* times the tail's overlap from it into the mirror gate cancels the coupling.
+xcn_i d2_i itune_i cap_cmim w=10u l=10u
+xcn_q d1_q itune_q cap_cmim w=10u l=10u
 
 * integrating capacitors, 16 units of 250 fF a node
 xci1 outi vssa cap_cmim w=12.9u l=12.9u

@@ -135,9 +135,9 @@ Every register and output path has more than 78 ns of setup slack, so the 5 ns b
 Drawn core
 ----------
 
-The integrators cell is drawn by layout/integrators.py, a KLayout script that places the kit's PCells one at a time. Each OTA is one row: the input pair as a common-centroid ABBA quad, the NMOS output mirror interdigitated, and the PMOS loads and mirrors in the order P3 P4 P1 P2 P4 P3. The 32 integrating units and their dummies form one cap_cmim array of 10 by 6 units with a ring of dummies, the I and Q columns arranged IIQQQQII and joined by TM1 sheets, with grounded TM1 shield lines at every boundary between I and Q. The four attenuator arms (signal and reference, I and Q) are built alike, with rhigh resistors of straight 50 um segments and capacitors at a pitch of 15 um, and their nets run short on their own metal channels away from OUTI and OUTQ.
+The integrators cell is drawn by layout/integrators.py, a KLayout script that places the kit's PCells one at a time. Each OTA is a stack of rows: the tail with its bias diode, the input pair as a common-centroid ABBA quad, the NMOS output mirror in quarters of 10 fingers on two rows (n3 n4 n4 n3 over n4 n3 n3 n4), and the PMOS loads and mirrors in the order P3 P4 P1 P2 P2 P1 P4 P3, with xp1 and xp2 split in halves so that all four share one centroid. The tail's neutralizing capacitor (cap_cmim, 10 by 10 um) is placed right of the input pair of its own OTA, at the same place in both. Its top plate is tapped from the driven diode's track of the pair row and its bottom plate from the tail's gate track, and no OUTI or OUTQ track passes under it. The 32 integrating units and their dummies form one cap_cmim array of 10 by 6 units with a ring of dummies, the I and Q columns arranged IIQQQQII and joined by TM1 sheets, with grounded TM1 shield lines at every boundary between I and Q. The four attenuator arms (signal and reference, I and Q) are built alike, with rhigh resistors of straight 50 um segments and capacitors at a pitch of 15 um, and their nets run short on their own metal channels away from OUTI and OUTQ.
 
-The extracted coupling from OUTI to OUTQ is 3.0 fF, from OUTQ to the I attenuator node 0.34 fF and from OUTI to the Q node 0.84 fF. The wiring adds 55 to 62 fF to each attenuator node, about 4% of the capacitive arm to ground, so R2 (250 um of rhigh) gives R1 C1 within about 7% of R2 C2 with the gate loads counted. The mismatch sets only a pole and zero near 150 kHz, far below the oscillation. Every macro bench simulates the extracted cell, with the fingers of each transistor merged into one device, and the estimated wire loads of the nets that leave the cell follow its ports on the left edge.
+The extracted coupling from OUTI to OUTQ is 3.0 fF, from OUTQ to the I attenuator node 0.38 fF and from OUTI to the Q node 0.84 fF. The wiring adds 55 to 62 fF to each attenuator node, about 4% of the capacitive arm to ground, so R2 (250 um of rhigh) gives R1 C1 within about 7% of R2 C2 with the gate loads counted. The mismatch sets only a pole and zero near 150 kHz, far below the oscillation. Every macro bench simulates the extracted cell, with the fingers of each transistor merged into one device, and the estimated wire loads of the nets that leave the cell follow its ports on the left edge.
 
 Sequencer
 ---------

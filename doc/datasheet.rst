@@ -356,7 +356,7 @@ Curves
 
 .. figure:: integrators_layout.png
 
-   The integrators cell (256 by 199 um): two OTAs with common-centroid input quads, one common-centroid
+   The integrators cell (256 by 203 um): two OTAs with common-centroid input quads, one common-centroid
    cap_cmim array of 32 units with a ring of dummies, and the attenuator arms kept short and shielded.
 
 Model

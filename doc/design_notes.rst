@@ -387,3 +387,50 @@ runner, which takes any line starting with "error" that is not followed by a let
 test holds it to both kinds of line. In the same bench, the large-signal sweeps of two block runs were appended
 to one file, because ngspice's appendwrite outlives the run, and the fit read the first run's sweep. Each
 block run now deletes the file before it starts.
+
+Linear range of the model at the bottom of the range
+----------------------------------------------------
+
+The model scaled the integrators' linear range as a power law of Gm through three large-signal sweeps (at the
+fit point and at VTUNE = 0.2 and 0.9 V). At the pedestal that law compressed the describing function too far,
+and the model read 4.5% low at 0.2 V at tt and 11% low at ss_cold, while it held 3% at the fit point. Its
+transistor reference near 2 MHz was also taken from 11 to 19 us, before the AGC had settled at ss_cold. The
+linear range is now fitted at six knots of VTUNE and interpolated between them, and the bench compares the model
+with transistor wakes of 36 us, measured from 26 to 36 us, at 0.2 V, near 2 MHz and at 0.9 V.
+
+Full-scale bound against temperature
+------------------------------------
+
+At ss, 85 C and 1.08 V the top of the range gave 3.17 MHz, because the bound of the tune converter was flat with
+temperature (11.2 uA at every corner) while the Gm that a tail current buys falls about 0.72 times from -40 C to
+85 C in the strongly inverted input pair. The follower of the bound reference now runs xga at an eighth of the
+density of xgb, so that xrg carries tapg plus a difference of VGS that rises with temperature, and the bound
+rises 1.25 times from -40 C to 85 C. A steeper bound was tried twice: a VGS difference over rppd from a
+thick-oxide pair, and a bound in proportion to ib_tune. Both put the bound at ff, 85 C and 1.32 V (low
+resistors) 2.2 times that at ss_cold, where the integrators at ff, 85 C and 1.08 V hold only about 1.6 times
+the ss_cold current with 50 mV of VDS margin.
+
+Start-up of the bound reference on the wrong node
+-------------------------------------------------
+
+With the follower's diode xgb sourced near 0.1 V, vg sat near 0.25 V and the start-up device that ended on vg
+could not beat its weak pull-up, so the start-up stayed half on and raised the reference current. The start-up
+now ends on vlim, which stands at 0.7 to 0.95 V once the replica is fed.
+
+Replica density of the limit
+----------------------------
+
+Doubling the replica current into the same two units raised vlim to 1.02 V at ss_cold, which left the replica's
+PMOS feed about 60 mV of VSD at 1.08 V, and the bound then moved 17% between 1.08 and 1.32 V. Two replica
+units against ten limit units keep the replica's former density and headroom.
+
+Tails late at the bottom of the range
+-------------------------------------
+
+At ss_cold and VTUNE = 0.2 V the tuning current stayed near zero until 7 us after PD fell, while the clamps open
+4.4 us after it, and the oscillation started 11.5 us after PD. The gate line pg of the converter settles with
+C nUT / I, and the 0.1 uA pedestal had to pull 17 gates of 16 by 2 um down from VDDA. The mirror diode is now
+two units with twice the input current, and a copy unit of the mirror is compared with half a pedestal unit.
+While the copy carries less, a kick of about twice ib_tune pulls pg down, then it stays off. The current now
+reaches 10% of final 0.8 to 1.2 us after PD at 0.2 V and 0.2 to 0.4 us at 0.9 V at every corner, and it is
+within 0.01% of final when the clamps open (tuneconv.release_low_pct).

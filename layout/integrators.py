@@ -190,12 +190,36 @@ def tie(kind, x, y, width, net, channel):
 
 
 def thick_oxide(devices):
-    # one thick-oxide region over the row, because separate ones would stand closer than their space
-    box("tgo", devices[0].x - 0.27, devices[0].y - 0.52, devices[-1].right, devices[0].y + devices[0].height + 0.75)
+    # one thick-oxide region over the rows, because separate ones would stand closer than their space
+    box("tgo", min(device.x for device in devices) - 0.27, min(device.y for device in devices) - 0.52,
+        max(device.right for device in devices), max(device.y + device.height for device in devices) + 0.75)
 
 
-def ota(x0, y0, net, channel):
-    """One integrator OTA, bottom to top; net maps its own names to the cell's nets."""
+def neutralizing(pair, tail, track_y, top_net):
+    """The tail's neutralizing capacitor right of the input pair, between the tail's gate bar and the mirror.
+
+    The top plate takes the driven diode's pair track on a tab clear of the bottom plate, and the bottom plate
+    reaches the tail's gate track beside the MIM, so no via lands under it.
+    """
+    side = 10.0
+    x_tab = max(device.right for device in pair) + 1.5
+    x, y = x_tab + 2.5, tail.gate_y + 0.1
+    capacitor(x, y, side)
+
+    # top plate to the driven diode's pair track, on one tab between the d1 and d2 tracks so both OTAs match
+    tab_y = pair[0].y + 0.35 + 1.5 * TRACK_PITCH
+    M2.run(top_net, pair[0].x, track_y, x_tab, track_y)
+    stack("Metal2", "TopMetal1", x_tab, track_y)
+    box("tm1", x_tab - 0.82, tab_y - 0.82, x + 1.0, tab_y + 0.82)
+
+    # bottom plate down to the tail's gate track
+    x_gate = x + side + 1.4
+    stack("Metal2", "Metal5", x_gate, tail.gate_y)
+    box("m5", x + side - 0.5, tail.gate_y - 0.45, x_gate + 0.45, y + 2.0)
+
+
+def ota(x0, y0, net, driven, channel):
+    """One integrator OTA, bottom to top; net maps its own names to the cell's nets, driven names its driven diode."""
     n = lambda *names: tuple(net[name] for name in names)
     x_small = x0 + 0.5
     tie("ptap1", x0, y0, 68, net["vssa"], channel)
@@ -221,28 +245,31 @@ def ota(x0, y0, net, channel):
     row_tracks(pair, n("s", "d1", "d2"), y, channel)
     gate_track([pair[0], pair[3]], net["inn"], channel)
     gate_track([pair[1], pair[2]], net["inp"], channel)
+    neutralizing(pair, tail, y + 0.35 + ("s", "d1", "d2").index(driven) * TRACK_PITCH, net[driven])
     small("nmos", x_small, y0 + 19.6, n("n3", "clamp", "vssa"), channel)
 
-    # output mirror in common centroid
-    y = y0 + 21.0
-    mirror, x = [], x0
-    for name in ("n3", "n4", "n4", "n3"):
-        w, ng = (20, 10) if name == "n3" else (22, 11)
-        nets = n("n3", "n3", "vssa") if name == "n3" else n("out", "n3", "vssa")
-        mirror.append(Device("nmosHV", w, 1, ng, x, y, nets))
-        x = mirror[-1].right + 1.0
+    # output mirror in quarters, common centroid over two rows
+    mirror = []
+    for y, names in ((y0 + 21.5, ("n3", "n4", "n4", "n3")), (y0 + 26.6, ("n4", "n3", "n3", "n4"))):
+        row, x = [], x0
+        for name in names:
+            nets = n("n3", "n3", "vssa") if name == "n3" else n("out", "n3", "vssa")
+            row.append(Device("nmosHV", 40, 1, 10, x, y, nets))
+            x = row[-1].right + 1.0
+        row_tracks(row, n("vssa", "n3", "out"), y, channel)
+        gate_track(row, net["n3"], channel)
+        mirror += row
     thick_oxide(mirror)
-    row_tracks(mirror, n("vssa", "n3", "out"), y, channel)
-    gate_track(mirror, net["n3"], channel)
-    tie("ptap1", x0, y0 + 24.1, 68, net["vssa"], channel)
-    small("pmos", x_small, y0 + 25.5, n("d1", "clampb", "vdda"), channel)
-    small("pmos", x_small, y0 + 27.3, n("d2", "clampb", "vdda"), channel)
+    tie("ptap1", x0, y0 + 31.7, 68, net["vssa"], channel)
+    small("pmos", x_small, y0 + 33.1, n("d1", "clampb", "vdda"), channel)
+    small("pmos", x_small, y0 + 34.9, n("d2", "clampb", "vdda"), channel)
 
     # loads and output mirrors in one well, gates of xp1 and xp3 above, of xp2 and xp4 below
-    y = y0 + 29.0
+    # xp1 and xp2 are split in halves, so that all four share the centre of the row
+    y = y0 + 36.6
     loads, x = [], x0
-    for name in ("p3", "p4", "p1", "p2", "p4", "p3"):
-        w, ng = (24, 6) if name in ("p3", "p4") else (16, 4)
+    for name in ("p3", "p4", "p1", "p2", "p2", "p1", "p4", "p3"):
+        w, ng = (24, 6) if name in ("p3", "p4") else (8, 2)
         nets = {"p1": n("d1", "d1", "vdda"), "p2": n("d2", "d2", "vdda"),
                 "p3": n("n3", "d1", "vdda"), "p4": n("out", "d2", "vdda")}[name]
         loads.append(Device("pmos", w, 0.35, ng, x, y, nets, "top" if name in ("p1", "p3") else "bottom"))
@@ -250,8 +277,8 @@ def ota(x0, y0, net, channel):
     row_tracks(loads, n("vdda", "d1", "d2", "n3", "out"), y, channel)
     gate_track([device for device in loads if device.gate_y > y], net["d1"], channel)
     gate_track([device for device in loads if device.gate_y < y], net["d2"], channel)
-    tie("ntap1", x0, y0 + 34.0, x - x0, net["vdda"], channel)
-    box("nwell", x0 - 0.6, y0 + 25.0, x + 0.6, y0 + 35.3)
+    tie("ntap1", x0, y0 + 41.6, x - x0, net["vdda"], channel)
+    box("nwell", x0 - 0.6, y0 + 32.6, x + 0.6, y0 + 42.9)
 
 
 def clamps(x0, y0, channel):
@@ -436,13 +463,13 @@ order = ["vdda", "clampb", "clamp", "pd", "vcm", "vclampi", "vatt",
          "gi", "grefi", "itune_q", "t_2", "s_2", "d1_2", "d2_2", "n3_2", "outq"]
 channel = Channel(-1.0, order)
 
-ota(0.0, 0.0, ota1, channel)
-ota(0.0, 38.5, ota2, channel)
-clamps(0.0, 76.0, channel)
+ota(0.0, 0.0, ota1, "d2", channel)
+ota(0.0, 46.1, ota2, "d1", channel)
+clamps(0.0, 91.2, channel)
 integrating_array(76.0, 0.0, channel)
 
 # attenuator arms above, signal beside reference
-arms_y = 106.0
+arms_y = 110.0
 x = 0.0
 ends = []
 for lane, (gate, source) in enumerate((("gq", "outq"), ("grefq", "vcm"), ("gi", "outi"), ("grefi", "vcm"))):

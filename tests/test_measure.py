@@ -259,3 +259,17 @@ def test_frequency_above_refuses_dying_oscillation():
     with pytest.raises(measure.MeasureError):
         measure.frequency_above(time, signal, 0.1, 3e-6, 10e-6)
     assert measure.frequency_above(time, signal, 0.001, 3e-6, 10e-6) / 1e6 == pytest.approx(2.0, abs=0.01)
+
+
+def test_envelope_drift_of_a_rising_and_a_falling_envelope():
+    times = np.arange(0, 20e-6, 0.5e-6)
+    rising = 0.2 * (1 + 0.001 * times / 1e-6)
+    assert measure.envelope_drift(times, rising, 20e-6, 5e-6) > 0.4
+    assert measure.envelope_drift(times, rising[::-1], 20e-6, 5e-6) < -0.4
+    assert measure.envelope_drift(times, np.full_like(times, 0.2), 20e-6, 5e-6) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_envelope_drift_needs_two_windows_of_cycles():
+    times = np.arange(3e-6, 6e-6, 0.5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.envelope_drift(times, np.full_like(times, 0.2), 6e-6, 5e-6)

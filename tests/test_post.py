@@ -402,7 +402,7 @@ def test_tune_without_prefix(tmp_path, capsys):
     path = write(tmp_path / "run.dat", tune_columns(2e6, 0.2, 0.2))
     code, out, err = run(capsys, ["tune", str(path)])
     assert code == 0, err
-    assert set(figures(out)) == {"amp_i_mv", "amp_q_mv", "amp_min_mv", "amp_max_mv", "f_mhz"}
+    assert set(figures(out)) == {"amp_i_mv", "amp_q_mv", "amp_min_mv", "amp_max_mv", "amp_drift_pct", "f_mhz"}
     assert figures(out)["f_mhz"] == pytest.approx(2.0, abs=5e-4)
 
 
@@ -412,7 +412,8 @@ def test_tune_keeps_good_set_and_fails(tmp_path, capsys):
     paths = [str(tmp_path / "tune_low.dat"), str(tmp_path / "tune_high.dat")]
     code, out, err = run(capsys, ["tune", *paths, "--prefix", "low", "--prefix", "high"])
     assert code != 0 and "tune_low.dat" in err
-    assert set(figures(out)) == {"amp_high_i_mv", "amp_high_q_mv", "amp_high_min_mv", "amp_high_max_mv", "f_high_mhz"}
+    assert set(figures(out)) == {"amp_high_i_mv", "amp_high_q_mv", "amp_high_min_mv", "amp_high_max_mv",
+                                 "amp_drift_high_pct", "f_high_mhz"}
 
 
 def test_tune_fails_on_unpaired_files(tmp_path, capsys):
@@ -532,3 +533,30 @@ def test_release_current_fails_when_release_is_late():
     table = current_columns(1e-6)
     with pytest.raises(post.PostError):
         post.release_current(table, "itune", 38e-6)
+
+
+def test_osc_tuning_current_where_saved(tmp_path, capsys):
+    columns = osc_columns()
+    columns["itune"] = 2.3e-6 + 0.1e-6 * np.sin(W0 * columns["time"])
+    code, out, err = run(capsys, ["osc", str(write(tmp_path / "osc.dat", columns))])
+    assert code == 0, err
+    assert figures(out)["itune_ua"] == pytest.approx(2.3, abs=0.01)
+
+
+def test_osc_reference_current_where_saved(tmp_path, capsys):
+    columns = osc_columns()
+    columns["i(vref)"] = np.full_like(columns["time"], -31e-6)
+    code, out, err = run(capsys, ["osc", str(write(tmp_path / "osc.dat", columns))])
+    assert code == 0, err
+    assert figures(out)["iref_ua"] == pytest.approx(31.0, abs=0.01)
+
+
+def test_tune_shows_a_rising_envelope(tmp_path, capsys):
+    columns = tune_columns(2e6, 0.2, 0.2, stop=20e-6)
+    ramp = 1 + 0.002 * columns["time"] / 1e-6
+    columns["v(outi)"] = VCM + (columns["v(outi)"] - VCM) * ramp
+    columns["v(outq)"] = VCM + (columns["v(outq)"] - VCM) * ramp
+    code, out, err = run(capsys, ["tune", str(write(tmp_path / "run.dat", columns))])
+    assert code == 0, err
+    # 0.2% a microsecond, 5 us apart, about 1.0% less the growth already in the earlier window
+    assert figures(out)["amp_drift_pct"] == pytest.approx(100 * (1.035 / 1.025 - 1), abs=0.1)

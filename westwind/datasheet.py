@@ -30,7 +30,8 @@ BENCH_END = ".. end of the bench figures written by make datasheet"
 # figures that benches print without a row of their own, with the bench that prints them
 BENCH_FIGURES = [
     ("osc", [("centre_i_mv", "Centre of OUTI at 2 MHz (mV)"), ("centre_q_mv", "Centre of OUTQ at 2 MHz (mV)"),
-             ("idd_ua", "VDDA current at 2 MHz (uA)")]),
+             ("idd_ua", "VDDA current at 2 MHz (uA)"), ("iref_ua", "VREF current while awake (uA)"),
+             ("itune_ua", "Tuning current of one integrator at 2 MHz (uA)")]),
     ("supply", [("step_mv", "VDDA step (mV)"), ("pushing_pct_per_v", "Frequency pushing at 2 MHz (%/V)"),
                 ("amp_change_pct", "Settled amplitude change (%)")]),
 ]

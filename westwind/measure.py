@@ -150,6 +150,15 @@ def final_amplitude(times, peaks, final_from):
     return np.mean(final)
 
 
+def envelope_drift(times, peaks, stop, length):
+    """Mean cycle peak over the last length before stop against the length before it, in percent."""
+    last = peaks[(times > stop - length) & (times <= stop)]
+    before = peaks[(times > stop - 2 * length) & (times <= stop - length)]
+    if last.size < MIN_CYCLES or before.size < MIN_CYCLES:
+        raise MeasureError("too few cycles to judge the drift of the envelope")
+    return (np.mean(last) / np.mean(before) - 1) * 100
+
+
 def envelope_settling(times, peaks, start, final_from, band=0.1):
     final = final_amplitude(times, peaks, final_from)
     outside = np.flatnonzero(np.abs(peaks - final) > band * final)

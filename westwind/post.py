@@ -22,6 +22,8 @@ SETTLED_FROM = 30 * US
 SETTLED_LENGTH = 10 * US
 TUNE_WINDOW = 10 * US
 FINAL_WINDOW = 5 * US
+# the settled amplitude is judged against the same length just before it, so a moving envelope shows
+DRIFT_WINDOW = 5 * US
 WAKE_BAND = 0.1
 PD_RELEASE = 1 * US
 
@@ -101,6 +103,7 @@ def osc_figures(table, start):
         figures[f"centre_{name}_mv"] = measure.cycle_mean(time, outputs[name], own_edges) / MV
     figures["amp_min_mv"] = min(np.min(final[name]) for name in outputs) / MV
     figures["amp_max_mv"] = max(np.max(final[name]) for name in outputs) / MV
+    figures["amp_drift_pct"] = max((measure.envelope_drift(*peaks[name], stop, DRIFT_WINDOW) for name in outputs), key=abs)
 
     # spectrum and quadrature
     for name, signal in outputs.items():
@@ -110,6 +113,10 @@ def osc_figures(table, start):
 
     # ngspice reports i(vdda) negative while the supply delivers current, so the figure is -i(vdda)
     figures["idd_ua"] = measure.cycle_mean(time, -current, edges) / UA
+    if "itune" in table:
+        figures["itune_ua"] = measure.cycle_mean(time, column(table, "itune"), edges) / UA
+    if "i(vref)" in table:
+        figures["iref_ua"] = measure.cycle_mean(time, -column(table, "i(vref)"), edges) / UA
 
     # wake and release
     wake = [measure.envelope_settling(times, peak, start, settled, WAKE_BAND)[1] for times, peak in peaks.values()]
@@ -227,6 +234,8 @@ def tune_figures(table, prefix):
         figures[f"amp{tag}_{name}_mv"] = np.mean(peaks[name][1]) / MV
     figures[f"amp{tag}_min_mv"] = min(np.min(peak) for _, peak in peaks.values()) / MV
     figures[f"amp{tag}_max_mv"] = max(np.max(peak) for _, peak in peaks.values()) / MV
+    figures[f"amp_drift{tag}_pct"] = max((measure.envelope_drift(*peak, stop, DRIFT_WINDOW) for peak in peaks.values()),
+                                        key=abs)
     try:
         figures[f"f{tag}_mhz"] = measure.frequency_above(time, outputs["i"], MIN_PEAK, start, stop, NOISE_BAND) / MHZ
     except measure.MeasureError as error:

@@ -85,7 +85,7 @@ The model rows compare the Verilog-A model, fitted at each corner by the model b
 
 Four planted faults are caught in the same run: a limit mirror of the tune converter with two of its five units (model_tune_high), a start-up pull-up of the bias reference gated by pdb (reference_startup), the READY compare of the sequencer against the READY count alone (sequencer_bench), and the attenuator arms of the drawn integrators placed at the capacitor array's unit pitch, too close for the wide-metal space (the layout rule script, in signoff/integrators.toml).
 
-The integrators cell alone has its own configuration, signoff/integrators.toml, with DRC, LVS, its extracted netlist, its area (50975 um²) and the Gm of the block at the 2 MHz tail current. It ends in SIGNOFF PASS in the same run. `make rules` measures LU.b and the wide-metal spacing rules of the specification on the drawn GDS with the project's own script.
+The integrators cell alone has its own configuration, signoff/integrators.toml, with DRC, LVS, its extracted netlist, its area (52001 um²) and the Gm of the block at the 2 MHz tail current. It ends in SIGNOFF PASS in the same run. `make rules` measures LU.b and the wide-metal spacing rules of the specification on the drawn GDS with the project's own script.
 
 The blocks were also run at the crossings of the ranges (ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, and passives against transistors) by `make crossings`, outside CI. Its record is in doc/crossings.rst. The integrator headroom, which missed there with ss devices and low resistors, is met since the attenuators' bias tap moved half a unit up the VREF string (51.5 mV at 1.2 V and 50.4 mV at 1.08 V, against 50 mV). The detector still misses at ff, 85 C and 1.08 V (-5.8% at 2 MHz and -7.4% at 4 MHz against 5%, centre gain -0.109 against 0.1). Three changes to its error amplifier each made it worse, and it stays listed in signoff/pending as out of reach, with the attempts in doc/design_notes.rst.
 
@@ -99,7 +99,7 @@ signoff/pending holds one row, crossing_detector: the detector at ff, 85 C and 1
 
 ![integrators cell](doc/integrators_layout.png)
 
-The integrators cell (256 by 199 um) is drawn by layout/integrators.py, a short KLayout script that places the kit's PCells one at a time. The two OTAs have common-centroid input quads and interdigitated mirrors, the 32 integrating units sit in one common-centroid cap_cmim array with a ring of dummies, and the four attenuator arms are matched and kept short and shielded, away from OUTI and OUTQ. doc/architecture.rst gives the extracted coupling figures. No GDS is committed, and CI builds it from the script before sign-off.
+The integrators cell (256 by 203 um) is drawn by layout/integrators.py, a short KLayout script that places the kit's PCells one at a time. The two OTAs have common-centroid input quads, mirrors and loads, and each has its tail's neutralizing capacitor beside it. The 32 integrating units sit in one common-centroid cap_cmim array with a ring of dummies, and the four attenuator arms are matched and kept short and shielded, away from OUTI and OUTQ. doc/architecture.rst gives the extracted coupling figures. No GDS is committed, and CI builds it from the script before sign-off.
 
 ## Use
 
