@@ -13,7 +13,9 @@ xra2 a1 a2 vssa rppd w=1u l=36u
 xra3 a2 a3 vssa rppd w=1u l=36u
 xra4 a3 a4 vssa rppd w=1u l=36u
 xra5 a4 vclampi vssa rppd w=1u l=36u
-xra6 vclampi a6 vssa rppd w=1u l=36u
+* the crest replica sits 0.8 unit below vclampi, see the detector notes below
+xra6a vclampi vcrest vssa rppd w=1u l=28.8u
+xra6b vcrest a6 vssa rppd w=1u l=7.2u
 xra7 a6 a7 vssa rppd w=1u l=36u
 xra8 a7 a8 vssa rppd w=1u l=36u
 xra9 a8 vcm vssa rppd w=1u l=36u
@@ -46,8 +48,10 @@ xrb9 b8 b9 vssa rppd w=1u l=36u
 xrb10 b9 b10 vssa rppd w=1u l=36u
 xrb11 b10 b11 vssa rppd w=1u l=36u
 xrb12 b11 b12 vssa rppd w=1u l=36u
-xrb13 b12 vrep vssa rppd w=1u l=36u
-xrb14 vrep b14 vssa rppd w=1u l=36u
+* the trough replica sits 0.54 unit above 0.35 VREF
+xrb13a b12 vrep vssa rppd w=1u l=16.56u
+xrb13b vrep b13 vssa rppd w=1u l=19.44u
+xrb14 b13 b14 vssa rppd w=1u l=36u
 xrb15 b14 b15 vssa rppd w=1u l=36u
 xrb16 b15 b16 vssa rppd w=1u l=36u
 xrb17 b16 b17 vssa rppd w=1u l=36u
@@ -56,7 +60,9 @@ xrb19 b18 b19 vssa rppd w=1u l=36u
 xrb20 b19 vssa vssa rppd w=1u l=36u
 
 * string c: steering reference and wake preset
-* The preset is 13.2 squares above vagcref, 18 mV at 1 V, near the settled vagc over the tuning range.
+* The preset is 15.84 squares above vagcref, 21.6 mV at 1 V. The settled vagc sits 14 to 20 mV above vagcref
+* at tt, ss_cold and ff_hot but 25 to 29 mV at ss_hot, where a preset short of the balance let the wake fall
+* to 170 mV and READY come before settling.
 xsc_top vref sgate sc_top vref sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xsa_top
 xrc1 sc_top c1 vssa rppd w=1u l=36u
 xrc2 c1 c2 vssa rppd w=1u l=36u
@@ -64,8 +70,8 @@ xrc3 c2 c3 vssa rppd w=1u l=36u
 xrc4 c3 c4 vssa rppd w=1u l=36u
 xrc5 c4 c5 vssa rppd w=1u l=36u
 xrc6 c5 c6 vssa rppd w=1u l=36u
-xrc7 c6 vpreset vssa rppd w=1u l=36u
-xrc8 vpreset vagcref vssa rppd w=1u l=13.2u
+xrc7 c6 vpreset vssa rppd w=1u l=33.36u
+xrc8 vpreset vagcref vssa rppd w=1u l=15.84u
 xrc9 vagcref c7 vssa rppd w=1u l=36u
 xrc10 c7 c8 vssa rppd w=1u l=36u
 xrc11 c8 c9 vssa rppd w=1u l=36u
@@ -82,6 +88,7 @@ xrc21 c18 vssa vssa rppd w=1u l=36u
 
 * tap decoupling
 xcd_vclampi vclampi vssa cap_cmim w=25.8u l=25.8u
+xcd_vcrest vcrest vssa cap_cmim w=25.8u l=25.8u
 xcd_vcm vcm vssa cap_cmim w=25.8u l=25.8u
 xcd_vatt vatt vssa cap_cmim w=25.8u l=25.8u
 xcd_vrep vrep vssa cap_cmim w=25.8u l=25.8u
@@ -122,10 +129,12 @@ xnbl_p nbl pbl bl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68
 xnbl nbl nbl vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit diode for the crest bleeds
 xnbl_off nbl pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the gate at ground
 
-* crest detector on outi and outq, five units each against one replica unit
-* Ten detector units against one replica unit at the same bleed match the crest conduction of a 200 mV sine
-* with about 20 mV of droop between peaks. The replica sits on vclampi, 200 mV above vcm, and sees the body
-* effect of the detector at balance.
+* crest detector on outi and outq, five units each against a replica of 2.5 units
+* With ten detector units against 2.5 the conduction offset of a 200 mV sine stays within a few millivolts from
+* -40 to 85 C, while ten against one moved it by 16 mV over that range. The offset and the droop between peaks
+* then read 35 to 40 mV low on each hold at every corner and frequency, so the crest replica sits 0.8 unit of
+* string a (40 mV at VREF = 1 V) below vclampi and the trough replica 0.54 unit above 0.35 VREF. The replicas see
+* the body effect of the detectors at balance.
 xcsup csup pd vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch, drains of the crest followers, narrow for leakage
 xcdi1 csup outi crest vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit, 8 um2 for about 2 mV of mismatch
 xcdi2 csup outi crest vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
@@ -137,7 +146,7 @@ xcdq2 csup outq crest vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68
 xcdq3 csup outq crest vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
 xcdq4 csup outq crest vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
 xcdq5 csup outq crest vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
-xcrep csup vclampi crest_rep vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; one unit against ten detector units
+xcrep csup vcrest crest_rep vssa sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; 2.5 units against ten detector units
 xcbl crest nbl cbl_s vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; bleed unit
 xcbl_sw cbl_s pdb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch in the branch
 xcrbl crest_rep nbl crbl_s vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; bleed unit, as xcbl
@@ -159,7 +168,7 @@ xtdq2 trough outq vssa trough sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8
 xtdq3 trough outq vssa trough sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
 xtdq4 trough outq vssa trough sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
 xtdq5 trough outq vssa trough sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit
-xtrep trough_rep vrep vssa trough_rep sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; one unit against ten detector units
+xtrep trough_rep vrep vssa trough_rep sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; as xcrep
 xtbl trough pbl bl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; bleed unit
 xtrbl trough_rep pbl bl_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; bleed unit, as xtbl
 xtd_off trough pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the node at ground
@@ -180,7 +189,10 @@ xpre_u8 trough pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps
 xpre_u9 trough pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
 xpre_u10 trough pb1 pre_src vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
 
-* error currents, 50 nA and 6.25 nA units
+* error currents, 50 nA and 10 nA units
+* The nanoampere nmos devices are thick oxide. A thin-oxide nmos at a few nA copies 11 to 60% high for 0.3 V
+* more drain voltage even at L = 16 um, and in the error amplifier that tied the balance to vdda and to the hot
+* corners. Thick oxide at L = 4 um moves less than 1% for the same step, and thin-oxide pmos about 0.3%.
 xme1 pe1 ib_amp me1_s vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; one unit, 0.4 uA
 xme1_sw me1_s pdb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch in the branch
 xpe1a pe1 pe1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit, eight take 0.4 uA
@@ -194,58 +206,66 @@ xpe1h pe1 pe1 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xpe1_off pe1 pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the diode off
 xne1_p ne1 pe1 ne1_s vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; one unit, 50 nA
 xne1_sw ne1_s pd vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch in the branch
-xne1a ne1 ne1 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit, eight take 50 nA
-xne1b ne1 ne1 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
-xne1c ne1 ne1 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
-xne1d ne1 ne1 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
-xne1e ne1 ne1 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
-xne1f ne1 ne1 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
-xne1g ne1 ne1 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
-xne1h ne1 ne1 vssa vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
-xne1_off ne1 pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the gate at ground
-xpe2_n pe2 ne1 pe2_s vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; one unit, 6.25 nA
+xne1a ne1 ne1 vssa vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit, five take 50 nA
+xne1b ne1 ne1 vssa vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xne1c ne1 ne1 vssa vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xne1d ne1 ne1 vssa vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xne1e ne1 ne1 vssa vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xne1_off ne1 pd vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum thick oxide, leaks little at 85 C
+xpe2_n1 pe2 ne1 pe2_s vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; two units, 20 nA
+xpe2_n2 pe2 ne1 pe2_s vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
 xpe2_sw pe2_s pdb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch in the branch
 xpe2a pe2 pe2 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit, three share it
 xpe2b pe2 pe2 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
 xpe2c pe2 pe2 vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
-xpe2_off pe2 pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the diode off
+* A thin-oxide pmos of minimum size leaks about 1 nA at ff, 85 C, a tenth of this diode's current.
+xpe2_off pe2 pdb vdda vdda sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum thick oxide, holds the diode off
 
 * agc error amplifier: trough pair and crest pair summed into one load
 * The crest followers pass the centre with the body-effect gain 1/n, and the crest pair is folded through nmos
-* mirrors, because its drains would otherwise sit above its sources at 1.08 V. Its tail was set on the detector
-* bench so that a shift of the centre cancels, because mirrors at a few nA copy with 30 to 60% error from the
-* drain voltage.
-xen1 ex1 trough en_s vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; w*l 8 um2 for about 2 mV of offset
+* mirrors, because its drains would otherwise sit above its sources at 1.08 V. Equal tails of 20 nA cancel a
+* shift of the centre to 0.08 or less at every corner (detector bench).
+* Every device that carries the error current either sees equal drain voltages on both sides at balance or
+* is thick-oxide nmos or long pmos, so the balance follows the detectors alone.
+xen1 ex1 trough en_s vssa sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; thick oxide, its drains sit at ex and vagc; w*l 16 um2 for offset
 * switches into ex, because in power-down ex sits at vdda and vagc at ground, and the pairs and the fold
 * mirror would leak between them
 xen1_sw ex clampb ex1 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch, off while clamped
-xen2 vagc trough_rep en_s vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xen1
-xent en_s ne1 ent_s vssa sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; one unit, 6.25 nA
+xen2 vagc trough_rep en_s vssa sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xen1
+xent1 en_s ne1 ent_s vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; two units, 20 nA
+xent2 en_s ne1 ent_s vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
 xent_sw ent_s clampb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch, off while clamped
-xept1 ep_s pe2 ept_s vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; two of the three diode units
+xept1 ep_s pe2 ept_s vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; three units as the diode, 20 nA
 xept2 ep_s pe2 ept_s vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
+xept3 ep_s pe2 ept_s vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit
 xept_sw ept_s clamp vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch, off while clamped
-xep1 fy crest_rep ep_s vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xen1
-xep2 fx crest ep_s vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xen1
-xfx fx fx vssa vssa sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; small, the fold pole stays above 1 MHz at a few nA
-xfx2 ex fx fx2_s vssa sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xfx
+xep1 fy crest_rep ep_s vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; w*l 8 um2 for about 2 mV of offset
+xep2 fx crest ep_s vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xep1
+xfx fx fx vssa vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; thick oxide, its copies sit at ex and vagc; fold pole near 300 kHz
+xfx2 ex fx fx2_s vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xfx
 xfx2_sw fx2_s clampb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; short switch, off while clamped
-xfy fy fy vssa vssa sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xfx
-xfy2 vagc fy vssa vssa sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xfx
-xfx_off fx clamp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the mirror off
-xfy_off fy clamp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the mirror off
-xel1 ex ex vdda vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; small load, its pole stays above 1 MHz
-xel2 vagc ex vdda vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xel1
-xel_off ex clampb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum, holds the diode off
+xfy fy fy vssa vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xfx
+xfy2 vagc fy vssa vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as xfx
+* thick-oxide holds on the nanoampere nodes, because a thin-oxide one leaks 0.4 nA at ff, 85 C
+xfx_off fx clamp vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum thick oxide, holds the mirror off
+xfy_off fy clamp vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; as xfx_off
+* the load diode stands at 0.23 V or more at ff, 85 C, so it stays saturated and copies within 0.5%
+xel1 ex ex vdda vdda sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; long and narrow
+xel2 vagc ex vdda vdda sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; as xel1
+xel_off ex clampb vdda vdda sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum thick oxide, holds the diode off
 
 * pi network, zero below the crossover at the bottom of the range
 * the capacitor returns to vagcref, so that a step of vref moves vagc with its reference and leaves the
 * regeneration alone
-xrz vagc vint vssa rhigh w=0.5u l=184u   ; 500 kohm, with the steering gates the ripple pole is near 1 MHz
+* The last few percent of the wake settle with a time constant of C/Gm times the rise of the settled vagc per
+* volt of amplitude, about 15 us at ss_hot with 10 nA tails. The tails are doubled to halve it, and xrz is cut
+* to 375 kohm, so the proportional gain is 1.5 times that of 10 nA and 500 kohm. The full gain gave 26% overshoot
+* on the agc bench at tt, and 250 kohm left the wake at the bottom of the range ringing at ss_hot.
+xrz vagc vint vssa rhigh w=0.5u l=138u   ; 375 kohm, with the steering gates the ripple pole is near 1.3 MHz
 * The steering reference passes the same resistance into the same gate load, because a step of vref moves vint
 * and vagcref at once but reaches vagc only through xrz, and for that 0.2 us the regeneration would be off.
-xrzr vagcref vagcref_rc vssa rhigh w=0.5u l=184u   ; as xrz
-xcagc vint vagcref cap_cmim w=100u l=100u   ; 15 pF, zero near 21 kHz
+xrzr vagcref vagcref_rc vssa rhigh w=0.5u l=138u   ; as xrz
+xcagc vint vagcref cap_cmim w=100u l=100u   ; 15 pF, zero near 28 kHz
 
 * wake preset of the integrator state
 xsp_n vint clamp vpreset vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; small, the preset node only leaks

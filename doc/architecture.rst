@@ -12,19 +12,19 @@ The loss that the regeneration must cancel is mostly the output conductance of t
 
 Each regenerative OTA takes a tail equal to the tuning current (iregen) from the converter. Thick-oxide mirrors at the current density of the integrators' tail diode copy it into the steering pair, because thin-oxide mirrors in weak inversion copied the low end up to 1.8 times high through the drain voltage of their copies. The steering pair (vagc against vagcref_rc) runs in weak inversion at every tuning current, so its split is tanh(dV/2nUT) whatever the tail, and it divides the tail between a regenerating pair and a damping pair with crossed drains. The regeneration per volt of vagc then scales with the tail, and so about with the loss. The running oscillator needs a little more regeneration at full scale than the AC loss predicts, and a 2.9 kOhm resistor under the reference side of the steering pair, whose drop grows with that side's share of the tail, takes this up.
 
-The settled steering difference vagc - vagcref_rc is 17.0 mV at VTUNE = 0.2 V, 17.3 mV near 2 MHz and 17.9 mV at 0.9 V (copies of the agc bench). The wake preset sits at 18 mV. Because the balance hardly moves, a 100 ns step of VTUNE across the whole range leaves the loop nearly at its new balance, and the lowest cycle peak after the step up is 160 mV at tt (vtune_step bench).
+The settled steering difference vagc - vagcref_rc is 17.0 mV at VTUNE = 0.2 V, 17.3 mV near 2 MHz and 17.9 mV at 0.9 V (copies of the agc bench). The wake preset sits at 21.6 mV, because at ss_hot the balance is 25 mV at VTUNE = 0.2 V and 28.5 mV near 2 MHz, against 14 to 20 mV at the other corners. Because the balance hardly moves, a 100 ns step of VTUNE across the whole range leaves the loop nearly at its new balance, and the lowest cycle peak after the step up is 160 mV at tt (vtune_step bench).
 
 AGC loop
 --------
 
-The error amplifier takes the trough pair (NMOS, 6.25 nA tail) and the folded crest pair (PMOS) into one load, and drives a PI network of 500 kOhm (xrz) and 15 pF (xcagc) that returns to vagcref. The capacitor returns to vagcref, and the steering reference passes an equal rhigh into an equal gate load (vagcref_rc), so a step of VREF moves vagc with its reference and changes only the amplitude reference. The PI zero sits near 21 kHz. At ss_cold and the bottom of the range the loop is slowest, and the envelope there takes about 40 us to settle after a 10% step of VREF.
+The error amplifier takes the trough pair (thick-oxide NMOS, 20 nA tail) and the folded crest pair (PMOS, 20 nA tail) into one long PMOS load, and drives a PI network of 375 kOhm (xrz) and 15 pF (xcagc) that returns to vagcref. Every NMOS device that carries the error current is thick oxide, because a thin-oxide NMOS at a few nanoamperes changes its current by 11 to 60% for 0.3 V of drain voltage, and the pairs' drains stand at ex and vagc, whose difference follows VDDA. The balance of vagc therefore follows the detectors alone, and a 100 mV step of VDDA moves the settled amplitude by less than 0.2% at every corner. The capacitor returns to vagcref, and the steering reference passes an equal rhigh into an equal gate load (vagcref_rc), so a step of VREF moves vagc with its reference and changes only the amplitude reference. The PI zero sits near 28 kHz. The last percent of a wake settles with a time constant of the capacitor over the error transconductance times the rise of the settled vagc per volt of amplitude, which the compression of the regenerative pairs sets.
 
 Centre and detector
 -------------------
 
 A step of VREF moves VCM, and so the centre of the oscillation, by 0.55 times the step. The reference arms of the integrators are therefore fed from a filtered and buffered centre (vcmf). VCM passes an rhigh RC filter of 5 us that carries no DC current, and a unity-gain follower with a long-channel NMOS input pair drives the reference arms from it. While the clamps are closed, a switch shorts the filter and another joins vcmf to the string tap, so the wake sees the centre at once and OUTQ, clamped to vcmf, reaches it before release.
 
-The detector holds the crest and the trough of both outputs, with NMOS followers for the crest and PMOS followers in their own wells for the trough, each against its own replica on a VREF tap (VCM + 200 mV and VCM - 200 mV). The error amplifier adds the two differences, so its balance is the peak-to-peak amplitude, and a shift of the centre cancels to the mismatch of the two pairs' weights (centre gain 0.038 at tt on the detector bench). The hold capacitors are bled by a fixed 0.4 uA and by a copy of the regenerative tail, so the droop between peaks stays near 20 mV over the range. The detector shows 92% of a 10% fall of a 2 MHz amplitude over the second cycle after the fall (detector bench).
+The detector holds the crest and the trough of both outputs, with NMOS followers for the crest and PMOS followers in their own wells for the trough, each against its own replica on a VREF tap. Ten detector units stand against a replica of 2.5 units, the ratio at which the conduction offset of a 200 mV sine changes least from -40 to 85 C. The conduction offset and the droop between peaks then read 35 to 40 mV low on each hold, nearly the same at every corner and from 1 to 4 MHz, so the crest replica sits on a tap 0.8 unit (40 mV) below VCM + 200 mV and the trough replica 0.54 unit (27 mV) above VCM - 200 mV. The detector bench reads within -0.8% and +3.2% at every corner from 1 to 4 MHz. The error amplifier adds the two differences, so its balance is the peak-to-peak amplitude, and a shift of the centre cancels to the mismatch of the two pairs' weights (centre gain 0.040 at tt on the detector bench). The hold capacitors are bled by a fixed 0.4 uA and by a copy of the regenerative tail, so the droop between peaks stays near 20 mV over the range. The detector shows 92% of a 10% fall of a 2 MHz amplitude over the second cycle after the fall (detector bench).
 
 Tuning current
 --------------

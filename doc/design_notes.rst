@@ -434,3 +434,55 @@ two units with twice the input current, and a copy unit of the mirror is compare
 While the copy carries less, a kick of about twice ib_tune pulls pg down, then it stays off. The current now
 reaches 10% of final 0.8 to 1.2 us after PD at 0.2 V and 0.2 to 0.4 us at 0.9 V at every corner, and it is
 within 0.01% of final when the clamps open (tuneconv.release_low_pct).
+
+Second harmonic of the tail
+---------------------------
+
+Removing the 22:20 skew of the NMOS output mirror raised THD, because the skew had also been cancelling a second
+even-order term whose sign is opposite in the two OTAs. With a single-ended drive the common source moves by
+about half the input, and the tail's gate-drain capacitance couples it into the tail mirror gate, whose 1:5 ratio
+multiplies it, so the tail current is modulated at the signal frequency. Three attempts failed before the cause
+was found: larger mirrors with PMOS loads at L = 0.5 um and a narrower tail (1.21% at ff_cold), 0.6 to 2.4 pF on
+the mirror gate (the term only moved from 0.89 to 0.82% of output current, since that node is about 19 kOhm at
+2 MHz), and 100 to 700 fF from the signal gate into the common source (it loaded the attenuator and raised THD
+beyond 200 fF). A 150 fF capacitor from the diode of the driven side, which swings against the common source,
+into the mirror gate cancels the coupling (0.91 to 0.10% at ff_cold, 0.14 to 0.27% for 120 to 180 fF).
+
+Offset of the output mirror at ss_cold
+--------------------------------------
+
+Without the skew the standing offset of the output mirror returns as an even-order term of equal sign in both
+OTAs. At 15 uA a thick-oxide diode sits at 0.55 V (ff_hot) to 0.75 V (ss_cold) and a thin-oxide one at 0.20 to
+0.43 V, so no single device holds n3 at the output centre. Widening xn3 and xn4 from 40 to 160 um brought n3
+about 50 mV lower at ss_cold and THD of OUTI there from 1.07 to 0.87% on the schematic. Thin-oxide mirrors
+balanced the offset better but lost the headroom at the full-scale output current. PMOS loads at L = 0.7 um made
+the wake overshoot to 476 mV and last 23 to 26 us, and the frequency search then read 2.00 MHz where the settled
+oscillation ran at 2.16 MHz, so L = 0.35 um is kept.
+
+Integrator headroom at ss_hot
+-----------------------------
+
+With the gates driven from the loaded vatt tap, the integrator stack at ss_hot and the full-scale bound leaves
+the tail 34 mV above its saturation voltage, against the project's 50 mV. At ss_hot the pair needs VGS = 0.57 V
+at 41 uA, and at 17 uA a tuning current the tail falls out of saturation altogether (-19 mV). Wider mirrors and
+longer PMOS loads did not move the margin, a tail ratio of 2.5 with a mirror ratio of 6 or 8 lowered it to 34 and
+-19 mV, and the bound's own slope was held to 1.25 from -40 C to 85 C for the same reason. The row stays listed
+as unmet at ss_hot with these attempts.
+
+Top of the range at ss_hot
+--------------------------
+
+The top of the range at ss_hot stayed short of 4.0 MHz after three recorded attempts on the bound (Full-scale
+bound against temperature): a VGS difference over rppd from a thick-oxide pair, a bound in proportion to ib_tune,
+and the kept follower of tilted density, which gave 3.365 MHz. A fourth attempt took the integrating capacitance
+from 16 to 12 units a node. It gave 4.27 MHz at ss_hot, but 1.10 MHz at VTUNE = 0.2 V at ff_hot, where the
+pedestal rises to 0.69 uA against 0.44 uA at ss_hot, and at ss_hot and 0.2 V the AGC dipped to 150 mV after
+release and settled only 28 us after PD. It was not kept. The row stays listed with its best figure.
+
+Gm row of the drawn cell at the crossed corners
+-----------------------------------------------
+
+The cell's gm row fed both tails with the 2.3 uA that gives 2 MHz at tt. At the new corners that current gave
+64.2 uS at ss_hot and 100.2 uS at ff_cold, outside 65 to 100 uS, although the macro tunes to 2 MHz there with
+4.0 and 1.6 uA. The row now takes at each corner the tuning current that the osc bench of the macro printed at
+2 MHz (itune_ua).

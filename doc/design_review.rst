@@ -229,3 +229,93 @@ The first form of the VREF comparison (no hysteresis, both dividers open at the 
      - low
      - The hysteresis of finding 27, about 110 mV.
      - bias_ok_release
+
+Review of the built macro
+-------------------------
+
+The macro as signed off at tt, ss_cold and ff_hot was read by one reviewer who worked by hand arithmetic, and its
+findings were checked by simulation with the project's own benches at ss, 85 C, 1.08 V (res and cap wcs) and at
+ff, -40 C, 1.32 V (bcs). Those two corners are now locked as ss_hot and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The corners paired slow with cold and fast with hot, where process and temperature cancel in Gm per current. At ss_hot the top of the range gave 3.17 MHz, the settled peaks 161 to 176 mV, and READY came 1.7 us before the amplitude settled at 2 MHz, because the full-scale bound was flat with temperature (11.2 uA) while the Gm it buys falls about 0.8 times from 27 C to 85 C.
+     - high
+     - The bound now rises 1.25 times from -40 C to 85 C. Steeper bounds broke the headroom at ff, 85 C and 1.08 V, so the top of the range at ss_hot remains short of 4.0 MHz (Design notes, Full-scale bound against temperature).
+     - every row at the five locked corners; tune_high and integrator_vds_margin at ss_hot are listed in signoff/pending
+   * - 32
+     - THD rested on a 22:20 skew of the NMOS output mirror, which random mismatch undid (1.09% in one ss_cold sample), and OUTQ gave 1.02% at ff_cold.
+     - high
+     - The skew is gone. The main even-order term was the tail current modulated by the moving common source through the tail's gate-drain capacitance and the 1:5 mirror. A 150 fF capacitor from the driven side's diode into the mirror gate cancels it, and an NMOS mirror of 160/1 brings its diode nearer the output centre.
+     - thd_mismatch (ten ss_cold samples), thd_i and thd_q at ff_cold
+   * - 33
+     - At ss_cold and VTUNE = 0.2 V the tuning current stayed near zero until 7 us after PD, against a release at 4.4 us, because the 0.1 uA pedestal slewed the gate line of 17 mirror units.
+     - medium
+     - Two diode units at twice the current, and a wake kick on the gate line that a copy of the mirror ends at half a pedestal unit. The current is within 0.01% of final at release at every corner.
+     - tuning_current_at_release, tune_low_wake_time, tune_high_wake_time, wake_low rows over ten ss_cold samples
+   * - 34
+     - The headroom bench held the OTA gates at an ideal level, while the four attenuator arms make the vatt tap sag by 14 to 17 mV.
+     - medium
+     - The bench drives the gates from a divider of the string's own resistors loaded by four arms like the cell's, with the outputs held 230 mV beyond the lowest and highest centre that the osc bench measured.
+     - integrator_vds_margin, integrator_vds_margin_low_supply, make crossings
+   * - 35
+     - The model held 3% only near its fit point, and read 4.5 to 11% low at VTUNE = 0.2 V, because its linear range followed a power law of Gm and its transistor reference was taken before the AGC had settled.
+     - medium
+     - The linear range is fitted at six knots of VTUNE, and the bench compares the model with settled 36 us wakes at 0.2 V, near 2 MHz and at 0.9 V.
+     - model_frequency, model_frequency_low, model_frequency_high
+   * - 36
+     - A step of VDDA from 1.2 to 1.3 V at 2 MHz raised the amplitude 5.3% and the frequency 4.4%, and neither figure was stated.
+     - medium
+     - The supply bench steps VDDA by 100 mV once the amplitude has settled, and prints the pushing and the amplitude change. The nanoampere NMOS of the AGC error amplifier, whose copies followed their drain voltage, are the cause that was found.
+     - supply_amplitude, datasheet
+   * - 37
+     - The centres of OUTI and OUTQ differed by up to 48 mV, while the datasheet gave one VCM.
+     - low
+     - The osc bench prints the centre of each output, and the datasheet states both at every corner. The skew that caused most of the offset is gone.
+     - datasheet, from the osc bench
+
+Review of the changes for the five corners
+------------------------------------------
+
+The new bound and wake kick of the tune converter, the integrator OTA without skew and with its neutralising
+capacitors, the level shifter of bias_ok and the proposed changes to the amplitude control were read by one
+reviewer before the macro was signed off with them. The reviewer read the netlists and ran a few block decks of
+seconds each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - ss_hot at VTUNE = 0.9 V. The bound rises 1.25 times from ss_cold (8.42 uA) to ss_hot (10.54 uA), while the full-scale Gm falls to 0.81 times (183 to 148 uS), so the top of the range is near 3.4 MHz, and the tail is 34 mV above its saturation voltage against the 50 mV row. 4 MHz needs about 1.45 times the current. A run with 12 instead of 16 integrating capacitor units gave 4.27 MHz at ss_hot but 1.10 MHz at the bottom of the range at ff_hot, so no capacitance serves both ends with the present pedestal.
+     - high
+     - Not removed. It needs more Gm per current at the top of the range without a deeper stack (a pair of higher W/L with a smaller attenuation, a wider tail), and a pedestal that rises less toward ff_hot.
+     - tune_high and integrator_vds_margin at ss_hot, listed in signoff/pending
+   * - 39
+     - ss_cold at 2 MHz, extracted: THD of OUTI 0.91% nominal, with output centres 560 and 534 mV. The even-order term of equal sign in both OTAs remains, because the thick-oxide mirror diode does not sit at the output centre. The drawn cell also couples OUTQ into itune_i by 1.5 fF in OTA1 only.
+     - medium
+     - Not removed in this revision. A cascode or level-shifted diode that holds the mirror's drain at the output centre, and an itune_i route away from OUTQ.
+     - thd_mismatch over ten ss_cold samples
+   * - 40
+     - The proposed AGC change (doubled error-amplifier tails, halved zero resistor) at ss_hot and VTUNE = 0.2 V: the envelope dips to 169 mV after release and was still rising at the end of the run, so the wake grew from 19 to 23 us and READY came 4 us before settling.
+     - medium
+     - The dip must be removed rather than its recovery sped up, for example by a preset of the AGC integrator that follows the corner, and the zero kept at a third of the crossover or below at the bottom of the range.
+     - ready_after_settling_low, tune_low_wake_time and tune_low_settled at ss_hot
+   * - 41
+     - The settled amplitude was taken as the mean of the last window with no check of its slope, so a rising envelope passed. The old design at ss_hot and 0.2 V printed a wake of 9.5 us and READY 9.7 us after settling while the envelope still rose 1.6 mV/us at 34 us.
+     - medium
+     - The osc and tune benches print the drift of the mean cycle peak over the last 5 us against the 5 us before, and rows hold it within 1%.
+     - amplitude_settled, tune_low_settled, tune_high_settled

@@ -93,8 +93,9 @@ the frequency of OUTI from 26 to 36 us, after the AGC has settled. Where that is
 (half the window of the function row), it takes one step along the model's slope and runs the transistors
 again. It then wakes the transistors the same way at VTUNE = 0.2 V and 0.9 V. The model runs at the three
 VTUNE values for 60 us, and model.f_err_pct, f_err_low_pct and f_err_high_pct are the model's frequencies
-from 45 to 60 us against the transistors'. The model's frequencies at the ends also serve the rows
-model_tune_low and model_tune_high.
+from 45 to 60 us against the transistors'. The model_range bench fits the model in the same way and runs it at
+the ends of the range alone, without transistor wakes, for the rows model_tune_low and model_tune_high. The
+planted fault on the converter's limit then reruns only that short bench.
 
 The frequency of the model at 2 MHz is g\ :sub:`m` cos φ / (2π C) with g\ :sub:`m` lowered by the
 describing function of the tanh at the settled amplitude. The small-signal g\ :sub:`m` alone reads about 3%

@@ -100,3 +100,33 @@ def test_deck_steps_the_supply(tmp_path, monkeypatch):
     text = osc.deck(tmp_path, 0.5, "90u", 260, False, supply=(50, 1, -0.1)).read_text()
     assert "vdda vdda 0 pwl(0 {vdd} 50u {vdd} 51u {vdd-0.100})" in text
     assert "\nvdda vdda 0 {vdd}\n" not in text
+
+
+def test_a_wake_near_2mhz_needs_no_search(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    wakes = []
+
+    def wake(vtune):
+        wakes.append(vtune)
+        return {"f_mhz": 2.0 + 10.0 * (vtune - osc.CORNER_STARTS["tt"]) + 0.005}
+
+    monkeypatch.setattr(osc, "simulate", lambda *args, **kwargs: pytest.fail("no search expected"))
+    osc.near_2mhz(tmp_path, wake, lambda figures: figures["f_mhz"])
+    assert wakes == [osc.CORNER_STARTS["tt"]]
+    assert "vtune_v = " in capsys.readouterr().out
+
+
+def test_a_wake_off_2mhz_searches_from_its_own_frequency(tmp_path, monkeypatch, capsys):
+    # a curve of 12 MHz/V through 2 MHz at 0.53 V, so the start point of tt gives about 1.40 MHz
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    curve = lambda vtune: 2.0 + 12.0 * (vtune - 0.53)
+    wakes, searches = [], []
+
+    def fake(folder, vtune, stop, cycles, searching=False):
+        searches.append(vtune)
+        return curve(vtune)
+
+    monkeypatch.setattr(osc, "simulate", fake)
+    osc.near_2mhz(tmp_path, lambda vtune: wakes.append(vtune) or {"f_mhz": curve(vtune)}, lambda figures: figures["f_mhz"])
+    assert len(wakes) == 2 and wakes[-1] == pytest.approx(0.53, abs=2e-3)
+    assert searches and searches[0] != osc.CORNER_STARTS["tt"]

@@ -560,3 +560,10 @@ def test_tune_shows_a_rising_envelope(tmp_path, capsys):
     assert code == 0, err
     # 0.2% a microsecond, 5 us apart, about 1.0% less the growth already in the earlier window
     assert figures(out)["amp_drift_pct"] == pytest.approx(100 * (1.035 / 1.025 - 1), abs=0.1)
+
+
+def test_tune_drift_at_the_bottom_of_the_range(tmp_path, capsys):
+    path = write(tmp_path / "run.dat", tune_columns(0.39e6, 0.2, 0.2, stop=50e-6))
+    code, out, err = run(capsys, ["tune", str(path)])
+    assert code == 0, err
+    assert abs(figures(out)["amp_drift_pct"]) < 0.1

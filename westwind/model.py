@@ -424,10 +424,18 @@ def agreement(folder):
     })
 
 
+def tuning_range(folder):
+    parameters = characterise(folder)
+    detector_gains(folder, parameters)
+    (low, _), (high, _) = run_model(folder, parameters, list(TUNE_ENDS))
+    post.emit({"f_low_mhz": low, "f_high_mhz": high})
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        print("usage: python3 -m westwind.model", file=sys.stderr)
+    runs = {(): agreement, ("range",): tuning_range}
+    if tuple(argv) not in runs:
+        print("usage: python3 -m westwind.model [range]", file=sys.stderr)
         return 2
     try:
         folder = Path(osc.environment("SIGNOFF_DIR"))
@@ -435,7 +443,7 @@ def main(argv=None):
         osdi = compile_model(folder)
         with (folder / ".spiceinit").open("a") as stream:
             stream.write(f"osdi {osdi}\n")
-        agreement(folder)
+        runs[tuple(argv)](folder)
     except (ModelError, osc.BenchError, post.PostError, measure.MeasureError, subprocess.TimeoutExpired,
             OSError, ValueError, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -17,14 +17,15 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 TARGET_MHZ = 2.0
 VTUNE_START = 0.48
 # where earlier sign-off runs found 2 MHz; the search still ends within CLOSE_ENOUGH wherever it starts
-CORNER_STARTS = {"tt": 0.478, "ss_cold": 0.597, "ff_hot": 0.365, "ss_hot": 0.549, "ff_cold": 0.442}
+CORNER_STARTS = {"tt": 0.4799, "ss_cold": 0.5908, "ff_hot": 0.3726, "ss_hot": 0.5523, "ff_cold": 0.442}
 VTUNE_RANGE = (0.2, 0.9)
 SLOPE_START = 14.0
 SEARCH_RUNS = 3
 SEARCH_STOP = "19u"
 SEARCH_CYCLES = 70
 FINAL_CYCLES = 260
-CLOSE_ENOUGH = 0.005
+# a fifth of the window of the function row
+CLOSE_ENOUGH = 0.01
 TUNE_ENDS = (("low", 0.2), ("high", 0.9))
 TUNE_STOP = "50u"
 MINUTES = 20
@@ -135,9 +136,12 @@ def start_point():
     return CORNER_STARTS.get(os.environ.get("SIGNOFF_CORNER", ""), VTUNE_START)
 
 
-def search(folder):
+def search(folder, first=None):
     vtune, slope = start_point(), SLOPE_START
     last = None
+    if first:
+        last = first
+        vtune = min(max(first[0] + (TARGET_MHZ - first[1]) / slope, VTUNE_RANGE[0]), VTUNE_RANGE[1])
     for _ in range(SEARCH_RUNS):
         # the clock runs only until the clamps open, which is all that frequency needs
         frequency = simulate(folder, vtune, SEARCH_STOP, SEARCH_CYCLES, searching=True)
@@ -151,24 +155,39 @@ def search(folder):
     return vtune
 
 
-def wake_at_2mhz(folder):
-    vtune = search(folder)
-    simulate(folder, vtune, "46u", FINAL_CYCLES)
-    figures = post.osc_figures(post.read_waveforms(folder / "osc.dat"), 1e-6)
+def near_2mhz(folder, wake, frequency_of):
+    """The wake at the corner's start point, and again after a search only where it missed 2 MHz."""
+    vtune = start_point()
+    figures = wake(vtune)
+    frequency = frequency_of(figures)
+    print(f"wake: vtune {vtune:.4f} V gives {frequency:.4f} MHz", file=sys.stderr)
+    if abs(frequency / TARGET_MHZ - 1) >= CLOSE_ENOUGH:
+        vtune = search(folder, first=(vtune, frequency))
+        figures = wake(vtune)
     figures["vtune_v"] = vtune
     post.emit(figures)
+
+
+def wake_at_2mhz(folder):
+    def wake(vtune):
+        simulate(folder, vtune, "46u", FINAL_CYCLES)
+        return post.osc_figures(post.read_waveforms(folder / "osc.dat"), 1e-6)
+
+    near_2mhz(folder, wake, lambda figures: figures["f_mhz"])
 
 
 def supply_step(folder):
-    vtune = search(folder)
     vdd = float(environment("SIGNOFF_VDD"))
     change = SUPPLY_STEP if vdd + SUPPLY_STEP <= SUPPLY_HIGHEST + 1e-6 else -SUPPLY_STEP
-    simulate(folder, vtune, SUPPLY_STOP, FINAL_CYCLES, supply=(SUPPLY_AT_US, SUPPLY_RAMP_US, change))
-    table = post.read_waveforms(folder / "osc.dat")
-    figures = post.supply_figures(table, SUPPLY_AT_US * 1e-6, SUPPLY_WINDOW_US * 1e-6, change)
-    figures["vtune_v"] = vtune
-    figures["step_mv"] = change * 1e3
-    post.emit(figures)
+
+    def wake(vtune):
+        simulate(folder, vtune, SUPPLY_STOP, FINAL_CYCLES, supply=(SUPPLY_AT_US, SUPPLY_RAMP_US, change))
+        table = post.read_waveforms(folder / "osc.dat")
+        figures = post.supply_figures(table, SUPPLY_AT_US * 1e-6, SUPPLY_WINDOW_US * 1e-6, change)
+        figures["step_mv"] = change * 1e3
+        return figures
+
+    near_2mhz(folder, wake, lambda figures: figures["f_before_mhz"])
 
 
 def wake_at_low(folder):

@@ -24,6 +24,7 @@ TUNE_WINDOW = 10 * US
 FINAL_WINDOW = 5 * US
 # the settled amplitude is judged against the same length just before it, so a moving envelope shows
 DRIFT_WINDOW = 5 * US
+DRIFT_CYCLES = 4
 WAKE_BAND = 0.1
 PD_RELEASE = 1 * US
 
@@ -77,6 +78,14 @@ def default_path(bench):
     return Path(folder) / f"{bench}.dat"
 
 
+def drift(times, peaks, stop):
+    """Drift of the envelope at the end of a run, over 5 us or four cycles, whichever is longer."""
+    if times.size < 2:
+        raise PostError("too few cycles to judge the drift of the envelope")
+    length = max(DRIFT_WINDOW, DRIFT_CYCLES * float(np.median(np.diff(times))))
+    return measure.envelope_drift(times, peaks, stop, length)
+
+
 def osc_figures(table, start):
     time = column(table, "time")
     outputs = {"i": column(table, "v(outi)"), "q": column(table, "v(outq)")}
@@ -103,7 +112,7 @@ def osc_figures(table, start):
         figures[f"centre_{name}_mv"] = measure.cycle_mean(time, outputs[name], own_edges) / MV
     figures["amp_min_mv"] = min(np.min(final[name]) for name in outputs) / MV
     figures["amp_max_mv"] = max(np.max(final[name]) for name in outputs) / MV
-    figures["amp_drift_pct"] = max((measure.envelope_drift(*peaks[name], stop, DRIFT_WINDOW) for name in outputs), key=abs)
+    figures["amp_drift_pct"] = max((drift(*peaks[name], stop) for name in outputs), key=abs)
 
     # spectrum and quadrature
     for name, signal in outputs.items():
@@ -234,8 +243,8 @@ def tune_figures(table, prefix):
         figures[f"amp{tag}_{name}_mv"] = np.mean(peaks[name][1]) / MV
     figures[f"amp{tag}_min_mv"] = min(np.min(peak) for _, peak in peaks.values()) / MV
     figures[f"amp{tag}_max_mv"] = max(np.max(peak) for _, peak in peaks.values()) / MV
-    figures[f"amp_drift{tag}_pct"] = max((measure.envelope_drift(*peak, stop, DRIFT_WINDOW) for peak in peaks.values()),
-                                        key=abs)
+    whole = {name: measure.cycle_peaks(time, signal, hysteresis=NOISE_BAND) for name, signal in outputs.items()}
+    figures[f"amp_drift{tag}_pct"] = max((drift(times, peak, stop) for times, peak in whole.values()), key=abs)
     try:
         figures[f"f{tag}_mhz"] = measure.frequency_above(time, outputs["i"], MIN_PEAK, start, stop, NOISE_BAND) / MHZ
     except measure.MeasureError as error:
