@@ -31,7 +31,9 @@ Tuning current
 
 The converter turns VTUNE into the tuning current of each integrator tail (itune_i, itune_q) and an equal current for each regenerative tail (iregen_i, iregen_q). A pedestal of one twentieth of the constant-gm reference keeps the oscillation alive at the bottom of the range, where it gives 0.40 uA at tt. Above it a degenerated NMOS leg adds current in proportion to VTUNE less its threshold.
 
-The full-scale current is bounded without the spread of the constant-gm reference, whose current is 1.3 to 1.4 times typical at ff_hot. The leg passes through a thick-oxide limiting device whose replica carries a current set by VREF across an rppd resistor, so the bound spreads about as rppd does (about 10%). The bound is 11.2 uA at tt, and the current at VTUNE = 1.2 V is at most 1.15 times that at 0.9 V at every corner.
+The full-scale current is bounded without the full spread of the constant-gm reference, whose current is 1.3 to 1.4 times typical at ff_hot. The leg passes through ten thick-oxide limiting units whose replica of two units carries a current set by a follower across an rppd resistor. The follower's input device runs at an eighth of the density of its diode, so the resistor carries a tap of VREF plus a difference of VGS that rises with temperature, and the bound rises about 1.25 times from -40 C to 85 C (8.4 uA at ss_cold, 11.2 uA at tt, 10.5 uA at ss_hot, 14.2 uA at ff_hot, integ bench on the schematic). That slope is what the integrators' headroom at ff, 85 C and 1.08 V allows, and it leaves the top of the range at ss_hot short (Design notes, Top of the range at ss_hot). The current at VTUNE = 1.2 V is at most 1.15 times that at 0.9 V at every corner.
+
+At wake the gate line of the output mirrors would slew from VDDA at the pedestal's current, so a copy unit of the mirror is compared with half a pedestal unit, and while it carries less a kick of about twice ib_tune pulls the line down. The tuning current is within 0.01% of final when the clamps open, 4.4 us after PD falls, at every corner (tuneconv bench).
 
 .. list-table::
    :header-rows: 1
@@ -139,10 +141,14 @@ The integrators cell is drawn by layout/integrators.py, a KLayout script that pl
 
 The extracted coupling from OUTI to OUTQ is 3.0 fF, from OUTQ to the I attenuator node 0.38 fF and from OUTI to the Q node 0.84 fF. The wiring adds 55 to 62 fF to each attenuator node, about 4% of the capacitive arm to ground, so R2 (250 um of rhigh) gives R1 C1 within about 7% of R2 C2 with the gate loads counted. The mismatch sets only a pole and zero near 150 kHz, far below the oscillation. Every macro bench simulates the extracted cell, with the fingers of each transistor merged into one device, and the estimated wire loads of the nets that leave the cell follow its ports on the left edge.
 
+The sizes of regenerative_pair, tune_converter and bias_reference are frozen at this revision for their layout.
+Only the integrators cell is drawn so far, and the other blocks are simulated from their schematics with junction
+areas and estimated wire loads.
+
 Sequencer
 ---------
 
-wake_sequencer runs on the 10 MHz CLK in the VDDD domain. PD, or bias_ok low, resets it asynchronously, and a two-stage synchroniser releases the reset on CLK. A second two-stage synchroniser brings in bias_ok. The sequencer holds clamp high until bias_ok has been high for 40 cycles behind the synchroniser, then drops it, and asserts READY 150 cycles later. The clamp that reaches the analog blocks is the OR of this output and the power-down (see Supplies). In the macro benches the sequencer runs in Icarus through d_cosim.
+wake_sequencer runs on the 10 MHz CLK in the VDDD domain. PD, or bias_ok low, resets it asynchronously, and a two-stage synchroniser releases the reset on CLK. A second two-stage synchroniser brings in bias_ok, which reaches the VDDD domain through its own level shifter, run from VDDD with its supplies swapped, whose supply-absent state holds it low while VDDA is missing. The sequencer holds clamp high until bias_ok has been high for 40 cycles behind the synchroniser, then drops it, and asserts READY 150 cycles later. The clamp that reaches the analog blocks is the OR of this output and the power-down (see Supplies). In the macro benches the sequencer runs in Icarus through d_cosim.
 
 .. list-table::
    :header-rows: 1

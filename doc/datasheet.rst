@@ -103,83 +103,108 @@ Operating conditions
      - needed from PD release until READY
 
 The sequencer holds clamp until bias_ok has been high for 40 clock cycles behind its synchronisers, and asserts
-READY 150 cycles later. CLK may stop once READY is high. The sequencer then holds its state, and PD or a loss of
+READY 150 cycles later. READY covers the wake alone. It stays high through a change of VTUNE or VREF while
+awake, although a full-range step of VTUNE lowers the cycle peak for a few microseconds (vtune_step bench), so a
+system that steps VTUNE must wait the settling time of that bench itself. The macro wakes only once VDDA exceeds
+about 1.016 VREF (bias_ok_supply), and while awake it draws its VREF current from the reference into its
+resistor strings and dividers (the osc bench prints it as iref_ua, in the table of bench figures below). CLK may stop once READY is high. The sequencer then holds its state, and PD or a loss of
 bias_ok (VDDA below about 0.9 V) clamps the oscillator and clears READY asynchronously. A new wake needs CLK
 again. The osc bench stops CLK 6 us after READY is due and measures the oscillator with the clock stopped.
 
 Electrical characteristics
 --------------------------
 
-Every figure below is from the sign-off run of signoff/westwind.toml named in the README, at the three corners
-of the locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, res and cap wcs) and ff_hot (ff, 1.32 V,
-85 C, res and cap bcs). The source column says whether a figure comes from the macro with the drawn
-integrators extracted (every other block from its schematic), from a block bench on the schematic, or from the
-model. The mismatch row is the spread of ten fixed-seed samples at ss_cold. A row that names one corner only
-(supply and power-down current, the low-supply margin) is judged there alone.
+Every figure below is from the sign-off run of signoff/westwind.toml named in the README, at the five corners
+of the locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, res and cap wcs), ff_hot (ff, 1.32 V,
+85 C, res and cap bcs), ss_hot (ss, 1.08 V, 85 C, wcs) and ff_cold (ff, 1.32 V, -40 C, bcs). The source column
+says whether a figure comes from the macro with the drawn integrators extracted (every other block from its
+schematic), from a block bench on the schematic, or from the model. The mismatch rows are the spread of ten
+fixed-seed samples at ss_cold. A row that names fewer corners (supply and power-down current, the low-supply
+margin) is judged there alone.
 
 .. characteristics written by make datasheet from here
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 18 12 12 12 10
+   :widths: 32 16 10 10 10 10 10 8
 
    * - Characteristic
      - Limit
      - tt
      - ss_cold
      - ff_hot
+     - ss_hot
+     - ff_cold
      - Source
    * - Frequency at the VTUNE searched for 2 MHz
      - 1.9 to 2.1 MHz
-     - 1.998
-     - 1.979
-     - 2.004
+     - 2.000
+     - 1.993
+     - 2.003
+     - 1.989
+     - 2.008
      - extracted
    * - Frequency at VTUNE = 0.2 V
      - at most 1.0 MHz
-     - 0.580
-     - 0.394
-     - 0.858
+     - 0.554
+     - 0.369
+     - 0.819
+     - 0.462
+     - 0.663
      - extracted
    * - Frequency at VTUNE = 0.9 V
      - at least 4.0 MHz
-     - 4.628
-     - 4.434
-     - 4.739
+     - 4.408
+     - 4.002
+     - 4.705
+     - 3.255
+     - 6.116
      - extracted
    * - Peak of OUTI, OUTQ about VCM
      - 170 to 230 mV
-     - 194.5, 194.7
-     - 192.3, 192.5
-     - 195.4, 195.8
+     - 201.2, 201.4
+     - 197.0, 197.2
+     - 202.6, 202.9
+     - 198.9, 199.0
+     - 201.3, 201.6
      - extracted
    * - Lowest to highest cycle peak, ten mismatch samples
      - 160 to 240 mV
      - 
-     - 181.6 to 207.1
+     - 190.5 to 204.0
+     - 
+     - 
      - 
      - extracted
    * - THD of OUTI, OUTQ
      - at most 1 %
-     - 0.21, 0.39
-     - 0.75, 0.58
-     - 0.20, 0.47
+     - 0.32, 0.34
+     - 0.93, 0.67
+     - 0.17, 0.28
+     - 0.41, 0.29
+     - 0.58, 0.71
      - extracted
    * - I/Q phase error
      - within 3 deg
-     - -0.75
+     - -0.72
+     - -0.67
+     - -0.81
      - -0.70
-     - -0.84
+     - -0.75
      - extracted
    * - Wake time from PD low, sequencer included
      - at most 30 us
-     - 8.9
-     - 10.4
      - 5.8
+     - 7.0
+     - 6.4
+     - 8.0
+     - 9.0
      - extracted
    * - VDDA current at 2 MHz
      - at most 500 uA
-     - 146.9
+     - 158.9
+     - 
+     - 
      - 
      - 
      - extracted
@@ -187,95 +212,127 @@ model. The mismatch row is the spread of ten fixed-seed samples at ss_cold. A ro
      - at most 250 nA
      - 
      - 
-     - 173.3
+     - 178.0
+     - 
+     - 
      - extracted
    * - The same with VDDD at 1.08 V, with VDDD absent
      - at most 250 nA
      - 
      - 
-     - 175.7, 175.9
+     - 180.4, 180.6
+     - 
+     - 
      - extracted
    * - AGC overshoot after a 10 % VREF step, near 2 MHz
      - at most 25 %
-     - 4.1
-     - 6.4
-     - 4.3
+     - 20.5
+     - 1.6
+     - 18.8
+     - 3.9
+     - 38.5
      - extracted
    * - The same at VTUNE = 0.2 V, 0.9 V
      - at most 25 %
-     - 0.4, 1.8
-     - 5.6, 6.3
-     - 3.3, 0.4
+     - 0.0, 0.9
+     - 2.4, 2.9
+     - 9.4, 2.4
+     - 0.6, 4.5
+     - 0.1, 41.5
      - extracted
    * - Settled peak at VTUNE = 0.2 V, least to most
      - 170 to 230 mV
-     - 199.6 to 203.7
-     - 177.3 to 181.7
-     - 207.5 to 208.8
+     - 209.9 to 210.7
+     - 207.8 to 208.5
+     - 210.7 to 211.3
+     - 209.0 to 209.6
+     - 210.3 to 211.1
      - extracted
    * - Settled peak at VTUNE = 0.9 V, least to most
      - 170 to 230 mV
-     - 190.9 to 192.5
-     - 185.6 to 188.0
-     - 188.7 to 190.2
+     - 197.2 to 197.3
+     - 188.7 to 188.9
+     - 200.3 to 200.3
+     - 194.1 to 195.1
+     - 197.9 to 198.1
      - extracted
    * - Lowest cycle peak after a VTUNE step up, down
      - at least 100 mV
-     - 159.3, 205.3
-     - 150.0, 179.3
-     - 131.7, 208.2
+     - 120.2, 179.6
+     - 146.1, 175.1
+     - 99.1, 207.5
+     - 99.5, 215.2
+     - 150.0, 210.4
      - extracted
    * - Settling within 10 % after the step up, down
      - at most 30 us
-     - 1.5, 0.6
-     - 1.6, 0.5
-     - 5.5, 9.7
+     - 3.7, 9.4
+     - 1.5, 2.6
+     - 5.5, 10.1
+     - 9.4, 12.7
+     - 2.3, 0.8
      - extracted
    * - READY after settling, near 2 MHz, at 0.2 V, at 0.9 V
      - at least 0 us
-     - 10.3, 12.4, 12.3
-     - 8.9, 2.3, 11.3
-     - 13.3, 12.3, 12.6
+     - 13.4, 6.8, 13.3
+     - 12.3, 11.5, 10.9
+     - 12.8, 6.1, 13.6
+     - 11.3, 11.9, 5.4
+     - 10.2, 7.9, 12.5
      - extracted
    * - Supplies ramped from zero, READY after settling, wake from the second ramp
      - at least 0 us, at most 30 us
-     - 11.0, -1.9
-     - 9.2, -0.1
-     - 11.8, -2.7
+     - 12.7, -3.6
+     - 13.1, -0.7
+     - 13.3, -4.2
+     - 11.2, 1.2
+     - 10.2, -1.1
      - extracted
    * - VREF before VDDA: VDDA on 1 MOhm (mV), VREF current (uA)
      - at most 100 mV, 1 uA
      - 0.32, 0.0011
-     - 0.017, 1.6e-05
+     - 0.022, 1.6e-05
      - 1.3, 0.052
+     - 0.9, 0.0023
+     - 0.098, 0.00029
      - extracted
    * - Reference start-up
      - at most 3 us
      - 0.31
      - 0.33
      - 0.29
+     - 0.35
+     - 0.27
      - schematic
    * - VDDA at which the macro may wake, and falls back
      - 0.95 to 1.05 V, 0.8 to 0.98 V
      - 1.016, 0.905
      - 1.014, 0.899
      - 1.019, 0.912
+     - 1.018, 0.911
+     - 1.015, 0.901
      - schematic
    * - Integrator VDS margin at full scale
      - at least 50 mV
-     - 90.3
-     - 73.3
-     - 83.0, 68.8
+     - 82.0
+     - 76.0
+     - 57.9, 65.0
+     - 33.8
+     - 135.2, 95.1
      - schematic
    * - Detector error at 2, 1 and 4 MHz
      - within 5 %
-     - -1.8, -0.0, -3.1
-     - -1.9, -1.0, -3.4
-     - -0.5, 2.7, -2.2
+     - 0.0, 1.3, 0.1
+     - -0.5, -0.0, -0.1
+     - 0.6, 3.2, 0.1
+     - -0.7, 0.2, -0.8
+     - 0.6, 2.3, 0.9
      - schematic
    * - Sequencer testbench failures, unknown outputs after reset
      - 0, 0
      - 0, 0
+     - 
+     - 
      - 
      - 
      - Icarus
@@ -284,21 +341,167 @@ model. The mismatch row is the spread of ten fixed-seed samples at ss_cold. A ro
      - 0, 0.384, 0.132
      - 
      - 
+     - 
+     - 
      - routed layout
+   * - Worst THD of either output, ten mismatch samples
+     - at most 1 %
+     - 
+     - 0.66 to 1.20
+     - 
+     - 
+     - 
+     - extracted
+   * - Settled peak at VTUNE = 0.2 V, ten mismatch samples
+     - 160 to 240 mV
+     - 
+     - 196.8 to 215.6
+     - 
+     - 
+     - 
+     - extracted
+   * - READY after settling at VTUNE = 0.2 V, ten mismatch samples
+     - at least 0 us
+     - 
+     - 9.3 to 11.7
+     - 
+     - 
+     - 
+     - extracted
+   * - Wake time at VTUNE = 0.2 V, 0.9 V
+     - at most 30 us
+     - 12.5, 5.9
+     - 7.7, 8.4
+     - 13.1, 5.5
+     - 7.4, 13.9
+     - 11.3, 6.7
+     - extracted
+   * - Tuning current when the clamps open against settled, VTUNE = 0.2 V
+     - within 10 %
+     - +0.000
+     - +0.002
+     - +0.000
+     - +0.001
+     - +0.000
+     - schematic
+   * - Envelope drift over the last 5 us, near 2 MHz, at 0.2 V, at 0.9 V
+     - within 1 %
+     - -0.03, -0.08, +0.01
+     - -0.01, -0.02, +0.07
+     - -0.00, -0.01, +0.00
+     - +0.18, +0.02, +0.26
+     - -0.03, -0.04, -0.01
+     - extracted
+   * - Settled amplitude change after a 100 mV VDDA step
+     - within 2 %
+     - -0.02
+     - +0.41
+     - -0.01
+     - +0.43
+     - +0.03
+     - extracted
    * - Model against transistors at 2 MHz
      - within 3 %
-     - -1.16
-     - -1.85
-     - -0.82
+     - -1.05
+     - -1.42
+     - -0.99
+     - -0.17
+     - -2.67
+     - model
+   * - Model against transistors at VTUNE = 0.2 V, 0.9 V
+     - within 3 %
+     - -2.96, -0.48
+     - -3.98, -1.07
+     - -3.21, -0.64
+     - -2.67, -0.55
+     - -4.45, -2.03
      - model
    * - Model frequency at VTUNE = 0.2 V, 0.9 V
      - at most 1.0, at least 4.0 MHz
-     - 0.554, 4.614
-     - 0.351, 4.339
-     - 0.830, 4.748
+     - 0.537, 4.387
+     - 0.354, 3.960
+     - 0.793, 4.675
+     - 0.450, 3.238
+     - 0.633, 5.992
      - model
 
 .. end of the characteristics written by make datasheet
+
+The benches also print figures that no row judges. The centre of each output is its mean over the settled
+cycles at 2 MHz, and the supply figures come from a step of VDDA by 100 mV (up, or down from 1.32 V) once the
+amplitude has settled at 2 MHz, compared over 8 us before the step and the last 8 us of the run, 39 us after it.
+
+.. bench figures written by make datasheet from here
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot
+     - ff_cold
+   * - Centre of OUTI at 2 MHz (mV)
+     - 551.5
+     - 559.9
+     - 546.4
+     - 549.9
+     - 554.1
+   * - Centre of OUTQ at 2 MHz (mV)
+     - 545.0
+     - 533.6
+     - 555.1
+     - 537.5
+     - 550.3
+   * - VDDA current at 2 MHz (uA)
+     - 158.9
+     - 133.3
+     - 185.5
+     - 227.5
+     - 109.1
+   * - VREF current while awake (uA)
+     - 30.7
+     - 27.6
+     - 34.8
+     - 27.5
+     - 34.6
+   * - Tuning current of one integrator at 2 MHz (uA)
+     - 2.6
+     - 2.4
+     - 2.7
+     - 4.0
+     - 1.6
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot
+     - ff_cold
+   * - VDDA step (mV)
+     - 100.0
+     - 100.0
+     - -100.0
+     - 100.0
+     - -100.0
+   * - Frequency pushing at 2 MHz (%/V)
+     - 46.0
+     - 69.9
+     - 36.3
+     - 49.1
+     - 52.2
+   * - Settled amplitude change (%)
+     - -0.0
+     - 0.4
+     - -0.0
+     - 0.4
+     - 0.0
+
+.. end of the bench figures written by make datasheet
 
 The sequencer passes its testbench around a model of the analog side with no failure and no unknown output
 after reset (Icarus), and the stock OpenROAD flow routes it with no violation and positive slack at the slow
@@ -364,6 +567,7 @@ Model
 
 A continuous-time Verilog-A model (model/westwind_iq.va) follows the quadrature equations with the integrator
 Gm against VTUNE, the OTAs' excess phase, the regenerative conductance against vagc, the detector gain and the
-AGC integrator. The model bench fits it at each corner from block simulations and holds it to the transistors
-at 2 MHz (model_frequency, within 3%). doc/model.rst gives its equations, its fitted parameters and its
+AGC integrator. The model bench fits it at each corner from block simulations and holds it to settled
+transistor wakes near 2 MHz and at VTUNE = 0.2 V and 0.9 V (model_frequency, model_frequency_low and
+model_frequency_high, within 3%). doc/model.rst gives its equations, its fitted parameters and its
 tuning curve and spectrum.

@@ -486,3 +486,77 @@ The cell's gm row fed both tails with the 2.3 uA that gives 2 MHz at tt. At the 
 64.2 uS at ss_hot and 100.2 uS at ff_cold, outside 65 to 100 uS, although the macro tunes to 2 MHz there with
 4.0 and 1.6 uA. The row now takes at each corner the tuning current that the osc bench of the macro printed at
 2 MHz (itune_ua).
+
+Amplitude against the supply
+----------------------------
+
+A step of VDDA by 100 mV at 2 MHz moved the settled amplitude by 1.2 to 5.3%. The balance of the AGC error
+amplifier rested on the copy errors of its mirrors at a few nanoamperes, and a thin-oxide NMOS there changes its
+current by 11 to 60% for 0.3 V of drain voltage even at L = 16 um, while a thin-oxide PMOS changes by under 1%.
+The drains of the fold mirrors and of the trough pair stand at ex and vagc, whose difference follows VDDA. Every
+NMOS that carries error current is now thick oxide at L = 4 um (under 1% for the same step), the load is a long
+PMOS, and the holds on nanoampere nodes are thick oxide, because a thin-oxide hold leaks 0.4 to 1.1 nA at ff,
+85 C. Copies of the osc deck with the step then gave 0.2% or less at tt, ss_hot, ss_cold and ff_hot.
+
+Detector against temperature
+----------------------------
+
+With ten detector units against one replica unit, the conduction offset of a 200 mV sine moved about 16 mV on
+each hold from -40 to 85 C, so the amplitude settled about 8% low at the hot corners (175.8 mV at ss_hot and
+2 MHz, and the detector bench read -8.0, -6.6 and -9.3% at 2, 1 and 4 MHz there). Against a replica of 2.5
+units the offset is nearly independent of temperature and frequency, and reads 35 to 40 mV low on each hold.
+The crest replica therefore sits on a new tap 0.8 unit below the clamp level (vcrest, with its own decoupling),
+and the trough replica tap moved 0.54 unit up. The detector bench now reads within -0.8% and +3.2% at the five
+corners from 1 to 4 MHz.
+
+Wake dip at ss_hot
+------------------
+
+At ss_hot the settled vagc sits 25 to 29 mV above its reference, against 14 to 20 mV at the other corners, so the
+18 mV preset let the envelope dip to about 170 mV after release, and its last few percent settled with a time
+constant near 15 us, after READY. The preset is now 21.6 mV, the error-amplifier tails are 20 nA each and the
+zero resistor is 375 kOhm (zero near 28 kHz). Tails of 20 nA with 500 kOhm gave 26% overshoot on a VREF step at
+tt, and 20 nA with 250 kOhm left the wake at ss_hot and 0.2 V ringing with READY about 4 us early.
+
+Sign-off run time at five corners
+---------------------------------
+
+With five corners and the supply, low-VTUNE mismatch and model comparisons added, a whole sign-off run on a copy
+of the project was past 45 minutes before its new benches had started, because every run was about three times
+slower than alone with eight to ten simulations sharing the cores. Two costs were removed. The osc and supply
+benches now make their first wake at the VTUNE where earlier runs found 2 MHz at that corner, and search only
+when that wake lands more than 1% away, instead of making up to three search runs of 19 us before every wake.
+The model's tuning range for the rows model_tune_low and model_tune_high is a bench of its own that fits and runs
+the model without transistor wakes, so the planted fault on the converter's limit no longer reruns the
+transistor comparisons at every corner.
+
+AGC overshoot at ff_cold
+------------------------
+
+The error amplifier's tails rose from 6.25 to 20 nA and its zero resistor fell from 500 to 375 kOhm so that the
+wake at ss_hot settles before READY. The clean-clone sign-off run then gave 38.5% overshoot on the 10% step of
+VREF at ff_cold near 2 MHz and 41.5% at ff_cold and VTUNE = 0.9 V, against 25%, while the other corners stay
+between 1.6 and 20.5% (20.5% at tt, 18.8% at ff_hot). The loop's crossover grew with the error transconductance
+while its zero moved up less, and at ff_cold the regeneration per volt of steering is largest. No attempt on it
+is recorded yet, and agc_stability and agc_stability_high stay listed in signoff/pending with these figures.
+Keeping the zero a third of the crossover or less at ff_cold, and the settling at ss_hot, needs the preset of
+the AGC integrator to follow the corner rather than a faster loop (design review finding 40).
+
+Dip after a VTUNE step
+----------------------
+
+After the 100 ns step of VTUNE from 0.2 to 0.9 V the lowest cycle peak is 99.1 mV at ff_hot and 99.5 mV at
+ss_hot, against 100 mV (120 mV at tt, 146 to 150 mV at the cold corners), while the settling stays within
+9.5 us. The settled steering difference moved up with the new detector replica and preset, so the step leaves
+the loop further from its new balance at the hot corners. No attempt on it is recorded yet, and the row stays
+listed.
+
+Model at the bottom of the range
+--------------------------------
+
+With the linear range fitted at six knots, the model holds the transistors within 2.1% at 0.9 V and 2.7% near
+2 MHz at every corner, but reads 2.7 to 4.4% low at VTUNE = 0.2 V (-4.4% at ff_cold, -4.0% at ss_cold, -3.2% at
+ff_hot, -3.0% at tt). At the pedestal the describing function of the DC large-signal curve at 200 mV compresses
+the small-signal Gm by about 20% (0.81 at ss_cold), and the running transistors oscillate faster than that
+predicts, although they settle at about 210 mV there, above the 200 mV the model uses. The cause is not found,
+and the row model_frequency_low stays listed.

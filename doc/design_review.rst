@@ -274,7 +274,7 @@ ff, -40 C, 1.32 V (bcs). Those two corners are now locked as ss_hot and ff_cold.
    * - 36
      - A step of VDDA from 1.2 to 1.3 V at 2 MHz raised the amplitude 5.3% and the frequency 4.4%, and neither figure was stated.
      - medium
-     - The supply bench steps VDDA by 100 mV once the amplitude has settled, and prints the pushing and the amplitude change. The nanoampere NMOS of the AGC error amplifier, whose copies followed their drain voltage, are the cause that was found.
+     - The balance of the AGC error amplifier rested on copies of thin-oxide NMOS mirrors at a few nanoamperes, which change their current by 11 to 60% for 0.3 V of drain voltage, and the drains of its pairs follow VDDA. Every NMOS that carries the error current is now thick oxide, with a long PMOS load. The supply bench steps VDDA by 100 mV once the amplitude has settled, and prints the pushing and the amplitude change.
      - supply_amplitude, datasheet
    * - 37
      - The centres of OUTI and OUTQ differed by up to 48 mV, while the datasheet gave one VCM.

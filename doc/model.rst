@@ -112,130 +112,222 @@ comparison that gives model_frequency and the model's frequency at the ends of t
 .. list-table::
    :header-rows: 1
 
-   * - Parameter
+   * - Figure
      - tt
      - ss_cold
      - ff_hot
+     - ss_hot
+     - ff_cold
    * - VTUNE of the fit point (V)
-     - 0.4745
-     - 0.5897
-     - 0.3613
+     - 0.4762
+     - 0.5848
+     - 0.3694
+     - 0.5484
+     - 0.4347
    * - gm_pedestal (uS)
-     - 24.66
-     - 19.15
-     - 30.31
+     - 23.82
+     - 18.72
+     - 29.23
+     - 20.47
+     - 28.5
    * - gm_slope (uS/V)
-     - 550.8
-     - 691.5
-     - 442.4
+     - 534.7
+     - 666
+     - 431.5
+     - 363.8
+     - 820.9
    * - v_on (V)
-     - 0.3788
-     - 0.4966
-     - 0.2692
+     - 0.3732
+     - 0.4857
+     - 0.2685
+     - 0.3702
+     - 0.3826
    * - v_soft (mV)
-     - 29
-     - 23.1
-     - 33.44
+     - 29.16
+     - 23.5
+     - 33.03
+     - 34.27
+     - 23.16
    * - v_top (V)
-     - 0.2965
-     - 0.2553
-     - 0.3327
+     - 0.2957
+     - 0.2381
+     - 0.3494
+     - 0.3379
+     - 0.2518
    * - bound_order
-     - 3.745
-     - 3.433
-     - 4.021
+     - 3.758
+     - 3.715
+     - 3.909
+     - 4.09
+     - 3.627
    * - gm_fit (uS)
-     - 77.77
-     - 83.3
-     - 71.93
+     - 79.12
+     - 84.3
+     - 73.33
+     - 84.26
+     - 73.14
    * - gm_ratio
-     - 1.012
-     - 1.01
      - 1.014
-   * - v_lin_fit (V)
-     - 0.5218
-     - 0.4009
-     - 0.6395
-   * - lin_exponent
-     - 0.6416
-     - 0.587
-     - 0.7016
+     - 1.012
+     - 1.016
+     - 1.011
+     - 1.017
+   * - linear range at 0.2 V (V)
+     - 0.2786
+     - 0.1925
+     - 0.3965
+     - 0.3509
+     - 0.2031
+   * - linear range at the fit point (V)
+     - 0.5401
+     - 0.4036
+     - 0.6657
+     - 0.8063
+     - 0.3433
+   * - linear range at 0.9 V (V)
+     - 1.058
+     - 0.7424
+     - 1.394
+     - 1.175
+     - 0.8524
    * - c_i (pF)
-     - 6.197
-     - 6.651
-     - 5.746
+     - 6.302
+     - 6.754
+     - 5.852
+     - 6.76
+     - 5.847
    * - c_q (pF)
-     - 6.157
-     - 6.61
-     - 5.706
+     - 6.266
+     - 6.718
+     - 5.816
+     - 6.724
+     - 5.812
    * - excess phase, I (deg)
-     - 2.798
-     - 2.359
-     - 3.357
+     - 3.507
+     - 3.151
+     - 4.02
+     - 3.141
+     - 4.004
    * - excess phase, Q (deg)
-     - 2.161
-     - 1.789
-     - 2.734
+     - 2.91
+     - 2.458
+     - 3.537
+     - 2.484
+     - 3.54
    * - g_mid (uS)
-     - 7.165
-     - 7.869
-     - 6.847
+     - 7.613
+     - 8.354
+     - 7.234
+     - 10.32
+     - 5.705
    * - g_half (uS)
-     - 17.62
-     - 17.94
-     - 17.5
+     - 19.1
+     - 19.2
+     - 19.06
+     - 23.33
+     - 15.35
    * - v_centre (mV)
-     - -3.379
-     - -3.18
-     - -3.388
+     - -3.715
+     - -3.453
+     - -3.741
+     - -6.929
+     - -1.683
    * - v_width (mV)
-     - 71.76
-     - 56.32
-     - 83.81
+     - 72.32
+     - 56.74
+     - 84.44
+     - 91.81
+     - 54.37
    * - amp_ref (mV)
-     - 196.4
-     - 196.3
-     - 198.9
+     - 200
+     - 198.8
+     - 201.3
+     - 198.8
+     - 200.6
    * - det_gain
      - 1.633
-     - 1.685
+     - 1.684
      - 1.58
+     - 1.593
+     - 1.673
    * - agc_gm (uS)
-     - 0.1638
-     - 0.1104
-     - 0.2442
+     - 0.3293
+     - 0.2542
+     - 0.4155
+     - 0.2775
+     - 0.3978
    * - r_zero (kOhm)
-     - 600.4
-     - 865.3
-     - 424.5
+     - 447.2
+     - 649.6
+     - 293.8
+     - 488.2
+     - 390.6
    * - c_agc (pF)
-     - 15.18
-     - 16.57
-     - 13.89
+     - 15.05
+     - 16.55
+     - 13.55
+     - 16.56
+     - 13.54
    * - VTUNE of the comparison (V)
-     - 0.4794
-     - 0.597
-     - 0.3657
+     - 0.4813
+     - 0.5931
+     - 0.3737
+     - 0.5539
+     - 0.4401
    * - transistors (MHz)
-     - 2.021
-     - 2.035
-     - 2.014
+     - 2.018
+     - 2.026
+     - 2.016
+     - 2.001
+     - 1.997
    * - model (MHz)
-     - 1.998
      - 1.997
      - 1.997
+     - 1.996
+     - 1.997
+     - 1.944
    * - model_frequency (%)
-     - -1.156
-     - -1.848
-     - -0.8246
+     - -1.046
+     - -1.417
+     - -0.991
+     - -0.1708
+     - -2.671
    * - model at 0.2 V (MHz)
-     - 0.5537
-     - 0.3511
-     - 0.8296
+     - 0.5372
+     - 0.3538
+     - 0.7926
+     - 0.4498
+     - 0.6326
+   * - transistors at 0.2 V (MHz)
+     - 0.5536
+     - 0.3685
+     - 0.8188
+     - 0.4621
+     - 0.6621
+   * - model error at 0.2 V (%)
+     - -2.961
+     - -3.98
+     - -3.205
+     - -2.672
+     - -4.446
    * - model at 0.9 V (MHz)
-     - 4.614
-     - 4.339
-     - 4.748
+     - 4.387
+     - 3.96
+     - 4.675
+     - 3.238
+     - 5.992
+   * - transistors at 0.9 V (MHz)
+     - 4.408
+     - 4.003
+     - 4.705
+     - 3.256
+     - 6.116
+   * - model error at 0.9 V (%)
+     - -0.4764
+     - -1.073
+     - -0.6416
+     - -0.5525
+     - -2.029
 
 .. end of the parameters written by make datasheet
 

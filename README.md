@@ -44,56 +44,64 @@ The oscillator is the quadrature transconductance-amplifier-capacitor loop of Ro
 
 ## Results
 
-Every figure below was printed by the sign-off run of `.ci/run` on a clean clone of this revision (`signoff run signoff/westwind.toml`), which ended in SIGNOFF PASS for both configurations. The whole of `.ci/run` took 28.9 minutes on 8 cores (spec check 1344 s, planted faults 363 s), and the longest single run, one ss_cold mismatch sample of the osc bench, 7.0 minutes. The corners are tt (typical, 1.2 V, 27 C), ss_cold (slow, 1.08 V, -40 C) and ff_hot (fast, 1.32 V, 85 C), and the ten mismatch samples have fixed seeds at ss_cold. The Source column tells what was simulated. "Extracted" is the whole macro with the drawn integrators cell extracted by Magic through signoff, its transistor fingers merged, and every other block from its schematic with junction areas and estimated wire loads. signoff marks these rows "on the schematic", because the other blocks are not drawn. "Schematic" is a block bench on the schematic alone, and "model" the Verilog-A model fitted at that corner. The sequencer runs in Icarus through d_cosim in every macro bench. `make datasheet` writes this table from the run's build/signoff/westwind/spec/values.csv, and doc/datasheet.rst carries the same table.
+Every figure below was printed by the sign-off run of `.ci/run` on a clean clone of this revision (`signoff run signoff/westwind.toml`, five corners). signoff/integrators.toml ended in SIGNOFF PASS. signoff/westwind.toml missed the rows listed under Open items, which now stand in signoff/pending, so the same run with that file ends in SIGNOFF OPEN. The whole of `.ci/run` took 63.1 minutes on 8 cores (spec check 3458 s, planted faults 297 s), and the longest single run, the model bench at ff_cold with its three transistor wakes, 16.4 minutes while sharing the cores. The corners are tt (typical, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 85 C), ss_hot (ss, 1.08 V, 85 C) and ff_cold (ff, 1.32 V, -40 C), with res and cap wcs at the slow corners and bcs at the fast ones, and the ten mismatch samples have fixed seeds at ss_cold. The Source column tells what was simulated. "Extracted" is the whole macro with the drawn integrators cell extracted by Magic through signoff, its transistor fingers merged, and every other block from its schematic with junction areas and estimated wire loads. signoff marks these rows "on the schematic", because the other blocks are not drawn. "Schematic" is a block bench on the schematic alone, and "model" the Verilog-A model fitted at that corner. The sequencer runs in Icarus through d_cosim in every macro bench. `make datasheet` writes this table from the run's build/signoff/westwind/spec/values.csv, and doc/datasheet.rst carries the same table with the figures that benches print without a row (output centres, supply pushing, VREF current).
 
 <!-- results written by make datasheet from here -->
 
-| Characteristic | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| Frequency at the VTUNE searched for 2 MHz | 1.9 to 2.1 MHz | 1.998 | 1.979 | 2.004 | extracted |
-| Frequency at VTUNE = 0.2 V | at most 1.0 MHz | 0.580 | 0.394 | 0.858 | extracted |
-| Frequency at VTUNE = 0.9 V | at least 4.0 MHz | 4.628 | 4.434 | 4.739 | extracted |
-| Peak of OUTI, OUTQ about VCM | 170 to 230 mV | 194.5, 194.7 | 192.3, 192.5 | 195.4, 195.8 | extracted |
-| Lowest to highest cycle peak, ten mismatch samples | 160 to 240 mV |  | 181.6 to 207.1 |  | extracted |
-| THD of OUTI, OUTQ | at most 1 % | 0.21, 0.39 | 0.75, 0.58 | 0.20, 0.47 | extracted |
-| I/Q phase error | within 3 deg | -0.75 | -0.70 | -0.84 | extracted |
-| Wake time from PD low, sequencer included | at most 30 us | 8.9 | 10.4 | 5.8 | extracted |
-| VDDA current at 2 MHz | at most 500 uA | 146.9 |  |  | extracted |
-| VDDA current in power-down | at most 250 nA |  |  | 173.3 | extracted |
-| The same with VDDD at 1.08 V, with VDDD absent | at most 250 nA |  |  | 175.7, 175.9 | extracted |
-| AGC overshoot after a 10 % VREF step, near 2 MHz | at most 25 % | 4.1 | 6.4 | 4.3 | extracted |
-| The same at VTUNE = 0.2 V, 0.9 V | at most 25 % | 0.4, 1.8 | 5.6, 6.3 | 3.3, 0.4 | extracted |
-| Settled peak at VTUNE = 0.2 V, least to most | 170 to 230 mV | 199.6 to 203.7 | 177.3 to 181.7 | 207.5 to 208.8 | extracted |
-| Settled peak at VTUNE = 0.9 V, least to most | 170 to 230 mV | 190.9 to 192.5 | 185.6 to 188.0 | 188.7 to 190.2 | extracted |
-| Lowest cycle peak after a VTUNE step up, down | at least 100 mV | 159.3, 205.3 | 150.0, 179.3 | 131.7, 208.2 | extracted |
-| Settling within 10 % after the step up, down | at most 30 us | 1.5, 0.6 | 1.6, 0.5 | 5.5, 9.7 | extracted |
-| READY after settling, near 2 MHz, at 0.2 V, at 0.9 V | at least 0 us | 10.3, 12.4, 12.3 | 8.9, 2.3, 11.3 | 13.3, 12.3, 12.6 | extracted |
-| Supplies ramped from zero, READY after settling, wake from the second ramp | at least 0 us, at most 30 us | 11.0, -1.9 | 9.2, -0.1 | 11.8, -2.7 | extracted |
-| VREF before VDDA: VDDA on 1 MOhm (mV), VREF current (uA) | at most 100 mV, 1 uA | 0.32, 0.0011 | 0.017, 1.6e-05 | 1.3, 0.052 | extracted |
-| Reference start-up | at most 3 us | 0.31 | 0.33 | 0.29 | schematic |
-| VDDA at which the macro may wake, and falls back | 0.95 to 1.05 V, 0.8 to 0.98 V | 1.016, 0.905 | 1.014, 0.899 | 1.019, 0.912 | schematic |
-| Integrator VDS margin at full scale | at least 50 mV | 90.3 | 73.3 | 83.0, 68.8 | schematic |
-| Detector error at 2, 1 and 4 MHz | within 5 % | -1.8, -0.0, -3.1 | -1.9, -1.0, -3.4 | -0.5, 2.7, -2.2 | schematic |
-| Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 |  |  | Icarus |
-| Sequencer flow: violations, slack at the slow and fast corners (ns) | 0, at least 0, at least 0 | 0, 0.384, 0.132 |  |  | routed layout |
-| Model against transistors at 2 MHz | within 3 % | -1.16 | -1.85 | -0.82 | model |
-| Model frequency at VTUNE = 0.2 V, 0.9 V | at most 1.0, at least 4.0 MHz | 0.554, 4.614 | 0.351, 4.339 | 0.830, 4.748 | model |
+| Characteristic | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|---|---|
+| Frequency at the VTUNE searched for 2 MHz | 1.9 to 2.1 MHz | 2.000 | 1.993 | 2.003 | 1.989 | 2.008 | extracted |
+| Frequency at VTUNE = 0.2 V | at most 1.0 MHz | 0.554 | 0.369 | 0.819 | 0.462 | 0.663 | extracted |
+| Frequency at VTUNE = 0.9 V | at least 4.0 MHz | 4.408 | 4.002 | 4.705 | 3.255 | 6.116 | extracted |
+| Peak of OUTI, OUTQ about VCM | 170 to 230 mV | 201.2, 201.4 | 197.0, 197.2 | 202.6, 202.9 | 198.9, 199.0 | 201.3, 201.6 | extracted |
+| Lowest to highest cycle peak, ten mismatch samples | 160 to 240 mV |  | 190.5 to 204.0 |  |  |  | extracted |
+| THD of OUTI, OUTQ | at most 1 % | 0.32, 0.34 | 0.93, 0.67 | 0.17, 0.28 | 0.41, 0.29 | 0.58, 0.71 | extracted |
+| I/Q phase error | within 3 deg | -0.72 | -0.67 | -0.81 | -0.70 | -0.75 | extracted |
+| Wake time from PD low, sequencer included | at most 30 us | 5.8 | 7.0 | 6.4 | 8.0 | 9.0 | extracted |
+| VDDA current at 2 MHz | at most 500 uA | 158.9 |  |  |  |  | extracted |
+| VDDA current in power-down | at most 250 nA |  |  | 178.0 |  |  | extracted |
+| The same with VDDD at 1.08 V, with VDDD absent | at most 250 nA |  |  | 180.4, 180.6 |  |  | extracted |
+| AGC overshoot after a 10 % VREF step, near 2 MHz | at most 25 % | 20.5 | 1.6 | 18.8 | 3.9 | 38.5 | extracted |
+| The same at VTUNE = 0.2 V, 0.9 V | at most 25 % | 0.0, 0.9 | 2.4, 2.9 | 9.4, 2.4 | 0.6, 4.5 | 0.1, 41.5 | extracted |
+| Settled peak at VTUNE = 0.2 V, least to most | 170 to 230 mV | 209.9 to 210.7 | 207.8 to 208.5 | 210.7 to 211.3 | 209.0 to 209.6 | 210.3 to 211.1 | extracted |
+| Settled peak at VTUNE = 0.9 V, least to most | 170 to 230 mV | 197.2 to 197.3 | 188.7 to 188.9 | 200.3 to 200.3 | 194.1 to 195.1 | 197.9 to 198.1 | extracted |
+| Lowest cycle peak after a VTUNE step up, down | at least 100 mV | 120.2, 179.6 | 146.1, 175.1 | 99.1, 207.5 | 99.5, 215.2 | 150.0, 210.4 | extracted |
+| Settling within 10 % after the step up, down | at most 30 us | 3.7, 9.4 | 1.5, 2.6 | 5.5, 10.1 | 9.4, 12.7 | 2.3, 0.8 | extracted |
+| READY after settling, near 2 MHz, at 0.2 V, at 0.9 V | at least 0 us | 13.4, 6.8, 13.3 | 12.3, 11.5, 10.9 | 12.8, 6.1, 13.6 | 11.3, 11.9, 5.4 | 10.2, 7.9, 12.5 | extracted |
+| Supplies ramped from zero, READY after settling, wake from the second ramp | at least 0 us, at most 30 us | 12.7, -3.6 | 13.1, -0.7 | 13.3, -4.2 | 11.2, 1.2 | 10.2, -1.1 | extracted |
+| VREF before VDDA: VDDA on 1 MOhm (mV), VREF current (uA) | at most 100 mV, 1 uA | 0.32, 0.0011 | 0.022, 1.6e-05 | 1.3, 0.052 | 0.9, 0.0023 | 0.098, 0.00029 | extracted |
+| Reference start-up | at most 3 us | 0.31 | 0.33 | 0.29 | 0.35 | 0.27 | schematic |
+| VDDA at which the macro may wake, and falls back | 0.95 to 1.05 V, 0.8 to 0.98 V | 1.016, 0.905 | 1.014, 0.899 | 1.019, 0.912 | 1.018, 0.911 | 1.015, 0.901 | schematic |
+| Integrator VDS margin at full scale | at least 50 mV | 82.0 | 76.0 | 57.9, 65.0 | 33.8 | 135.2, 95.1 | schematic |
+| Detector error at 2, 1 and 4 MHz | within 5 % | 0.0, 1.3, 0.1 | -0.5, -0.0, -0.1 | 0.6, 3.2, 0.1 | -0.7, 0.2, -0.8 | 0.6, 2.3, 0.9 | schematic |
+| Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 |  |  |  |  | Icarus |
+| Sequencer flow: violations, slack at the slow and fast corners (ns) | 0, at least 0, at least 0 | 0, 0.384, 0.132 |  |  |  |  | routed layout |
+| Worst THD of either output, ten mismatch samples | at most 1 % |  | 0.66 to 1.20 |  |  |  | extracted |
+| Settled peak at VTUNE = 0.2 V, ten mismatch samples | 160 to 240 mV |  | 196.8 to 215.6 |  |  |  | extracted |
+| READY after settling at VTUNE = 0.2 V, ten mismatch samples | at least 0 us |  | 9.3 to 11.7 |  |  |  | extracted |
+| Wake time at VTUNE = 0.2 V, 0.9 V | at most 30 us | 12.5, 5.9 | 7.7, 8.4 | 13.1, 5.5 | 7.4, 13.9 | 11.3, 6.7 | extracted |
+| Tuning current when the clamps open against settled, VTUNE = 0.2 V | within 10 % | +0.000 | +0.002 | +0.000 | +0.001 | +0.000 | schematic |
+| Envelope drift over the last 5 us, near 2 MHz, at 0.2 V, at 0.9 V | within 1 % | -0.03, -0.08, +0.01 | -0.01, -0.02, +0.07 | -0.00, -0.01, +0.00 | +0.18, +0.02, +0.26 | -0.03, -0.04, -0.01 | extracted |
+| Settled amplitude change after a 100 mV VDDA step | within 2 % | -0.02 | +0.41 | -0.01 | +0.43 | +0.03 | extracted |
+| Model against transistors at 2 MHz | within 3 % | -1.05 | -1.42 | -0.99 | -0.17 | -2.67 | model |
+| Model against transistors at VTUNE = 0.2 V, 0.9 V | within 3 % | -2.96, -0.48 | -3.98, -1.07 | -3.21, -0.64 | -2.67, -0.55 | -4.45, -2.03 | model |
+| Model frequency at VTUNE = 0.2 V, 0.9 V | at most 1.0, at least 4.0 MHz | 0.537, 4.387 | 0.354, 3.960 | 0.793, 4.675 | 0.450, 3.238 | 0.633, 5.992 | model |
 
 <!-- end of the results written by make datasheet -->
 
-The model rows compare the Verilog-A model, fitted at each corner by the model bench to block simulations of that corner, with a short transistor run at the VTUNE that gives 2 MHz. doc/model.rst gives the model's equations, its fitted parameters and its tuning curve and spectrum. The sequencer rows come from the Icarus testbench around a model of the analog side and from the stock OpenROAD flow (slow and fast corners with a 5% derate). The stretch rows are printed and gate nothing. THD at tt is 0.39% against the stretch 0.5% (met), and VTUNE = 0.2 V gives 0.580, 0.394 and 0.858 MHz against the stretch 0.5 MHz (missed at tt and ff_hot).
+The model rows compare the Verilog-A model, fitted at each corner by the model bench to block simulations of that corner, with settled transistor wakes at VTUNE = 0.2 V, near 2 MHz and at 0.9 V. doc/model.rst gives the model's equations, its fitted parameters and its tuning curve and spectrum. The sequencer rows come from the Icarus testbench around a model of the analog side and from the stock OpenROAD flow (slow and fast corners with a 5% derate). The stretch rows are printed and gate nothing. THD at tt is 0.34% against the stretch 0.5% (met), and VTUNE = 0.2 V gives 0.369 to 0.819 MHz against the stretch 0.5 MHz (met at ss_cold and ss_hot only).
 
-Four planted faults are caught in the same run: a limit mirror of the tune converter with two of its five units (model_tune_high), a start-up pull-up of the bias reference gated by pdb (reference_startup), the READY compare of the sequencer against the READY count alone (sequencer_bench), and the attenuator arms of the drawn integrators placed at the capacitor array's unit pitch, too close for the wide-metal space (the layout rule script, in signoff/integrators.toml).
+Four planted faults run in the same run: a limit mirror of the tune converter with two of its ten units (model_tune_high, which cannot be judged while that row misses at ss_hot and ss_cold, so it stands in signoff/pending), a start-up pull-up of the bias reference gated by pdb (reference_startup), the READY compare of the sequencer against the READY count alone (sequencer_bench), and the attenuator arms of the drawn integrators placed at the capacitor array's unit pitch, too close for the wide-metal space (the layout rule script, in signoff/integrators.toml). The last three are caught.
 
-The integrators cell alone has its own configuration, signoff/integrators.toml, with DRC, LVS, its extracted netlist, its area (52001 um²) and the Gm of the block at the 2 MHz tail current. It ends in SIGNOFF PASS in the same run. `make rules` measures LU.b and the wide-metal spacing rules of the specification on the drawn GDS with the project's own script.
+The integrators cell alone has its own configuration, signoff/integrators.toml, with DRC, LVS, its extracted netlist, its area (52001 um²) and the Gm of the block at each corner's tuning current of 2 MHz, which the osc bench prints. It ends in SIGNOFF PASS at the five corners in the same run. `make rules` measures LU.b and the wide-metal spacing rules of the specification on the drawn GDS with the project's own script.
 
-The blocks were also run at the crossings of the ranges (ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, and passives against transistors) by `make crossings`, outside CI. Its record is in doc/crossings.rst. The integrator headroom, which missed there with ss devices and low resistors, is met since the attenuators' bias tap moved half a unit up the VREF string (51.5 mV at 1.2 V and 50.4 mV at 1.08 V, against 50 mV). The detector still misses at ff, 85 C and 1.08 V (-5.8% at 2 MHz and -7.4% at 4 MHz against 5%, centre gain -0.109 against 0.1). Three changes to its error amplifier each made it worse, and it stays listed in signoff/pending as out of reach, with the attempts in doc/design_notes.rst.
+The blocks were also run at the crossings of the ranges (ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, and passives against transistors) by `make crossings`, outside CI. Its record is in doc/crossings.rst.
 
 The output noise is an estimate from .noise of the OTAs on the schematic at tt, made by `make noise` outside CI and recorded in doc/noise.rst with its method and limits, because ngspice has no periodic noise analysis.
 
 ## Open items
 
-signoff/pending holds one row, crossing_detector: the detector at ff, 85 C and 1.08 V, a crossing outside the three sign-off corners, which three recorded attempts did not bring within 5%. It is the project's own key, so it fails no check of the sign-off run, and `.ci/run` prints it at its end.
+signoff/pending holds the rows that this revision misses, each with its best figure, and `.ci/run` prints it at its end. The top of the range at ss_hot (3.255 MHz against 4.0, and the model's 3.238 MHz), the integrator headroom at ss_hot (33.8 mV against 50) and the THD over the ten ss_cold samples (worst 1.20% against 1%) stand after three recorded attempts each in doc/design_notes.rst. The AGC overshoot at ff_cold (38.5% near 2 MHz, 41.5% at VTUNE = 0.9 V, against 25%), the lowest peak after the VTUNE step up at ff_hot and ss_hot (99.1 and 99.5 mV against 100) and the model at VTUNE = 0.2 V (up to 4.4% low against 3%) were found in the clean-clone run of this revision, and no attempt on them is recorded yet. The planted fault on the converter's limit cannot be judged while model_tune_high misses. The run time of `.ci/run` (63.1 minutes) is over the 60 minutes aimed at.
 
 ## Layout
 
