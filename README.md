@@ -95,7 +95,7 @@ Four planted faults run in the same run: a limit mirror of the tune converter wi
 
 The integrators cell alone has its own configuration, signoff/integrators.toml, with DRC, LVS, its extracted netlist, its area (52001 um²) and the Gm of the block at each corner's tuning current of 2 MHz, which the osc bench prints. It ends in SIGNOFF PASS at the five corners in the same run. `make rules` measures LU.b and the wide-metal spacing rules of the specification on the drawn GDS with the project's own script.
 
-The blocks were also run at the crossings of the ranges (ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, and passives against transistors) by `make crossings`, outside CI. Its record is in doc/crossings.rst.
+The blocks were also run at the crossings of the ranges (ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, and passives against transistors) by `make crossings`, outside CI. Its record is in doc/crossings.rst. With the gates of the headroom bench driven from the loaded vatt tap, the integrator VDS margin misses at ss with low resistors (36.1 mV at 1.2 V, 41.6 mV at 1.08 V, against 50 mV), and it stays listed in signoff/pending. The detector, which missed at ff, 85 C and 1.08 V, now passes there with the new replica ratio.
 
 The output noise is an estimate from .noise of the OTAs on the schematic at tt, made by `make noise` outside CI and recorded in doc/noise.rst with its method and limits, because ngspice has no periodic noise analysis.
 
