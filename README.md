@@ -44,7 +44,7 @@ The oscillator is the quadrature transconductance-amplifier-capacitor loop of Ro
 
 ## Results
 
-Every figure below was printed by the sign-off run of `.ci/run` on a clean clone of this revision (`signoff run signoff/westwind.toml`, five corners). signoff/integrators.toml ended in SIGNOFF PASS. signoff/westwind.toml missed the rows listed under Open items, which now stand in signoff/pending, so the same run with that file ends in SIGNOFF OPEN. The whole of `.ci/run` took 63.1 minutes on 8 cores (spec check 3458 s, planted faults 297 s), and the longest single run, the model bench at ff_cold with its three transistor wakes, 16.4 minutes while sharing the cores. The corners are tt (typical, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 85 C), ss_hot (ss, 1.08 V, 85 C) and ff_cold (ff, 1.32 V, -40 C), with res and cap wcs at the slow corners and bcs at the fast ones, and the ten mismatch samples have fixed seeds at ss_cold. The Source column tells what was simulated. "Extracted" is the whole macro with the drawn integrators cell extracted by Magic through signoff, its transistor fingers merged, and every other block from its schematic with junction areas and estimated wire loads. signoff marks these rows "on the schematic", because the other blocks are not drawn. "Schematic" is a block bench on the schematic alone, and "model" the Verilog-A model fitted at that corner. The sequencer runs in Icarus through d_cosim in every macro bench. `make datasheet` writes this table from the run's build/signoff/westwind/spec/values.csv, and doc/datasheet.rst carries the same table with the figures that benches print without a row (output centres, supply pushing, VREF current).
+Every figure below was printed by the sign-off run of `.ci/run` on a clean clone of commit 5bc216e (`signoff run signoff/westwind.toml`, five corners), whose circuits, benches and layout this revision keeps. Later commits added the pending rows, these documents, and the 2 MHz currents of the cell's gm row at ss_cold and ff_cold (2.44 and 1.58 uA where the run used 2.43 and 1.62 uA). signoff/integrators.toml ended in SIGNOFF PASS. signoff/westwind.toml missed the rows listed under Open items, which now stand in signoff/pending, so the same run with that file ends in SIGNOFF OPEN. The whole of `.ci/run` took 63.1 minutes on 8 cores (spec check 3458 s, planted faults 297 s), and the longest single run, the model bench at ff_cold with its three transistor wakes, 16.4 minutes while sharing the cores. The corners are tt (typical, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 85 C), ss_hot (ss, 1.08 V, 85 C) and ff_cold (ff, 1.32 V, -40 C), with res and cap wcs at the slow corners and bcs at the fast ones, and the ten mismatch samples have fixed seeds at ss_cold. The Source column tells what was simulated. "Extracted" is the whole macro with the drawn integrators cell extracted by Magic through signoff, its transistor fingers merged, and every other block from its schematic with junction areas and estimated wire loads. signoff marks these rows "on the schematic", because the other blocks are not drawn. "Schematic" is a block bench on the schematic alone, and "model" the Verilog-A model fitted at that corner. The sequencer runs in Icarus through d_cosim in every macro bench. `make datasheet` writes this table from the run's build/signoff/westwind/spec/values.csv, and doc/datasheet.rst carries the same table with the figures that benches print without a row (output centres, supply pushing, VREF current).
 
 <!-- results written by make datasheet from here -->
 
