@@ -537,8 +537,13 @@ The error amplifier's tails rose from 6.25 to 20 nA and its zero resistor fell f
 wake at ss_hot settles before READY. The clean-clone sign-off run then gave 38.5% overshoot on the 10% step of
 VREF at ff_cold near 2 MHz and 41.5% at ff_cold and VTUNE = 0.9 V, against 25%, while the other corners stay
 between 1.6 and 20.5% (20.5% at tt, 18.8% at ff_hot). The loop's crossover grew with the error transconductance
-while its zero moved up less, and at ff_cold the regeneration per volt of steering is largest. No attempt on it
-is recorded yet, and agc_stability and agc_stability_high stay listed in signoff/pending with these figures.
+while its zero moved up less, and at ff_cold the regeneration per volt of steering is largest. Two attempts on
+copies of this revision, with the agc bench at ff_cold alone: a zero resistor of 500 kOhm (184 um of rhigh,
+and the same for the reference's xrzr) gave 64.5% near 2 MHz and 226.5% at 0.9 V, and one of 250 kOhm (92 um)
+gave 19.4%, 1.1% and 9.0% at 0.5, 0.2 and 0.9 V. The 250 kOhm case had left the wake at ss_hot and 0.2 V
+ringing, with READY about 4 us before settling, when the AGC was first set, and it was not rerun at the other
+corners, so it is not kept. agc_stability and agc_stability_high stay listed in signoff/pending with the
+figures of the sign-off run.
 Keeping the zero a third of the crossover or less at ff_cold, and the settling at ss_hot, needs the preset of
 the AGC integrator to follow the corner rather than a faster loop (design review finding 40).
 
