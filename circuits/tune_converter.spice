@@ -103,10 +103,10 @@ xp0b pg pg s0 vdda sg13_lv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=3
 
 * wake kick
 * pg starts at VDDA and the pedestal alone would take tens of microseconds to pull 18 gates down.
-* xkd pulls pg down until a copy of the mirror carries half the pedestal of one unit, then stays off.
-xks ks pd vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xs0 for one unit
+* xkd pulls pg down until a copy of the mirror carries about two thirds of one pedestal unit, then stays off.
+xks ks pd vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half the width per unit of xs0, its drop at the pedestal current is a few microvolts
 xkc sense pg ks vdda sg13_lv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ unit copy of the mirror
-xkra sense ib_tune kr vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pedestal unit, stacked with xkrb for half its current
+xkra sense ib_tune kr vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pedestal unit, stacked with xkrb for 0.63 to 0.67 of its current
 xkrb kr ib_tune vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
 xkt sense pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, holds the kick off in power-down
 xkip kick sense vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum

@@ -33,7 +33,7 @@ The converter turns VTUNE into the tuning current of each integrator tail (itune
 
 The full-scale current is bounded without the full spread of the constant-gm reference, whose current is 1.3 to 1.4 times typical at ff_hot. The leg passes through ten thick-oxide limiting units whose replica of two units carries a current set by a follower across an rppd resistor. The follower's input device runs at an eighth of the density of its diode, so the resistor carries a tap of VREF plus a difference of VGS that rises with temperature, and the bound rises about 1.25 times from -40 C to 85 C (8.4 uA at ss_cold, 11.2 uA at tt, 10.5 uA at ss_hot, 14.2 uA at ff_hot, integ bench on the schematic). That slope is what the integrators' headroom at ff, 85 C and 1.08 V allows, and it leaves the top of the range at ss_hot short (Design notes, Top of the range at ss_hot). The current at VTUNE = 1.2 V is at most 1.15 times that at 0.9 V at every corner.
 
-At wake the gate line of the output mirrors would slew from VDDA at the pedestal's current, so a copy unit of the mirror is compared with half a pedestal unit, and while it carries less a kick of about twice ib_tune pulls the line down. The tuning current is within 0.01% of final when the clamps open, 4.4 us after PD falls, at every corner (tuneconv bench).
+At wake the gate line of the output mirrors would slew from VDDA at the pedestal's current, so a copy unit of the mirror is compared with about two thirds of a pedestal unit, and while it carries less a kick of about twice ib_tune pulls the line down. The tuning current is within 0.01% of final when the clamps open, 4.4 us after PD falls, at every corner (tuneconv bench).
 
 .. list-table::
    :header-rows: 1

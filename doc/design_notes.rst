@@ -430,7 +430,7 @@ Tails late at the bottom of the range
 At ss_cold and VTUNE = 0.2 V the tuning current stayed near zero until 7 us after PD fell, while the clamps open
 4.4 us after it, and the oscillation started 11.5 us after PD. The gate line pg of the converter settles with
 C nUT / I, and the 0.1 uA pedestal had to pull 17 gates of 16 by 2 um down from VDDA. The mirror diode is now
-two units with twice the input current, and a copy unit of the mirror is compared with half a pedestal unit.
+two units with twice the input current, and a copy unit of the mirror is compared with about two thirds of a pedestal unit.
 While the copy carries less, a kick of about twice ib_tune pulls pg down, then it stays off. The current now
 reaches 10% of final 0.8 to 1.2 us after PD at 0.2 V and 0.2 to 0.4 us at 0.9 V at every corner, and it is
 within 0.01% of final when the clamps open (tuneconv.release_low_pct).

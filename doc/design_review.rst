@@ -259,7 +259,7 @@ ff, -40 C, 1.32 V (bcs). Those two corners are now locked as ss_hot and ff_cold.
    * - 33
      - At ss_cold and VTUNE = 0.2 V the tuning current stayed near zero until 7 us after PD, against a release at 4.4 us, because the 0.1 uA pedestal slewed the gate line of 17 mirror units.
      - medium
-     - Two diode units at twice the current, and a wake kick on the gate line that a copy of the mirror ends at half a pedestal unit. The current is within 0.01% of final at release at every corner.
+     - Two diode units at twice the current, and a wake kick on the gate line that a copy of the mirror ends at about two thirds of a pedestal unit. The current is within 0.01% of final at release at every corner.
      - tuning_current_at_release, tune_low_wake_time, tune_high_wake_time, wake_low rows over ten ss_cold samples
    * - 34
      - The headroom bench held the OTA gates at an ideal level, while the four attenuator arms make the vatt tap sag by 14 to 17 mV.
