@@ -1,10 +1,11 @@
 westwind-iq datasheet
 =====================
 
-westwind-iq is a quadrature sine-wave VCO macro on IHP SG13G2 for an impedance-measurement chip. It gives I and
-Q sines of 200 mV peak about VCM = 0.55 V, tunable from 1 to 4 MHz by VTUNE, from one analog supply of 1.08 to
-1.32 V, over -40 to 85 C. It powers down to under 250 nA and wakes to a regulated amplitude under the control of
-its own sequencer, which asserts READY once the amplitude has settled.
+westwind-iq is a quadrature sine-wave VCO macro on IHP SG13G2 for an impedance-measurement chip. It gives I and Q
+sines of 200 mV peak about VCM = 0.55 V, tunable from 1 to 4 MHz by VTUNE, except with slow transistors at 1.08 V
+at 27 C and above, where the top of the range falls short of 4 MHz, from one analog supply of 1.08 to 1.32 V, over
+-40 to 85 C. It powers down to under 250 nA on VDDA and wakes to a regulated amplitude under the control of its
+own sequencer, which asserts READY once the amplitude has settled.
 
 The oscillator is the quadrature transconductance-amplifier-capacitor loop of Rodriguez-Vazquez et al., "On the
 Design of Voltage-Controlled Sinusoidal Oscillators Using OTA's" (Section III-A). Two OTA-C integrators, one of
@@ -224,7 +225,7 @@ margin) is judged there alone.
      - 
      - 
      - extracted
-   * - AGC overshoot after a 10 % VREF step, near 2 MHz
+   * - AGC overshoot after a 10 % VREF step at VTUNE = 0.5 V
      - at most 25 %
      - 20.5
      - 1.6

@@ -245,7 +245,7 @@ With the balance flat, the vtune_step bench at tt gives a lowest cycle peak of 1
 Overshoot after a step of VREF
 ------------------------------
 
-The agc bench gave 58.7% overshoot near 2 MHz against the 25% limit. A copy of that run with vagc, vint and vagcref_rc saved showed that the proportional path alone made the excess. Within 1 us of the step the steering difference rose by 1.5 mV through xrz, while vint moved by less than 0.1 mV, and the envelope grew by 17% in 1.5 us and passed its new level by 12 mV before the difference turned. The mirrors had copied the regenerative tails 1.5 times high at this point, and the plant gain with them. With the thick-oxide mirrors alone the copy gave 23%, with a wake preset 10 mV above the balance still decaying before the step. With the preset at the new balance and the same PI network, the agc bench at tt gives 1.7% near 2 MHz, 12.2% at VTUNE = 0.2 V and 4.6% at 0.9 V.
+The agc bench gave 58.7% overshoot at VTUNE = 0.5 V against the 25% limit. A copy of that run with vagc, vint and vagcref_rc saved showed that the proportional path alone made the excess. Within 1 us of the step the steering difference rose by 1.5 mV through xrz, while vint moved by less than 0.1 mV, and the envelope grew by 17% in 1.5 us and passed its new level by 12 mV before the difference turned. The mirrors had copied the regenerative tails 1.5 times high at this point, and the plant gain with them. With the thick-oxide mirrors alone the copy gave 23%, with a wake preset 10 mV above the balance still decaying before the step. With the preset at the new balance and the same PI network, the agc bench at tt gives 1.7% at VTUNE = 0.5 V, 12.2% at 0.2 V and 4.6% at 0.9 V.
 
 Power-down operating point with thick-oxide tails
 -------------------------------------------------
@@ -255,7 +255,7 @@ With the thick-oxide tail mirrors the vtune_step run at ss_cold stopped at its p
 AGC settling at ss_cold
 -----------------------
 
-At ss_cold the agc bench gives 37.0% near 2 MHz and 33.1% at VTUNE = 0.2 V, against 25%, while VTUNE = 0.9 V gives 10.3% and every point at tt and ff_hot stays under 13%. The envelope does not ring. It rises for about 20 us after the step and is still rising in the final window, so the bench reads the slow approach as overshoot. Copies of the run with vagc saved, with xcagc at 7.5 pF and 5 pF, show why. The settled steering difference near 2 MHz rises from about 18 mV to 21 mV with the 10% larger amplitude at ss_cold, against 0.6 mV at tt, so the regeneration there loses reach with amplitude faster, probably because the 54 mV gate swing of the regenerative pair is a larger part of its 2nUT at -40 C. The error amplifier moved vagc by only 0.2 to 0.5 mV/us for that error, even with 7.5 pF.
+At ss_cold the agc bench gives 37.0% at VTUNE = 0.5 V and 33.1% at 0.2 V, against 25%, while VTUNE = 0.9 V gives 10.3% and every point at tt and ff_hot stays under 13%. The envelope does not ring. It rises for about 20 us after the step and is still rising in the final window, so the bench reads the slow approach as overshoot. Copies of the run with vagc saved, with xcagc at 7.5 pF and 5 pF, show why. The settled steering difference near 2 MHz rises from about 18 mV to 21 mV with the 10% larger amplitude at ss_cold, against 0.6 mV at tt, so the regeneration there loses reach with amplitude faster, probably because the 54 mV gate swing of the regenerative pair is a larger part of its 2nUT at -40 C. The error amplifier moved vagc by only 0.2 to 0.5 mV/us for that error, even with 7.5 pF.
 
 Three values of xcagc were tried on copies of the agc bench with the extracted integrators:
 
@@ -269,9 +269,9 @@ xcagc       ss_cold, 0.5   ss_cold, 0.2   remarks
 
 With 5 pF the wake rings slowly (at tt and VTUNE = 0.2 V the envelope falls to 166 mV after release and reaches 214 mV at 24 us), which puts the READY rows at risk, and the 2 MHz row at ss_cold still misses. The capacitor stays at 15 pF. The remedy is more linear regeneration at the cold corner, so that the balance depends less on amplitude, or more error current with a matching cut of xrz, and both change the balance over the tuning range that the previous notes set.
 
-Two more changes were tried on copies of the same runs. Doubling the error amplifier's tails (xent and xept) gave 17.0% at ss_cold near 2 MHz but 28.5% at tt, where the stronger proportional path overshoots. Doubling the tails and halving xrz gave 28.1% and 21.7% at ss_cold and 8.4% at tt. Neither was kept.
+Two more changes were tried on copies of the same runs. Doubling the error amplifier's tails (xent and xept) gave 17.0% at ss_cold and VTUNE = 0.5 V but 28.5% at tt, where the stronger proportional path overshoots. Doubling the tails and halving xrz gave 28.1% and 21.7% at ss_cold and 8.4% at tt. Neither was kept.
 
-The bench itself did not meet its own stimulus at ss_cold. A step "after the amplitude has settled" came at 30 us, while at ss_cold the envelope was still rising by about 2 mV every 5 us, and the final window closed 20 us after the step, still on the slow approach. The step now comes at 45 us and the run ends at 80 us, with the same 10 us windows. On copies of the runs with the design as kept, the overshoot is then 6.3% at ss_cold near 2 MHz, 5.6% at ss_cold and VTUNE = 0.2 V and 6.1% at tt. At ss_cold and VTUNE = 0.2 V the envelope still rises by about 3 mV over the last 10 us, so the AGC loop there settles in about 40 us and is slower than anywhere else in the range. No row judges that settling, and the wake to within 10% stays below 20 us there (16.9 us, tune bench in the sign-off run).
+The bench itself did not meet its own stimulus at ss_cold. A step "after the amplitude has settled" came at 30 us, while at ss_cold the envelope was still rising by about 2 mV every 5 us, and the final window closed 20 us after the step, still on the slow approach. The step now comes at 45 us and the run ends at 80 us, with the same 10 us windows. On copies of the runs with the design as kept, the overshoot is then 6.3% at ss_cold and VTUNE = 0.5 V, 5.6% at ss_cold and VTUNE = 0.2 V and 6.1% at tt. At ss_cold and VTUNE = 0.2 V the envelope still rises by about 3 mV over the last 10 us, so the AGC loop there settles in about 40 us and is slower than anywhere else in the range. No row judges that settling, and the wake to within 10% stays below 20 us there (16.9 us, tune bench in the sign-off run).
 
 Supply sense against the resistor corner
 ----------------------------------------
@@ -535,15 +535,15 @@ AGC overshoot at ff_cold
 
 The error amplifier's tails rose from 6.25 to 20 nA and its zero resistor fell from 500 to 375 kOhm so that the
 wake at ss_hot settles before READY. The clean-clone sign-off run then gave 38.5% overshoot on the 10% step of
-VREF at ff_cold near 2 MHz and 41.5% at ff_cold and VTUNE = 0.9 V, against 25%, while the other corners stay
-between 1.6 and 20.5% (20.5% at tt, 18.8% at ff_hot). The loop's crossover grew with the error transconductance
-while its zero moved up less, and at ff_cold the regeneration per volt of steering is largest. Two attempts on
-copies of this revision, with the agc bench at ff_cold alone: a zero resistor of 500 kOhm (184 um of rhigh,
-and the same for the reference's xrzr) gave 64.5% near 2 MHz and 226.5% at 0.9 V, and one of 250 kOhm (92 um)
-gave 19.4%, 1.1% and 9.0% at 0.5, 0.2 and 0.9 V. The 250 kOhm case had left the wake at ss_hot and 0.2 V
-ringing, with READY about 4 us before settling, when the AGC was first set, and it was not rerun at the other
-corners, so it is not kept. agc_stability and agc_stability_high stay listed in signoff/pending with the
-figures of the sign-off run.
+VREF at ff_cold and VTUNE = 0.5 V and 41.5% at ff_cold and VTUNE = 0.9 V, against 25%, while the other corners
+stay between 1.6 and 20.5% at VTUNE = 0.5 V (20.5% at tt, 18.8% at ff_hot). The loop's crossover grew with the
+error transconductance while its zero moved up less, and at ff_cold the regeneration per volt of steering is
+largest. Two attempts on copies of this revision, with the agc bench at ff_cold alone: a zero resistor of
+500 kOhm (184 um of rhigh, and the same for the reference's xrzr) gave 64.5% at VTUNE = 0.5 V and 226.5% at
+0.9 V, and one of 250 kOhm (92 um) gave 19.4%, 1.1% and 9.0% at 0.5, 0.2 and 0.9 V. The 250 kOhm case had
+left the wake at ss_hot and 0.2 V ringing, with READY about 4 us before settling, when the AGC was first set,
+and it was not rerun at the other corners, so it is not kept. agc_stability and agc_stability_high stay listed
+in signoff/pending with the figures of the sign-off run.
 Keeping the zero a third of the crossover or less at ff_cold, and the settling at ss_hot, needs the preset of
 the AGC integrator to follow the corner rather than a faster loop (design review finding 40).
 

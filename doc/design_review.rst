@@ -319,3 +319,8 @@ seconds each.
      - medium
      - The osc and tune benches print the drift of the mean cycle peak over the last 5 us against the 5 us before, and rows hold it within 1%.
      - amplitude_settled, tune_low_settled, tune_high_settled
+   * - 42
+     - README and datasheet: the agc bench's overshoot at VTUNE = 0.5 V was called "near 2 MHz", the power-down current omitted "on VDDA", and 1 to 4 MHz omitted the slow 1.08 V shortfall.
+     - low
+     - Documents corrected.
+     - README, datasheet

@@ -1,6 +1,6 @@
 # westwind-iq
 
-westwind-iq is a quadrature sine-wave VCO macro for an impedance-measurement chip on IHP SG13G2. It gives I and Q sines of 200 mV peak about VCM = 0.55 V, tunable from 1 to 4 MHz by VTUNE, from one analog supply of 1.08 to 1.32 V, over -40 to 85 C. It powers down to under 250 nA and wakes to a regulated amplitude under the control of its own sequencer.
+westwind-iq is a quadrature sine-wave VCO macro for an impedance-measurement chip on IHP SG13G2. It gives I and Q sines of 200 mV peak about VCM = 0.55 V, tunable from 1 to 4 MHz by VTUNE, except with slow transistors at 1.08 V at 27 C and above, where the top of the range falls short of 4 MHz, from one analog supply of 1.08 to 1.32 V, over -40 to 85 C. It powers down to under 250 nA on VDDA and wakes to a regulated amplitude under the control of its own sequencer.
 
 The oscillator is the quadrature transconductance-amplifier-capacitor loop of Rodriguez-Vazquez et al., "On the Design of Voltage-Controlled Sinusoidal Oscillators Using OTA's" (Section III-A). Two OTA-C integrators, one of them inverting, form a lossless loop with w0 = Gm/C. The amplitude is held by automatic gain control with no limiter (Section IV-B). A steerable regenerative OTA on each integrator node sets the damping, and crest and trough detectors, each against its own replica, drive a PI integrator that steers both regenerative OTAs until the damping returns to zero.
 
@@ -61,7 +61,7 @@ Every figure below was printed by the sign-off run of `.ci/run` on a clean clone
 | VDDA current at 2 MHz | at most 500 uA | 158.9 |  |  |  |  | extracted |
 | VDDA current in power-down | at most 250 nA |  |  | 178.0 |  |  | extracted |
 | The same with VDDD at 1.08 V, with VDDD absent | at most 250 nA |  |  | 180.4, 180.6 |  |  | extracted |
-| AGC overshoot after a 10 % VREF step, near 2 MHz | at most 25 % | 20.5 | 1.6 | 18.8 | 3.9 | 38.5 | extracted |
+| AGC overshoot after a 10 % VREF step at VTUNE = 0.5 V | at most 25 % | 20.5 | 1.6 | 18.8 | 3.9 | 38.5 | extracted |
 | The same at VTUNE = 0.2 V, 0.9 V | at most 25 % | 0.0, 0.9 | 2.4, 2.9 | 9.4, 2.4 | 0.6, 4.5 | 0.1, 41.5 | extracted |
 | Settled peak at VTUNE = 0.2 V, least to most | 170 to 230 mV | 209.9 to 210.7 | 207.8 to 208.5 | 210.7 to 211.3 | 209.0 to 209.6 | 210.3 to 211.1 | extracted |
 | Settled peak at VTUNE = 0.9 V, least to most | 170 to 230 mV | 197.2 to 197.3 | 188.7 to 188.9 | 200.3 to 200.3 | 194.1 to 195.1 | 197.9 to 198.1 | extracted |
@@ -101,7 +101,7 @@ The output noise is an estimate from .noise of the OTAs on the schematic at tt, 
 
 ## Open items
 
-signoff/pending holds the rows that this revision misses, each with its best figure, and `.ci/run` prints it at its end. The top of the range at ss_hot (3.255 MHz against 4.0, and the model's 3.238 MHz), the integrator headroom at ss_hot (33.8 mV against 50) and the THD over the ten ss_cold samples (worst 1.20% against 1%) stand after three recorded attempts each in doc/design_notes.rst. The AGC overshoot at ff_cold (38.5% near 2 MHz, 41.5% at VTUNE = 0.9 V, against 25%), the lowest peak after the VTUNE step up at ff_hot and ss_hot (99.1 and 99.5 mV against 100) and the model at VTUNE = 0.2 V (up to 4.4% low against 3%) were found in the clean-clone run of this revision. Two attempts on the AGC's zero are recorded, and none yet on the other two. The planted fault on the converter's limit cannot be judged while model_tune_high misses. The run time of `.ci/run` (63.1 minutes) is over the 60 minutes aimed at.
+signoff/pending holds the rows that this revision misses, each with its best figure, and `.ci/run` prints it at its end. The top of the range at ss_hot (3.255 MHz against 4.0, and the model's 3.238 MHz), the integrator headroom at ss_hot (33.8 mV against 50) and the THD over the ten ss_cold samples (worst 1.20% against 1%) stand after three recorded attempts each in doc/design_notes.rst. The AGC overshoot at ff_cold (38.5% at VTUNE = 0.5 V, 41.5% at VTUNE = 0.9 V, against 25%), the lowest peak after the VTUNE step up at ff_hot and ss_hot (99.1 and 99.5 mV against 100) and the model at VTUNE = 0.2 V (up to 4.4% low against 3%) were found in the clean-clone run of this revision. Two attempts on the AGC's zero are recorded, and none yet on the other two. At the VTUNE of the 2 MHz point the overshoot also exceeds 25% at ff_hot. The planted fault on the converter's limit cannot be judged while model_tune_high misses. The run time of `.ci/run` (63.1 minutes) is over the 60 minutes aimed at.
 
 ## Layout
 
