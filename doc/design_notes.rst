@@ -255,7 +255,7 @@ With the thick-oxide tail mirrors the vtune_step run at ss_cold stopped at its p
 AGC settling at ss_cold
 -----------------------
 
-At ss_cold the agc bench gives 37.0% at VTUNE = 0.5 V and 33.1% at 0.2 V, against 25%, while VTUNE = 0.9 V gives 10.3% and every point at tt and ff_hot stays under 13%. The envelope does not ring. It rises for about 20 us after the step and is still rising in the final window, so the bench reads the slow approach as overshoot. Copies of the run with vagc saved, with xcagc at 7.5 pF and 5 pF, show why. The settled steering difference near 2 MHz rises from about 18 mV to 21 mV with the 10% larger amplitude at ss_cold, against 0.6 mV at tt, so the regeneration there loses reach with amplitude faster, probably because the 54 mV gate swing of the regenerative pair is a larger part of its 2nUT at -40 C. The error amplifier moved vagc by only 0.2 to 0.5 mV/us for that error, even with 7.5 pF.
+At ss_cold the agc bench gives 37.0% at VTUNE = 0.5 V and 33.1% at 0.2 V, against 25%, while VTUNE = 0.9 V gives 10.3% and every point at tt and ff_hot stays under 13%. The envelope does not ring. It rises for about 20 us after the step and is still rising in the final window, so the bench reads the slow approach as overshoot. Copies of the run with vagc saved, with xcagc at 7.5 pF and 5 pF, show why. The settled steering difference at VTUNE = 0.5 V rises from about 18 mV to 21 mV with the 10% larger amplitude at ss_cold, against 0.6 mV at tt, so the regeneration there loses reach with amplitude faster, probably because the 54 mV gate swing of the regenerative pair is a larger part of its 2nUT at -40 C. The error amplifier moved vagc by only 0.2 to 0.5 mV/us for that error, even with 7.5 pF.
 
 Three values of xcagc were tried on copies of the agc bench with the extracted integrators:
 

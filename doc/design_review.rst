@@ -147,7 +147,7 @@ Finding 17 is removed. The steering pair runs in weak inversion, thick-oxide mir
 
 Finding 18 is removed. The pedestal is one twentieth of the constant-gm reference, and the full-scale current is bounded by VREF across an rppd resistor. tune_low is 0.857 MHz at worst (ff_hot), the current at VTUNE = 1.2 V is at most 1.045 times that at 0.9 V, and the integrator VDS margin at full scale is at least 69.0 mV at the three corners and 75.5 mV at ff, 85 C and 1.08 V. With ss devices and the resistors at their low end the margin is 37.7 mV (crossings record), which stays listed.
 
-Finding 19 is removed. The reference arms are fed from a filtered and buffered centre, and the detector holds crest and trough against their own replicas, so it does not see the centre (centre gain 0.038 at worst). The AGC overshoot after a 10% VREF step is at most 6.5% near 2 MHz, 5.6% at VTUNE = 0.2 V and 6.4% at 0.9 V, each at ss_cold.
+Finding 19 is removed. The reference arms are fed from a filtered and buffered centre, and the detector holds crest and trough against their own replicas, so it does not see the centre (centre gain 0.038 at worst). The AGC overshoot after a 10% VREF step is at most 6.5% at VTUNE = 0.5 V, 5.6% at 0.2 V and 6.4% at 0.9 V, each at ss_cold.
 
 Finding 20 is removed. A VDDD-absent detector on VDDA forces both latch nodes of every level shifter, the analog clamp is the OR of the sequencer's clamp and the power-down, and bias_ok requires VDDA above VREF, with a trip at 1.014 to 1.019 V. With VDDD absent the macro draws 175.9 nA at ff_hot, and the power-up bench gives READY 9.2 us or more after settling, with the wake complete before the end of the second ramp in both orders. The first supply condition tripped at 0.848 to 1.136 V at the crossings of the resistor corner against the devices. Its replacement, reviewed below as findings 27 to 30, needs VREF valid before the macro wakes.
 
