@@ -529,6 +529,9 @@ when that wake lands more than 1% away, instead of making up to three search run
 The model's tuning range for the rows model_tune_low and model_tune_high is a bench of its own that fits and runs
 the model without transistor wakes, so the planted fault on the converter's limit no longer reruns the
 transistor comparisons at every corner.
+Clean clones of the same design, with the same simulations and figures, then took 63.1, 54.6 and 72.1 minutes
+for the whole of .ci/run. The CPU time of the same work was 22822 s in the 54.6-minute run and 30704 s in the
+72.1-minute run, so the speed of this machine varies, and the run is not held under 60 minutes.
 
 AGC overshoot at ff_cold
 ------------------------

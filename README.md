@@ -101,7 +101,7 @@ The output noise is an estimate from .noise of the OTAs on the schematic at tt, 
 
 ## Open items
 
-signoff/pending holds the rows that this revision misses, each with its best figure, and `.ci/run` prints it at its end. The top of the range at ss_hot (3.255 MHz against 4.0, and the model's 3.238 MHz), the integrator headroom at ss_hot (33.8 mV against 50) and the THD over the ten ss_cold samples (worst 1.20% against 1%) stand after three recorded attempts each in doc/design_notes.rst. The AGC overshoot at ff_cold (38.5% at VTUNE = 0.5 V, 41.5% at VTUNE = 0.9 V, against 25%), the lowest peak after the VTUNE step up at ff_hot and ss_hot (99.1 and 99.5 mV against 100) and the model at VTUNE = 0.2 V (up to 4.4% low against 3%) were found in the clean-clone run of this revision. Two attempts on the AGC's zero are recorded, and none yet on the other two. At the VTUNE of the 2 MHz point the overshoot also exceeds 25% at ff_hot. The planted fault on the converter's limit cannot be judged while model_tune_high misses. The run time of `.ci/run` (63.1 minutes) is over the 60 minutes aimed at.
+signoff/pending holds the rows that this revision misses, each with its best figure, and `.ci/run` prints it at its end. The top of the range at ss_hot (3.255 MHz against 4.0, and the model's 3.238 MHz), the integrator headroom at ss_hot (33.8 mV against 50) and the THD over the ten ss_cold samples (worst 1.20% against 1%) stand after three recorded attempts each in doc/design_notes.rst. The AGC overshoot at ff_cold (38.5% at VTUNE = 0.5 V, 41.5% at VTUNE = 0.9 V, against 25%), the lowest peak after the VTUNE step up at ff_hot and ss_hot (99.1 and 99.5 mV against 100) and the model at VTUNE = 0.2 V (up to 4.4% low against 3%) were found in the clean-clone run of this revision. Two attempts on the AGC's zero are recorded, and none yet on the other two. At the VTUNE of the 2 MHz point the overshoot also exceeds 25% at ff_hot. The planted fault on the converter's limit cannot be judged while model_tune_high misses. The run time of `.ci/run` is not held under the 60 minutes aimed at: clean clones of the same design took 63.1, 54.6 and 72.1 minutes for the same simulations.
 
 ## Layout
 
